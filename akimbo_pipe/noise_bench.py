@@ -10,6 +10,7 @@ import sys
 from . import ngspice, sources
 
 BAND = "dec 20 1meg 100g"
+BOLTZMANN = 1.380649e-23
 
 SAMPLING = """\
 * akimbo-pipe noise, {name} sampling path in its track state
@@ -29,14 +30,18 @@ xswp inp gate bottom_p 0 sg13_lv_nmos w={switch}u l=0.13u
 xswn inn gate bottom_n 0 sg13_lv_nmos w={switch}u l=0.13u
 xcp top_p bottom_p cap_cmim w={side}u l={side}u
 xcn top_n bottom_n cap_cmim w={side}u l={side}u
-xtop_differential top_p topgate top_n 0 sg13_lv_nmos w={top_differential}u l=0.13u
-xtop_p top_p topgate vtop 0 sg13_lv_nmos w={top_common}u l=0.13u
-xtop_n top_n topgate vtop 0 sg13_lv_nmos w={top_common}u l=0.13u
+{top_switches}
+
+* the charge that the top-plate switches freeze: the differential voltage across the capacitors
+esampled sampled 0 vol='v(top_p)-v(bottom_p)-v(top_n)+v(bottom_n)'
 
 .control
-noise v(top_p, top_n) vin {band}
+noise v(sampled) vin {band}
 setplot noise2
 print onoise_total
+ac lin 1 1meg 1meg
+let capacitance_side = mag(i(vin))/(4*pi*1e6)
+print capacitance_side
 .endc
 .end
 """
@@ -48,11 +53,11 @@ AMPLIFIER = """\
 
 {opamp_bias}vdummy dummy 0 dc 0 ac 1
 
-xamp sum_p sum_n idle_p idle_n outp outn pa pab pb pbb vcm ib_a avdd 0 opamp scale=1
+xamp sum_p sum_n idle_p idle_n outp outn pa pab pb pbb vcm ib_a avdd 0 opamp_a
 
 * dc point only: the bench loops are noiseless and open above a few hertz
 ecm cm_drive 0 value={{v(ib_a)+100*((v(outp)+v(outn))/2-0.6)}}
-rcm cm_drive xamp.cm_ctrl 1g noisy=0
+rcm cm_drive xamp.xcore.cm_ctrl 1g noisy=0
 rsum_p sum_p vtop 1g noisy=0
 rsum_n sum_n vtop 1g noisy=0
 
@@ -81,25 +86,50 @@ def integrated(env, name, text):
     deck = env["dir"] / f"{name}.sp"
     deck.write_text(text)
     values = ngspice.run(deck, env["dir"] / f"{name}.log", expect=["onoise_total"])
-    return values["onoise_total"]
+    return values["onoise_total"], values.get("capacitance_side")
 
 
-def sampling_path(env, name, capacitance_ff, switch_um, source_ohm):
+def sampling_path(env, name, capacitance_ff, switch_um, source_ohm, top_differential_um=0.0,
+                  top_common_um=0.0):
+    """With no top-plate switches the top plates sit on vtop, a lone switch and capacitor a side."""
     side = math.sqrt(capacitance_ff / 1.5)
+    if top_common_um:
+        top = [f"xtop_p top_p topgate vtop 0 sg13_lv_nmos w={top_common_um}u l=0.13u",
+               f"xtop_n top_n topgate vtop 0 sg13_lv_nmos w={top_common_um}u l=0.13u"]
+    else:
+        top = ["vtie_p top_p vtop 0", "vtie_n top_n vtop 0"]
+    if top_differential_um:
+        top.append(f"xtop_differential top_p topgate top_n 0 sg13_lv_nmos w={top_differential_um}u l=0.13u")
     return integrated(env, name, SAMPLING.format(
         name=name, header=env["header"], netlist=env["netlist"], vdd=env["vdd"],
         gate=0.6 + env["vdd"], source_ohm=source_ohm, switch=switch_um, side=side,
-        top_differential=24, top_common=6, band=BAND))
+        top_switches="\n".join(top), band=BAND))
+
+
+def ktc_mv(capacitance, temp_c):
+    return math.sqrt(2 * BOLTZMANN * (temp_c + 273.15) / capacitance) * 1e3
 
 
 def report(env):
-    # stage 1: 500 ff a side behind 100 ohm and the bootstrapped switches (32 um a side)
-    stage1 = sampling_path(env, "stage1_sampling", 500.0, 32.0, 100.0)
+    # known answer: a lone switch and 500 ff a side reads 2kT/C, differential, with C the
+    # capacitance of each bottom-plate node at the corner, junctions included
+    lone, capacitance = sampling_path(env, "lone_switch", 500.0, 32.0, 100.0)
+    lone *= 1e3
+    expected = ktc_mv(capacitance, env["temp"])
+    print(f"lone_switch_mv = {lone:.4f}")
+    print(f"lone_switch_ktc_mv = {expected:.4f}")
+    print(f"lone_switch_capacitance_ff = {capacitance * 1e15:.2f}")
+    if abs(lone / expected - 1) > 0.05:
+        raise ngspice.BenchError(f"a lone switch reads {lone:.4f} mV against kT/C of {expected:.4f} mV")
+
+    # stage 1: 500 ff a side behind 100 ohm and the bootstrapped switches (48 um a side),
+    # top plates held by the 40 um differential and 8 um common-mode switches
+    stage1 = sampling_path(env, "stage1_sampling", 500.0, 48.0, 100.0, 40.0, 8.0)[0]
     # stage 2: 250 ff a side driven by op-amp a, whose output resistance is small
-    stage2 = sampling_path(env, "stage2_sampling", 250.0, 4.0, 10.0) / 2
+    stage2 = sampling_path(env, "stage2_sampling", 250.0, 3.0, 10.0, 0.0, 1.0)[0] / 2
     amplifier = integrated(env, "opamp_a", AMPLIFIER.format(
         header=env["header"], netlist=env["netlist"], opamp_bias=sources.opamp_bias(env["vdd"], "a"),
-        band=BAND)) / 2
+        band=BAND))[0] / 2
     total = math.sqrt(stage1 ** 2 + stage2 ** 2 + amplifier ** 2)
     print(f"stage1_sampling_mv = {stage1 * 1e3:.4f}")
     print(f"stage2_sampling_mv = {stage2 * 1e3:.4f}")

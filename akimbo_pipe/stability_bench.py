@@ -36,12 +36,12 @@ DECK = """\
 .include {netlist}
 
 {opamp_bias}
-xamp {inputs} outp outn pa pab pb pbb vcm ib_a avdd 0 opamp scale={scale}
+xamp {inputs} outp outn pa pab pb pbb vcm ib_a avdd 0 {amplifier}
 
 * the switched-capacitor common-mode loop has no dc path, so a bench loop isolated by
 * 1 gohm holds the operating point and is open at the frequencies measured
 ecm cm_drive 0 value={{v(ib_a)+100*((v(outp)+v(outn))/2-0.6)}}
-rcm cm_drive xamp.cm_ctrl 1g
+rcm cm_drive {cm_node} 1g
 
 * probes between the output and the feedback capacitor
 vprobe_p feed_p outp dc 0 ac 0
@@ -99,7 +99,9 @@ def run_use(env, use, sampling_ff):
     deck.write_text(DECK.format(
         name=use.name, header=env["header"], netlist=env["netlist"], inputs=inputs,
         opamp_bias=sources.opamp_bias(env["vdd"], use.phase),
-        scale=use.scale, feedback_side=side_um(use.feedback_ff), sampling_side=side_um(sampling_ff),
+        amplifier="opamp_a" if use.name.startswith("a_") else f"opamp scale={use.scale}",
+        cm_node="xamp.xcore.cm_ctrl" if use.name.startswith("a_") else "xamp.cm_ctrl",
+        feedback_side=side_um(use.feedback_ff), sampling_side=side_um(sampling_ff),
         load_side=side_um(use.load_ff), low=LOW_HZ))
     return ngspice.run(deck, env["dir"] / f"{use.name}.log",
                        expect=["loop_low_db", "beta_low", "crossover_hz", "phase_at_crossover",
@@ -136,8 +138,8 @@ def measure(env, use):
     }
 
 
-def report(env):
-    results = {use.name: measure(env, use) for use in USES}
+def report(env, uses):
+    results = {use.name: measure(env, use) for use in uses}
     for name, result in results.items():
         for key, value in result.items():
             print(f"{name}_{key} = {value:.3f}")
@@ -145,8 +147,11 @@ def report(env):
     backend = [results[name] for name in results if not name.startswith("a_")]
     print(f"gain_db = {min(r['gain_db'] for r in opamp_a):.2f}")
     print(f"pm_deg = {min(r['pm_deg'] for r in opamp_a):.2f}")
-    print(f"backend_pm_deg = {min(r['pm_deg'] for r in backend):.2f}")
+    if backend:
+        print(f"backend_pm_deg = {min(r['pm_deg'] for r in backend):.2f}")
 
 
 if __name__ == "__main__":
-    sys.exit(ngspice.run_bench("stability", report))
+    # --opamp-a: op-amp a alone, for its own drawn cell
+    chosen = [use for use in USES if use.name.startswith("a_")] if "--opamp-a" in sys.argv[1:] else USES
+    sys.exit(ngspice.run_bench("stability", lambda env: report(env, chosen)))

@@ -1,11 +1,18 @@
 .subckt stage1 inp inn vcm refp refn vtop vtp vtn sum2p sum2n outp outn p1 p1b p1e p1eb tp1 st1 p2 p2b
 + cal_short fen fsel fpol ib_a ib_p1 ib_p2 dh dl avdd avss
+xsampler inp inn vcm refp refn vtop sum1p sum1n outp outn p1 p2 p2b tp1 cal_short
++ enap enapb enam enamb enaz enazb enbp enbpb enbm enbmb enbz enbzb avdd avss stage1_sampler
+xdecision inp inn vcm vtp vtn p1 p1b p2 p2b st1 fen fsel fpol ib_p1 ib_p2 dh dl
++ enap enapb enam enamb enaz enazb enbp enbpb enbm enbmb enbz enbzb avdd avss stage1_decision
+xopa sum1p sum1n sum2p sum2n outp outn p2 p2b p1 p1b vcm ib_a avdd avss opamp_a
+.ends
 
-* control complements
+* capacitor array with its input, top-plate, feedback and dac switches
+.subckt stage1_sampler inp inn vcm refp refn vtop sum1p sum1n outp outn p1 p2 p2b tp1 cal_short
++ enap enapb enam enamb enaz enazb enbp enbpb enbm enbmb enbz enbzb avdd avss
+
+* calibration complement
 xinvcal calb cal_short avdd avss stage1_inverter
-xinvfen fenb fen avdd avss stage1_inverter
-xinvsel fselb fsel avdd avss stage1_inverter
-xinvpol fpolb fpol avdd avss stage1_inverter
 
 * sampling clocks
 xnandsample sampleb p1 calb avdd avss stage1_nand2
@@ -31,12 +38,20 @@ xshortan ban short shortb vcm avdd avss stage1_gate
 xshortbn bbn short shortb vcm avdd avss stage1_gate
 xshortfn bfn short shortb vcm avdd avss stage1_gate
 
+* top-plate drive
+* Two local inverters drive the top-plate switches, so tp1 carries about the load of st1 and
+* the switches open one inverter pair later, about the lag of the sampling network.
+xtpdn1 tpb tp1 avss avss sg13_lv_nmos w=6u l=0.13u  $ light load on the shared tp1 driver
+xtpdp1 tpb tp1 avdd avdd sg13_lv_pmos w=12u l=0.13u  $ twice nmos, even edges
+xtpdn2 tpl tpb avss avss sg13_lv_nmos w=16u l=0.13u  $ opens 56 um of switch gate in 30 ps
+xtpdp2 tpl tpb avdd avdd sg13_lv_pmos w=32u l=0.13u  $ twice nmos, even edges
+
 * top plates
 * The differential switch carries the signal current at twice the strength of a
 * switch to vtop, so most of the top-plate width is placed there.
-xtopd sum1p tp1 sum1n avss sg13_lv_nmos w=40u l=0.13u  $ differential top plate, about 30 ohm
-xtopp sum1p tp1 vtop avss sg13_lv_nmos w=8u l=0.13u  $ common mode only
-xtopn sum1n tp1 vtop avss sg13_lv_nmos w=8u l=0.13u  $ common mode only
+xtopd sum1p tpl sum1n avss sg13_lv_nmos w=40u l=0.13u  $ differential top plate, about 30 ohm
+xtopp sum1p tpl vtop avss sg13_lv_nmos w=8u l=0.13u  $ common mode only
+xtopn sum1n tpl vtop avss sg13_lv_nmos w=8u l=0.13u  $ common mode only
 
 * capacitor array
 xcsap sum1p bap cap_cmim w=9.13u l=9.13u mm_ok=1  $ 125 ff unit
@@ -51,6 +66,33 @@ xcf2n sum1n bfn cap_cmim w=9.13u l=9.13u mm_ok=1  $ 125 ff unit
 * feedback
 xfeedp bfp p2 p2b outp avdd avss stage1_gate
 xfeedn bfn p2 p2b outn avdd avss stage1_gate
+
+* dac switches, half a
+xdacapp bap enap enapb refp avdd avss stage1_gate
+xdacapm bap enam enamb refn avdd avss stage1_gate
+xdacapz bap enaz enazb vcm avdd avss stage1_gate
+xdacanp ban enap enapb refn avdd avss stage1_gate
+xdacanm ban enam enamb refp avdd avss stage1_gate
+xdacanz ban enaz enazb vcm avdd avss stage1_gate
+
+* dac switches, half b
+xdacbpp bbp enbp enbpb refp avdd avss stage1_gate
+xdacbpm bbp enbm enbmb refn avdd avss stage1_gate
+xdacbpz bbp enbz enbzb vcm avdd avss stage1_gate
+xdacbnp bbn enbp enbpb refn avdd avss stage1_gate
+xdacbnm bbn enbm enbmb refp avdd avss stage1_gate
+xdacbnz bbn enbz enbzb vcm avdd avss stage1_gate
+
+.ends
+
+* preamps, latches and dac logic
+.subckt stage1_decision inp inn vcm vtp vtn p1 p1b p2 p2b st1 fen fsel fpol ib_p1 ib_p2 dh dl
++ enap enapb enam enamb enaz enazb enbp enbpb enbm enbmb enbz enbzb avdd avss
+
+* control complements
+xinvfen fenb fen avdd avss stage1_inverter
+xinvsel fselb fsel avdd avss stage1_inverter
+xinvpol fpolb fpol avdd avss stage1_inverter
 
 * decisions
 xpreh inp inn vtp vtn preouthp preouthn p1 p1b p2 p2b vcm ib_p1 avdd avss preamp
@@ -79,25 +121,6 @@ xenableaz p2 azero enaz enazb avdd avss stage1_enable
 xenablebp p2 bplus enbp enbpb avdd avss stage1_enable
 xenablebm p2 bminus enbm enbmb avdd avss stage1_enable
 xenablebz p2 bzero enbz enbzb avdd avss stage1_enable
-
-* dac switches, half a
-xdacapp bap enap enapb refp avdd avss stage1_gate
-xdacapm bap enam enamb refn avdd avss stage1_gate
-xdacapz bap enaz enazb vcm avdd avss stage1_gate
-xdacanp ban enap enapb refn avdd avss stage1_gate
-xdacanm ban enam enamb refp avdd avss stage1_gate
-xdacanz ban enaz enazb vcm avdd avss stage1_gate
-
-* dac switches, half b
-xdacbpp bbp enbp enbpb refp avdd avss stage1_gate
-xdacbpm bbp enbm enbmb refn avdd avss stage1_gate
-xdacbpz bbp enbz enbzb vcm avdd avss stage1_gate
-xdacbnp bbn enbp enbpb refn avdd avss stage1_gate
-xdacbnm bbn enbm enbmb refp avdd avss stage1_gate
-xdacbnz bbn enbz enbzb vcm avdd avss stage1_gate
-
-* op-amp a, shared with stage 2
-xopa sum1p sum1n sum2p sum2n outp outn p2 p2b p1 p1b vcm ib_a avdd avss opamp scale=1
 
 .ends
 
