@@ -1,12 +1,22 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest signoff sine main-long logic clean
+.PHONY: setup test pytest signoff sine en-drop crossed logic layout clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUT_PARTS := sampler decision
+
 logic: build/logic/tb_adc_logic
+
+layout: $(foreach part,$(LAYOUT_PARTS),build/layout/$(part).stamp)
+
+build/layout/%.stamp: layout/%.py
+	mkdir -p build/layout
+	$(KLAYOUT) -r $<
+	touch $@
 
 build/logic/tb_adc_logic: rtl/adc_logic.sv tests/logic/tb_adc_logic.sv
 	mkdir -p build/logic
@@ -23,9 +33,33 @@ signoff:
 
 test: pytest signoff
 
-sine main-long:
-	signoff sim sweeps/main_long.toml main --corner tt
-	$(PYTHON) -m akimbo_pipe.plot_sine build/signoff/main_long.sim.main/spec/main/tt/sine_codes.txt doc/sine_tt.png
+sine:
+	signoff sim signoff/adc.toml main --corner tt --out build/sine
+	$(PYTHON) -m akimbo_pipe.plot_sine build/sine/spec/main/tt/sine_codes.txt doc/sine_tt.png
+
+en-drop:
+	signoff sim sweeps/en_drop.toml main --corner tt --samples 0 --out build/en_drop
+
+crossed:
+	@corners="ss_cold_high ff_hot_low sf_cold_low fs_hot_low ss_hot_bcs ff_cold_wcs"; \
+	runs=""; \
+	for corner in $$corners; do runs="$$runs stability/$$corner startup/$$corner"; done; \
+	for corner in $$corners; do runs="$$runs settling/$$corner"; done; \
+	runs="$$runs noise/ff_hot_low noise/fs_hot_low noise/ss_hot_bcs aperture/ss_cold_high aperture/ff_hot_low"; \
+	mkdir -p build/crossed; failed=""; \
+	for run in $$runs; do \
+	  bench=$${run%/*}; corner=$${run#*/}; folder=build/crossed/$${bench}_$$corner; \
+	  echo "$$bench at $$corner"; \
+	  signoff sim sweeps/crossed.toml $$bench --corner $$corner --samples 0 --out $$folder \
+	    >$$folder.log 2>&1 || failed="$$failed $${bench}_$$corner"; \
+	  grep '^row ' $$folder.log; \
+	done; \
+	echo "crossed corners:"; \
+	for run in $$runs; do \
+	  bench=$${run%/*}; corner=$${run#*/}; \
+	  grep -h '^row ' build/crossed/$${bench}_$$corner.log || echo "$$bench at $$corner: no row judged"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build

@@ -20,25 +20,26 @@ RAMP_NS = 2.5
 SETTLE_CYCLES = 3
 # the reach is planned 5 ps inside, so the measured landing never falls just outside it
 INSIDE_NS = 0.005
+DRIFT_NS = 0.025
 # the differential input crosses +-Vref/4 0.31 ns either side of its 50 % point at 0.32 V/ns
 CROSSING_NS = 0.1 / 0.32
 FINE_REACH_NS = 0.2
 SWING = 0.2
 CLOCK_FALL_NS = sources.CLOCK_FALL_NS
+OPTIONS = "method=gear reltol=1e-3 klu"
 
 DECK = """\
 * akimbo-pipe aperture bench
 .include {header}
 .include {netlist}
-* residues to a fraction of a millivolt; the settling bench runs at 1e-5
-.options method=gear reltol=1e-3
+.include {root}/bench/supplies.sp
+.include {root}/bench/front_end.sp
+.options {options}
 
-{sources}
 {input}
-{front_end}
 .control
 save v(tp1) v(p2e) v(out1p) v(out1n) v(dh1) v(dl1)
-tran 0.1n {stop}n 0 1n uic
+tran 0.1n {stop}n 0 2n uic
 set wr_singlescale
 wrdata aperture.txt v(tp1) v(p2e) v(out1p) v(out1n) v(dh1) v(dl1)
 .endc
@@ -89,11 +90,8 @@ def pwl(points):
 
 def write_deck(env, folder, name, inp, inn, stop_ns):
     deck = folder / name
-    deck.write_text(DECK.format(header=env["header"], netlist=env["netlist"],
-                                sources=sources.references(env["vdd"]),
-                                front_end=sources.front_end(env["vdd"]),
-                                input=sources.differential_input(pwl(inp), pwl(inn)),
-                                stop=stop_ns))
+    deck.write_text(DECK.format(header=env["header"], netlist=env["netlist"], root=ROOT, options=OPTIONS,
+                                input=sources.differential_input(pwl(inp), pwl(inn)), stop=stop_ns))
     return deck
 
 
@@ -128,17 +126,16 @@ def analyse(env, folder, plan, offset):
         if abs(edge - nominal) > 2.0:
             raise ngspice.BenchError(f"no sampling edge near {nominal:.1f} ns")
         landing = nominal + planned - edge
-        if abs(landing) > REACH_NS + 1e-6:
-            continue
+        # the edge moves a few ps with the input, so a landing planned at the reach can fall just
+        # outside it; it is kept, and a larger drift means the schedule no longer fits the circuit
+        if abs(landing) > REACH_NS + DRIFT_NS:
+            raise ngspice.BenchError(f"landing {planned:+.3f} ns measured at {landing:+.3f} ns")
         read = reads[reads > edge][0] - 0.05
         output = (value_at(time_ns, columns["out1p"], read) - value_at(time_ns, columns["out1n"], read))[0]
         high = value_at(time_ns, columns["dh1"], read)[0] > vdd / 2
         low = value_at(time_ns, columns["dl1"], read)[0] > vdd / 2
         landings.append(Landing(polarity, landing, float(residue_vref(output, VREF)),
                                 int(high) + int(low) - 1))
-    if len(landings) < len(plan):
-        raise ngspice.BenchError(f"only {len(landings)} of {len(plan)} landings within {REACH_NS} ns")
-
     extend_at_decision_changes(landings)
     chosen = worst(landings)
     with open(folder / "landings.csv", "w") as table:

@@ -18,10 +18,14 @@ PERIOD_NS = sources.PERIOD_NS
 SAMPLES = 64
 CYCLES = 29
 CAL_LOG2 = 1
+# the start-up row shows the analog part settled within 6 cycles of en, so the transistor run waits 8
+CAL_WAIT = 8
 FLUSH = 6
 VREF = 0.4
 AMPLITUDE_DBFS = -1.0
 EN_RISE_NS = 110.0
+EN_DROP_NS = ()
+OPTIONS = "reltol=1e-3 klu chgtol=1e-13"
 
 SUPPLIES = ["vavdd", "vdvdd", "vrefp", "vrefn", "vvcm", "vibias"]
 CODE_NODES = [f"code{bit}" for bit in range(8)]
@@ -32,14 +36,14 @@ DECK = """\
 .include {header}
 .include {netlist}
 .include {root}/spice/adc.sp
-* codes, not settling, are measured here, and the settling bench runs at 1e-5
-.options method=gear reltol=1e-3
+.include {root}/bench/supplies.sp
+* codes, not settling, are read here
+.options {options}
 
-* supplies, references, clock, reset, enable
-{sources}
+* logic supply, reset, enable
 vdvdd dvdd 0 pwl(0 0 {ramp}n {vdd})
 vrst rst_n 0 pwl(0 0 100n 0 100.2n {vdd})
-ven en 0 pwl(0 0 {en_rise}n 0 {en_rise_end}n {vdd})
+ven en 0 pwl({en_points})
 
 * sine at {dbfs} dBFS, {cycles} cycles in {samples} samples
 vinp inp_source 0 sin(0.6 {half_amplitude} {frequency} 0 0 {phase})
@@ -82,7 +86,8 @@ wrdata codes.txt v(clk) v(cal_done) {save_codes} {save_w1}
 def build_logic(folder: Path):
     target = folder / "adc_logic_n1"
     subprocess.run(["iverilog", "-g2012", "-o", str(target), "-P", f"adc_logic_cosim.CAL_LOG2={CAL_LOG2}",
-                    str(ROOT / "rtl/adc_logic.sv")], check=True)
+                    "-P", f"adc_logic_cosim.CAL_WAIT={CAL_WAIT}",
+                    str(ROOT / "rtl/adc_logic.sv"), str(ROOT / "bench/adc_logic_cosim.sv")], check=True)
     if not target.exists():
         raise ngspice.BenchError("the logic did not compile")
 
@@ -105,8 +110,8 @@ def write_deck(env, folder: Path):
                            ("vibias", "ibias_supply")])
     text = DECK.format(
         header=env["header"], netlist=env["netlist"], root=ROOT, vdd=vdd, half_vdd=vdd / 2,
-        sources=sources.references(vdd), ramp=sources.RAMP_NS,
-        en_rise=EN_RISE_NS, en_rise_end=EN_RISE_NS + 0.2, dbfs=AMPLITUDE_DBFS, cycles=CYCLES,
+        ramp=sources.RAMP_NS,
+        en_points=en_points(vdd), dbfs=AMPLITUDE_DBFS, cycles=CYCLES,
         samples=SAMPLES, half_amplitude=amplitude / 2, frequency=frequency, phase=17.0,
         code_logic=code_logic, code_nodes=" ".join(CODE_NODES),
         code_digital=" ".join(f"dcode{bit}" for bit in range(8)),
@@ -118,15 +123,25 @@ def write_deck(env, folder: Path):
         save_w1=" ".join(f"v({node})" for node in W1_NODES),
         save_currents=" ".join(f"i({name})" for name in SUPPLIES)
         + " v(avdd) v(dvdd) v(refp_source) v(refn_source) v(vcm_source) v(ibias_supply)",
-        stop=stop_time_ns(), power_measures=power_measures)
+        stop=stop_time_ns(), power_measures=power_measures, options=OPTIONS)
     deck = folder / "main.sp"
     deck.write_text(text)
     return deck
 
 
+def en_points(vdd):
+    """en rises at EN_RISE_NS and, for the record with a drop, falls and rises again."""
+    points = [(0.0, 0.0), (EN_RISE_NS, 0.0), (EN_RISE_NS + 0.2, vdd)]
+    if EN_DROP_NS:
+        fall, rise = EN_DROP_NS
+        points += [(fall, vdd), (fall + 0.2, 0.0), (rise, 0.0), (rise + 0.2, vdd)]
+    return " ".join(f"{time}n {level}" for time, level in points)
+
+
 def conversion_window_ns():
-    """From the first sine code to the last, from the cycle counts of the logic."""
-    done_rise = EN_RISE_NS + PERIOD_NS * (2 + 16 + 4 * (FLUSH + 2 ** CAL_LOG2) + 1)
+    """From the first sine code to the last, from the cycle counts of the logic after en last rose."""
+    last_rise = EN_DROP_NS[1] if EN_DROP_NS else EN_RISE_NS
+    done_rise = last_rise + PERIOD_NS * (2 + CAL_WAIT + 4 * (FLUSH + 2 ** CAL_LOG2) + 1)
     start = done_rise + PERIOD_NS * 6
     return start, start + PERIOD_NS * SAMPLES
 
@@ -157,9 +172,11 @@ def analyse(folder: Path, env, measured):
     log = (folder / "ngspice.log").read_text(errors="replace")
     for match in re.finditer(r"calibration_sample level=(\d) backend=(\d+)", log):
         level_codes[int(match.group(1))].append(int(match.group(2)))
-    if any(len(codes) != 2 ** CAL_LOG2 for codes in level_codes):
+    # a calibration cut short by en is repeated, and only the last one counts
+    expected = 2 ** CAL_LOG2
+    if any(len(codes) < expected or (not EN_DROP_NS and len(codes) != expected) for codes in level_codes):
         raise ngspice.BenchError(f"calibration samples a level: {[len(c) for c in level_codes]}")
-    level_codes = [np.array(codes) for codes in level_codes]
+    level_codes = [np.array(codes[-expected:]) for codes in level_codes]
     a_plus, a_minus, b_plus, b_minus = (codes.sum() for codes in level_codes)
     w1_from_samples = (a_minus - a_plus + b_minus - b_plus) / 2 ** (CAL_LOG2 + 1)
     after = clock_falls[clock_falls > done_rise[0]][0]
@@ -199,4 +216,7 @@ def measure(env):
 
 
 if __name__ == "__main__":
+    # --en-drop FALL,RISE: en held low between those times (ns), a record kept outside CI
+    if "--en-drop" in sys.argv[1:]:
+        EN_DROP_NS = tuple(float(value) for value in sys.argv[sys.argv.index("--en-drop") + 1].split(","))
     sys.exit(ngspice.run_bench("main", measure))

@@ -57,7 +57,7 @@ xamp sum_p sum_n idle_p idle_n outp outn pa pab pb pbb vcm ib_a avdd 0 opamp_a
 
 * dc point only: the bench loops are noiseless and open above a few hertz
 ecm cm_drive 0 value={{v(ib_a)+100*((v(outp)+v(outn))/2-0.6)}}
-rcm cm_drive xamp.xcore.cm_ctrl 1g noisy=0
+rcm cm_drive xamp.cm_ctrl 1g noisy=0
 rsum_p sum_p vtop 1g noisy=0
 rsum_n sum_n vtop 1g noisy=0
 
@@ -74,6 +74,8 @@ rdummy dummy 0 1k noisy=0
 
 .control
 op
+let output_common_mode = (v(outp)+v(outn))/2
+print output_common_mode
 noise v(outp, outn) vdummy {band}
 setplot noise2
 print onoise_total
@@ -106,6 +108,18 @@ def sampling_path(env, name, capacitance_ff, switch_um, source_ohm, top_differen
         top_switches="\n".join(top), band=BAND))
 
 
+def amplifier_noise(env):
+    """Op-amp a in closed loop; a hold that misses the common-mode node leaves the output far from vcm."""
+    deck = env["dir"] / "opamp_a.sp"
+    deck.write_text(AMPLIFIER.format(header=env["header"], netlist=env["netlist"],
+                                     opamp_bias=sources.opamp_bias(env["vdd"], "a"), band=BAND))
+    values = ngspice.run(deck, env["dir"] / "opamp_a.log", expect=["onoise_total", "output_common_mode"])
+    if abs(values["output_common_mode"] - 0.6) > 0.05:
+        raise ngspice.BenchError(f"op-amp a output common mode {values['output_common_mode']:.3f} V, "
+                                 "so the bench's common-mode hold does not reach the op-amp")
+    return values["onoise_total"]
+
+
 def ktc_mv(capacitance, temp_c):
     return math.sqrt(2 * BOLTZMANN * (temp_c + 273.15) / capacitance) * 1e3
 
@@ -127,9 +141,7 @@ def report(env):
     stage1 = sampling_path(env, "stage1_sampling", 500.0, 48.0, 100.0, 40.0, 8.0)[0]
     # stage 2: 250 ff a side driven by op-amp a, whose output resistance is small
     stage2 = sampling_path(env, "stage2_sampling", 250.0, 3.0, 10.0, 0.0, 1.0)[0] / 2
-    amplifier = integrated(env, "opamp_a", AMPLIFIER.format(
-        header=env["header"], netlist=env["netlist"], opamp_bias=sources.opamp_bias(env["vdd"], "a"),
-        band=BAND))[0] / 2
+    amplifier = amplifier_noise(env) / 2
     total = math.sqrt(stage1 ** 2 + stage2 ** 2 + amplifier ** 2)
     print(f"stage1_sampling_mv = {stage1 * 1e3:.4f}")
     print(f"stage2_sampling_mv = {stage2 * 1e3:.4f}")

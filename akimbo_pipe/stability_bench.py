@@ -10,6 +10,20 @@ UNIT_FF = 1.5
 BETA = 0.5
 LOW_HZ = 20e3
 
+# op-amp a alone: the 10 ua that the bias bank gives, and its top-plate bias
+BENCH_FEED = """\
+vavdd avdd 0 {vdd}
+vrefp refp 0 0.8
+vrefn refn 0 0.4
+vvcm vcm 0 0.6
+iib_a avdd ib_a 10u
+vvtop vtop 0 0.3
+vpa pa 0 {pa}
+vpab pab 0 {pab}
+vpb pb 0 {pb}
+vpbb pbb 0 {pbb}
+"""
+
 
 @dataclass
 class Use:
@@ -41,7 +55,7 @@ xamp {inputs} outp outn pa pab pb pbb vcm ib_a avdd 0 {amplifier}
 * the switched-capacitor common-mode loop has no dc path, so a bench loop isolated by
 * 1 gohm holds the operating point and is open at the frequencies measured
 ecm cm_drive 0 value={{v(ib_a)+100*((v(outp)+v(outn))/2-0.6)}}
-rcm cm_drive {cm_node} 1g
+rcm cm_drive xamp.cm_ctrl 1g
 
 * probes between the output and the feedback capacitor
 vprobe_p feed_p outp dc 0 ac 0
@@ -93,14 +107,19 @@ def side_um(capacitance_ff):
     return math.sqrt(capacitance_ff / UNIT_FF)
 
 
+def bench_feed(vdd, phase):
+    levels = {"pa": vdd, "pab": 0, "pb": 0, "pbb": vdd} if phase == "a" else \
+             {"pa": 0, "pab": vdd, "pb": vdd, "pbb": 0}
+    return BENCH_FEED.format(vdd=vdd, **levels)
+
+
 def run_use(env, use, sampling_ff):
     inputs = "sum_p sum_n idle_p idle_n" if use.phase == "a" else "idle_p idle_n sum_p sum_n"
     deck = env["dir"] / f"{use.name}.sp"
     deck.write_text(DECK.format(
         name=use.name, header=env["header"], netlist=env["netlist"], inputs=inputs,
-        opamp_bias=sources.opamp_bias(env["vdd"], use.phase),
+        opamp_bias=env["feed"](env["vdd"], use.phase),
         amplifier="opamp_a" if use.name.startswith("a_") else f"opamp scale={use.scale}",
-        cm_node="xamp.xcore.cm_ctrl" if use.name.startswith("a_") else "xamp.cm_ctrl",
         feedback_side=side_um(use.feedback_ff), sampling_side=side_um(sampling_ff),
         load_side=side_um(use.load_ff), low=LOW_HZ))
     return ngspice.run(deck, env["dir"] / f"{use.name}.log",
@@ -138,7 +157,8 @@ def measure(env, use):
     }
 
 
-def report(env, uses):
+def report(env, uses, feed):
+    env["feed"] = feed
     results = {use.name: measure(env, use) for use in uses}
     for name, result in results.items():
         for key, value in result.items():
@@ -152,6 +172,8 @@ def report(env, uses):
 
 
 if __name__ == "__main__":
-    # --opamp-a: op-amp a alone, for its own drawn cell
-    chosen = [use for use in USES if use.name.startswith("a_")] if "--opamp-a" in sys.argv[1:] else USES
-    sys.exit(ngspice.run_bench("stability", lambda env: report(env, chosen)))
+    # --opamp-a: op-amp a alone and fed by the bench, for its own drawn cell
+    alone = "--opamp-a" in sys.argv[1:]
+    chosen = [use for use in USES if use.name.startswith("a_")] if alone else USES
+    feed = bench_feed if alone else sources.opamp_bias
+    sys.exit(ngspice.run_bench("stability", lambda env: report(env, chosen, feed)))
