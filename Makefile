@@ -1,22 +1,25 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest signoff sine en-drop crossed logic layout clean
+.PHONY: setup test pytest signoff sine en-drop crossed logic layout picture clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-LAYOUT_PARTS := sampler decision
 
 logic: build/logic/tb_adc_logic
 
-layout: $(foreach part,$(LAYOUT_PARTS),build/layout/$(part).stamp)
+# stage 1 draws its three parts (op-amp a, sampler, decision) and joins them
+layout: build/layout/stage1.gds
 
-build/layout/%.stamp: layout/%.py
+build/layout/stage1.gds: $(wildcard layout/*.py)
 	mkdir -p build/layout
-	$(KLAYOUT) -r $<
-	touch $@
+	$(KLAYOUT) -r layout/stage1.py
+
+# doc/stage1_layout.png, committed, is written by this target
+picture: build/layout/stage1.gds
+	$(KLAYOUT) -r layout/picture.py
 
 build/logic/tb_adc_logic: rtl/adc_logic.sv tests/logic/tb_adc_logic.sv
 	mkdir -p build/logic
@@ -25,7 +28,7 @@ build/logic/tb_adc_logic: rtl/adc_logic.sv tests/logic/tb_adc_logic.sv
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \

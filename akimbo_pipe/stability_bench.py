@@ -10,7 +10,7 @@ UNIT_FF = 1.5
 BETA = 0.5
 LOW_HZ = 20e3
 
-# op-amp a alone: the 10 ua that the bias bank gives, and its top-plate bias
+# op-amp a fed by the bench with the bias bank's 10 ua and top-plate bias
 BENCH_FEED = """\
 vavdd avdd 0 {vdd}
 vrefp refp 0 0.8
@@ -74,9 +74,15 @@ xload_p vtop outp cap_cmim w={load_side}u l={load_side}u
 xload_n vtop outn cap_cmim w={load_side}u l={load_side}u
 xidle_p idle_p vtop cap_cmim w={feedback_side}u l={feedback_side}u
 xidle_n idle_n vtop cap_cmim w={feedback_side}u l={feedback_side}u
+* the idle inputs float behind open switches, and without a dc path the operating point fails
+* and ngspice goes on from a transient one
+ridle_p idle_p vtop 1g
+ridle_n idle_n vtop 1g
 
 .control
 op
+let output_common_mode = (v(outp)+v(outn))/2
+print output_common_mode
 alter vprobe_p acmag=1
 alter vprobe_n acmag=-1
 ac dec 20 1k 5g
@@ -122,9 +128,13 @@ def run_use(env, use, sampling_ff):
         amplifier="opamp_a" if use.name.startswith("a_") else f"opamp scale={use.scale}",
         feedback_side=side_um(use.feedback_ff), sampling_side=side_um(sampling_ff),
         load_side=side_um(use.load_ff), low=LOW_HZ))
-    return ngspice.run(deck, env["dir"] / f"{use.name}.log",
-                       expect=["loop_low_db", "beta_low", "crossover_hz", "phase_at_crossover",
-                               "beta_crossover"])
+    values = ngspice.run(deck, env["dir"] / f"{use.name}.log",
+                         expect=["loop_low_db", "beta_low", "crossover_hz", "phase_at_crossover",
+                                 "beta_crossover", "output_common_mode"])
+    if abs(values["output_common_mode"] - 0.6) > 0.1:
+        raise ngspice.BenchError(f"{use.name}: output common mode {values['output_common_mode']:.3f} V, "
+                                 "so the common-mode hold does not reach the op-amp")
+    return values
 
 
 def measure(env, use):
