@@ -26,7 +26,9 @@ CROSSING_NS = 0.1 / 0.32
 FINE_REACH_NS = 0.2
 SWING = 0.2
 CLOCK_FALL_NS = sources.CLOCK_FALL_NS
-OPTIONS = "method=gear reltol=1e-3 klu"
+# no klu, because it could not recover from a failed step in the supply ramp with the extracted
+# stage 1 at ss_cold, where sparse takes the same points and goes on
+OPTIONS = "method=gear reltol=1e-3"
 
 DECK = """\
 * akimbo-pipe aperture bench

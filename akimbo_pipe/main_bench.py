@@ -25,7 +25,7 @@ VREF = 0.4
 AMPLITUDE_DBFS = -1.0
 EN_RISE_NS = 110.0
 EN_DROP_NS = ()
-OPTIONS = "reltol=1e-3 klu chgtol=1e-13"
+OPTIONS = "reltol=1e-3 chgtol=1e-13 rshunt=1e12"
 
 SUPPLIES = ["vavdd", "vdvdd", "vrefp", "vrefn", "vvcm", "vibias"]
 CODE_NODES = [f"code{bit}" for bit in range(8)]

@@ -90,17 +90,14 @@ Preamp tail current
    3 rather than 4 to 8.
 
 Sampling lag and late comparator decisions
-   The top-plate switches (56 µm of NMOS gate) load tp1 about three times more than the clock
-   generator was sized for, so st1 rises 35 ps (tt) to 41 ps (ss_cold) before tp1 falls, and the
-   MDAC's sampling network lags the input by 100 ps at tt and 131 ps at ss_cold, 40 ps of it from the
-   100 ohm pin. With this design the aperture row is met at tt (0.374 Vref), ss_hot (0.387) and
-   ff_cold (0.358) and missed at ss_cold (0.456), where decisions near +0.39 ns are wrong. Driving
-   the top-plate switches through two local inverters (6/12 µm, then 16/32 µm, with all three top-plate
-   switches on the new node) restores the matched load on tp1 and delays the
-   MDAC's sampling instant by about the lag, and gave 0.311, 0.323, 0.347 and 0.345 Vref at the four
-   corners in the aperture bench. That change came after these blocks were frozen for the run of
-   record, so it waits on the branch ``stage1-top-plate-buffer`` for the mismatch, settling and main
-   benches.
+   The top-plate switches (56 µm of NMOS gate) loaded tp1 about three times more than the clock
+   generator was sized for, so st1 rose 35 ps (tt) to 41 ps (ss_cold) before tp1 fell, and the MDAC's
+   sampling network lagged the input by 100 ps at tt and 131 ps at ss_cold, 40 ps of it from the
+   100 ohm pin. The aperture row missed at ss_cold (0.456 Vref), where decisions near +0.39 ns came
+   late. Two local inverters (6/12 µm, then 16/32 µm) now drive all three top-plate switches from tp1.
+   tp1 then carries about the load of st1, and the switches open one inverter pair later, about the
+   network's lag. The aperture bench reads 0.311 Vref at tt and 0.347 at ss_cold
+   (``signoff sim ... aperture``, schematic, commit 95b7475).
 
 Benches
 -------
@@ -119,24 +116,48 @@ Feedback factor of the op-amp in the stability bench
    DC gain as the loop gain over the feedback factor, both at 20 kHz.
 
 Simulation speed
-   The kit's PSP model costs 20 to 40 µs of CPU for each transistor and Newton iteration on this
-   machine, about ten times the estimate in the plan's CPU budget. The whole converter (1,251
-   transistors) takes about 130 time points a cycle, most of them in the first 2 ns after each clock
-   edge, where the latches of three stages regenerate and their DACs switch. Its main record of 125
-   cycles costs about 1 s of CPU a simulated nanosecond, or about 80 CPU-minutes a corner (77 minutes for the run at tt), at
-   ``reltol=1e-3`` (the main bench reads codes, not settling). Device bypass does nothing for the
-   kit's OSDI models, and a larger ``trtol`` saved 14 % of the iterations.
+   The kit's PSP model costs 8 to 30 µs of CPU for each transistor and Newton iteration here, the
+   higher figure when every core is busy, and 80 to 90 % of a transient's time is spent loading the
+   devices. About 80 % of the time points fall in the 2 ns after each clock edge, where latches
+   regenerate and the phases switch. Cost follows the number of iterations, so the levers are the
+   integration method, the solver and the tolerances, never a shorter record.
 
-   The main record therefore cannot finish inside CI's time limit at four corners. CI gives the main
-   bench 30 minutes a run, so its rows are listed as pending with that reason, and the whole record
-   runs from ``sweeps/main_long.toml`` (``make main-long``), whose results are recorded in the README.
-   The aperture bench costs about 0.28 s of CPU a simulated nanosecond, and its 24 runs in CI (four
-   corners and 20 mismatch samples) dominate CI's time.
-   Each accepted time point was capped at the print step, because ngspice's default maximum step is
-   the print step, so quiet parts of every cycle cost as much as the edges. Every transient bench now
-   sets the maximum step (2 ns for the main and start-up benches, 1 ns for the aperture bench and
-   0.2 ns for the settling bench). On the clock generator this cut the time points from 3367 to 1851
-   and the iterations by a quarter, with every edge time unchanged to 0.1 ps.
+   Probes of the first 800 ns of the main deck at tt, five at a time on the machine:
+
+   =========================================  ==========  ===============  ===========
+   options                                    iterations  accepted points  rejected
+   =========================================  ==========  ===============  ===========
+   trapezoidal, ``reltol=1e-3``, KLU            29,779        5,635           2,128
+   the same with ``vntol=1e-5 abstol=1e-10``    28,937        5,632           2,115
+   the same with ``chgtol=1e-13``                9,900        1,560             490
+   ``reltol=3e-3``, KLU                         20,134        3,659           1,193
+   =========================================  ==========  ===============  ===========
+
+   ``trtol`` and ``itl4`` changed nothing. The whole main record at tt with ``chgtol=1e-13`` took 40
+   minutes of wall time (105,143 iterations) among eight busy processes and gave 0.714 LSB peak,
+   0.270 LSB rms, W1 = 64.00 and 1.760 mW. The same record with the default charge tolerance took 76
+   minutes (182,681 iterations) and gave 0.576 LSB peak, 0.280 LSB rms, W1 = 64.00 and 1.759 mW. Six
+   of its 64 codes differ from the looser record's, each by one code. The main bench uses
+   ``chgtol=1e-13`` because only that record fits CI's hour, and its peak error reads the higher of the
+   two.
+
+   The main and aperture benches do not use KLU. In CI the main record with KLU stopped at ff_cold
+   and two aperture samples stopped, and KLU could not recover from a rejected step where Sparse goes
+   on (see Extracted stage 1 in the aperture bench). It saved only about 10 % of the time. The main
+   bench also adds ``rshunt=1e12`` (see Time step too small at a clock edge).
+
+   The charge tolerance is not loosened where timing matters. In the aperture bench at ss_cold,
+   ``chgtol=1e-13`` moved the sampling edges by 8 to 38 ps with gear integration and by 22 to 96 ps
+   with trapezoidal integration, and read 0.385 Vref against 0.347 Vref with the default. The aperture
+   bench keeps gear integration at ``reltol=1e-3`` with a 2 ns maximum step (``abstol``, ``vntol``
+   and ``itl4`` saved nothing on a 12-cycle probe).
+
+   The settling deck runs gear at ``reltol=1e-4`` over 10 cycles and read 10.58 ns at tt, against
+   10.71 ns with ``reltol=1e-5`` over 12 cycles. The start-up deck runs the whole converter for 18
+   cycles with trapezoidal integration, KLU and ``chgtol=1e-13`` and read 6 cycles at every locked corner,
+   as the earlier gear record did.
+   Each accepted time point was capped at the print step until every transient bench set its own
+   maximum step, because ngspice's default maximum step is the print step.
 
 Subcircuits shared between blocks
    The bootstrap sat inside ``preamp.sp`` and was used by ``stage1.sp`` too, and signoff refused stage
@@ -145,8 +166,30 @@ Subcircuits shared between blocks
 Aperture landings off by the power-up
    During the supply ramp tp1 fell once early, and the edge offset taken from the first edges was
    0.13 ns wrong at ss_hot, which moved every landing. The offset is now the median over the edges
-   after the first period. The bench also failed a complete record because its count of landings
-   still assumed the earlier grid, and it now requires every planned landing.
+   after the first period.
+
+Aperture landings at the reach
+   The sampling edge moves from cycle to cycle with the input by up to 10 ps (ss_cold, gear), so a
+   landing planned 5 ps inside ±1 ns could be measured outside it and was dropped, which failed the
+   bench for a missing landing. Such a landing is now kept, because it is the slightly harder case,
+   and the bench fails only if an edge drifts by more than 25 ps.
+
+Extracted stage 1 in the aperture bench
+   With the extracted stage 1 at ss_cold, the bench stopped in its edge run at 26.5 ns with a time
+   step too small on ``refp``. The supplies are then near 0.6 V, where the clock generator and the DAC
+   logic switch for the first time. The step after the point at 26.48 ns failed to converge, and with
+   KLU every retry failed as well, down to a step of 2.5e-21 s, on a node that holds 10 pF. Sparse took
+   exactly the same time points up to 26.48 ns and went on, and KLU ran through with ``reltol=1e-4``
+   or with trapezoidal integration. The extraction holds no fault there. Removing one parasitic
+   capacitor of a few attofarads far from ``refp`` could make the run pass or fail, and tying the six
+   floating metal pieces of the extraction to avss left it failing. At tt, ss_hot and ff_cold the
+   edge run passed with KLU.
+
+   The bench now solves with Sparse (``method=gear reltol=1e-3``). On the schematic at ss_cold it
+   read 0.3472 Vref against 0.3473 with KLU, every extended residue within 0.0011 Vref, in 10.2
+   CPU-minutes. The extracted stage 1 then ran to its end at ss_cold in 18.0 CPU-minutes and read
+   0.4651 Vref, with the sampling edge 22 ps later than on the schematic and the comparator decisions
+   near -0.5 and +0.44 ns changed, so the row is missed on the extracted stage 1.
 
 Calibration samples read from the output code
    The main bench first took each calibration level's samples from the output code less 64, and
@@ -158,3 +201,33 @@ Calibration samples read from the output code
 Designing with ``signoff sim``
    ``signoff sim`` on the aperture bench also ran the 20 mismatch samples of the
    ``aperture_mismatch`` row, which swamped the machine. Runs while designing use ``--samples 0``.
+
+Common-mode hold that missed the op-amp
+   The stability and noise benches hold the op-amp's output common mode through 1 Gohm on its inner
+   node ``cm_ctrl``, because the switched-capacitor CMFB has no dc path. Once op-amp A became the cell
+   ``opamp_a`` wrapping ``opamp``, that node moved to ``xamp.xcore.cm_ctrl``, and ngspice took the old
+   name as a new, floating node without a warning. The output common mode sat near 1.05 V and the dc
+   gain read 64.4 dB instead of 70.9 dB at tt. The node's name also changes once the cell is
+   extracted, so op-amp A is now a netlist of its own with ``cm_ctrl`` at its top, and the noise bench
+   fails if the output common mode is more than 50 mV from vcm.
+
+Sampling noise read on the top plates
+   The estimate read the differential noise of the top plates in the track state, which is the noise
+   of the top-plate switches, not the charge that they freeze: 0.2415 mV for stage 1 at 100 C, against
+   0.144 mV of kT/C for 0.5 pF a side. It now reads the differential voltage across the capacitors.
+   The same deck with a lone switch and capacitor a side must read 2kT/C within 5 %, taken at the
+   capacitance of the bottom-plate node at the corner (638 fF a side at ss_hot, junctions included,
+   0.1301 mV against 0.1270 mV), or the bench fails. Stage-1 sampling now reads 0.131 mV and the
+   input-referred total 0.294 mV at ss_hot, against 0.388 mV before.
+
+Time step too small at a clock edge
+   Records stopped with 'timestep too small' exactly at the start of a clock rise: the main record at
+   2.42 µs at ff_cold with KLU and at tt without it, and start-up records at 0.22, 0.26 and 0.46 µs at
+   various corners, the start-up ones naming ``refp``, which carries 10 pF of decoupling. Whether a
+   record stopped, and where, changed with options that should not matter (KLU, ``rshunt``,
+   ``abstol``, the integration method), so no device was found at fault and the cause is still open.
+   The main bench adds ``rshunt=1e12`` (1 pA per volt on every node, under 0.1 mV on any held node
+   over a phase), with which the records at all four corners ran through. The start-up deck keeps
+   trapezoidal integration with KLU and ``chgtol=1e-13``, with which the four locked corners ran
+   through in CI, while two crossed corners still stop (doc/crossed_corners.rst).
+

@@ -123,3 +123,91 @@ Second review
      - The settling bench runs stage 2 actively and applies -Vref and +Vref on successive samples,
        reporting the slower of the two directions.
      - ``settling`` bench
+
+Review after the first landing
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The main record cost about 80 CPU-minutes a corner with gear integration, so CI cut it off at 30
+       minutes and the main and power rows were unmet although the converter worked at tt.
+     - Blocks the main and power rows in CI
+     - Integration method, solver and tolerances chosen a bench by its result (design notes, Simulation
+       speed). The transistor run's calibration waits 8 cycles, since start-up settles within 6. The
+       settling and start-up records shortened to 10 and 18 cycles.
+     - Each bench's CPU time and the CI wall time in the README
+   * - F2
+     - At ss_cold the sampling network lagged the input by 131 ps and a step landing +0.37 ns after the
+       edge left 0.456 Vref.
+     - Blocks the aperture row at ss_cold
+     - Local inverters inside stage 1 drive the top-plate switches.
+     - ``aperture`` at every corner
+   * - F3
+     - Mismatch sample 15 read 0.4001 Vref at tt.
+     - Blocks ``aperture_mismatch``
+     - F2's fix. The comparator and op-amp A offsets have not been checked against their 10 mV and
+       6 mV budgets over the samples.
+     - ``aperture_mismatch`` over 20 samples (0.312 to 0.365 Vref in 18 samples before the fix of F12)
+   * - F4
+     - Op-amp A shared the ``opamp`` cell with op-amps B and C, so it could not be drawn and extracted
+       alone.
+     - Blocks the extracted op-amp rows
+     - ``opamp_a`` is a cell of its own, placed by stage 1, with its own configuration.
+     - ``opamp_a.toml``, pending as ``opamp_a_layout`` while its extracted margin misses at ss_cold
+   * - F5
+     - The d_cosim wrapper sat in ``rtl/adc_logic.sv`` and stopped Yosys's reader.
+     - Blocks the flow
+     - The wrapper is in ``bench/adc_logic_cosim.sv``; ``rtl/`` holds only the synthesisable logic.
+     - The flow bench, pending as ``flow_routing``
+   * - F6
+     - Input noise read 0.388 mV at ss_hot against 0.4, with op-amp A at 0.248 mV.
+     - Costs margin
+     - After F10's correction the total reads 0.294 mV at ss_hot, 26 % under the row, so op-amp A is
+       left as it is until the extracted figure is known.
+     - ``noise`` at every corner; extracted once stage 1 is joined (pending ``extracted_rows``)
+   * - F7
+     - The plan kept the main bench's 30-minute limit with a 36-minute record.
+     - Blocks the main rows
+     - ``minutes = 60`` for main.
+     - CI run
+   * - F8
+     - Reversed plates on one unit leave the same capacitor between the same nets, so an LVS that
+       treats a MIM's terminals alike would pass the layout fault.
+     - Blocks the layout fault
+     - Checked on the patched copy; the planted slip follows what LVS sees.
+     - Pending ``fault_unit_capacitor_reversed``
+   * - F9
+     - The plan said both that kind models runs no extraction and that its rows run on extracted
+       netlists.
+     - Minor
+     - Kind models extracts a cell with a layout key for simulation and judges no DRC or LVS there.
+     - Rows labelled extracted, once the layout keys are in ``adc.toml``
+   * - F10
+     - The sampling term read 0.2415 mV where kT/C gives 0.144 mV, because it read the top plates.
+     - Costs margin, misleads F6
+     - The estimate reads the voltage across the capacitors and must read 2kT/C for a lone switch
+       within 5 %.
+     - ``noise`` bench at every run (``lone_switch_mv`` against ``lone_switch_ktc_mv``)
+   * - F11
+     - The dither reached no summed sample, and forced samples reached ``code`` after ``cal_done``.
+     - Minor, a product flaw
+     - To be built with the model and the logic bench.
+     - Pending ``flash_threshold_dither``, ``logic_bench``
+   * - F12
+     - A record with ``en`` low for 30 ns during calibration stopped with 'timestep too small' at
+       6.18 µs.
+     - Blocks a row at random
+     - A stop of the same kind, at a clock edge with the cause unrecorded, met the main record at
+       ff_cold and two aperture samples in CI while KLU solved the matrix. KLU could not recover from a
+       rejected step where Sparse goes on, so no bench uses it (design notes, Simulation speed). The
+       stop in the review came without KLU, so its cause is still open. The record with ``en``
+       dropped is kept as ``make en-drop`` and has not been run to its end yet.
+     - ``make en-drop`` (not yet run); every transistor row in CI

@@ -20,39 +20,74 @@ ibias, en --> bias --> every op-amp and preamp, threshold ladder, top-plate bias
 
 ## Results
 
-Figures are from transistor-level simulation of the schematics (no block is drawn yet, so rows that the
-specification labels extracted are judged on the schematic). The four corners are tt (1.2 V, 27 °C),
-ss_hot (1.14 V, 100 °C), ss_cold (1.14 V, 0 °C) and ff_cold (1.26 V, 0 °C). Unless a row says otherwise,
-its figures come from the run of `.ci/run` on a clean clone of commit b8fb736 (the CI run of record).
+Figures come from transistor-level simulation. The four corners are tt (1.2 V, 27 °C), ss_hot
+(1.14 V, 100 °C), ss_cold (1.14 V, 0 °C) and ff_cold (1.26 V, 0 °C). Stage 1 and op-amp A are drawn
+(doc/stage1_layout.png, 225.4 × 94.9 µm, 0.0214 mm² with op-amp A), DRC clean and LVS matched, and
+their own configurations (`signoff/stage1.toml`, `signoff/opamp_a.toml`) simulate the extraction. The
+converter's configuration (`signoff/adc.toml`) still simulates the schematic of stage 1, because the
+aperture bench on the extracted stage 1 misses at ss_cold (see below), so its rows labelled extracted
+are judged on the schematic and say so.
 
-| row | limit | figure | label | status | time a run |
+Runs named below:
+
+| run | what |
+|---|---|
+| CI-1 | `.ci/run` on a clean clone of commit 9024278, every bench of `signoff/adc.toml` with KLU in the main and aperture benches |
+| sim | `signoff sim CONFIG BENCH --corner C` on the working tree at the commit named |
+| crossed | the runs that `make crossed` lists, called one by one at commit c99cdf3 (doc/crossed_corners.rst) |
+
+| row | limit | figure | label | run | status |
 |---|---|---|---|---|---|
-| main_typical: peak code error, 64-sample sine at -1 dBFS after calibration, tt | ≤ 1.5 LSB | 0.60 LSB (rms 0.29 LSB, W1 = 64.00) from `make main-long`, commit fe59dd4 | schematic | met outside CI; in CI the run stops at its 30 minutes | 77 min |
-| main: the same at every corner | ≤ 1.5 LSB | not measured; the corners beyond tt have not been run outside CI | schematic | pending | |
-| power: converting, tt, every supply and reference | ≤ 6.5 mW | 1.75 mW from `make main-long`, commit fe59dd4 | schematic | met outside CI | (main bench) |
-| aperture: stage-1 residue for a 2 ns edge landing within 1 ns | ≤ 0.4 Vref | tt 0.374, ss_hot 0.387, ss_cold 0.456, ff_cold 0.358 | schematic | missed at ss_cold | 14 to 17 min |
-| aperture_mismatch: the same over 20 fixed-seed samples at tt | ≤ 0.4 Vref | 0.372 to 0.395 in 19 samples, 0.4001 in sample 15 | schematic | missed | 10 to 14 min |
-| noise: input-referred, 100 °C, estimate from `.noise` | ≤ 0.4 mV rms | tt 0.372, ss_hot 0.388, ss_cold 0.388, ff_cold 0.367 | schematic | met (stretch 0.3 missed) | under 1 min |
-| opamp_gain: op-amp A DC gain at β = 0.5 | ≥ 50 dB | 67.7 to 73.0 | schematic | met | about 1 min (with the next two) |
-| opamp_phase_margin: op-amp A, worse of its two uses | ≥ 60° | 73.1 to 82.1 | schematic | met | |
-| backend_phase_margin: op-amps B and C in their four uses | ≥ 60° | 63.4 (ff_cold) to 76.5 | schematic | met | |
-| settling: -Vref then +Vref on successive samples, to 0.25 LSB | ≤ 17 ns | tt 10.7, ss_hot 13.6, ss_cold 14.3, ff_cold 9.6 | schematic | met | 11 to 12 min |
-| startup: cycles from `en` until every op-amp and bias has settled | ≤ 16 cycles | 6 at every corner (op-amp A slowest) | schematic | met | 19 to 20 min |
-| model_sndr, model_calibration, agreement | | the behavioural model is not built yet | model | pending | |
-| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | the logic's bench row and its flow script are not built yet | | pending | |
+| main_typical: peak code error of the 64-sample sine at -1 dBFS after calibration, tt | ≤ 1.5 LSB | 0.714 (rms 0.270, W1 = 64.00) | schematic | CI-1 | met |
+| main: the same at every corner | ≤ 1.5 LSB | ss_hot 0.512, ss_cold 0.576; ff_cold stopped at 2.42 µs with a time step too small (with KLU) | schematic | CI-1 | met at three corners; ff_cold rerun without KLU in the final CI |
+| power: converting, tt, every supply and reference | ≤ 6.5 mW | 1.760 | schematic | CI-1 | met |
+| aperture: stage-1 residue for a 2 ns edge landing within 1 ns | ≤ 0.4 Vref | tt 0.311, ss_hot 0.323, ss_cold 0.347, ff_cold 0.345 | schematic | CI-1 | met |
+| aperture on the extracted stage 1 | ≤ 0.4 Vref | ss_cold 0.4651 | extracted | sim, sweeps/extracted.toml | missed, pending |
+| aperture_mismatch: the same over 20 fixed-seed samples at tt | ≤ 0.4 Vref | 0.312 to 0.365 in 18 samples; samples 13 and 14 stopped with a time step too small (with KLU) | schematic | CI-1 | met in 18 samples; 13 and 14 rerun without KLU in the final CI |
+| noise: input-referred, 100 °C, estimate from `.noise` | ≤ 0.4 mV rms | tt 0.301, ss_hot 0.294, ss_cold 0.294, ff_cold 0.313 | schematic | CI-1 | met (stretch 0.3 met at ss_hot and ss_cold only) |
+| opamp_gain: op-amp A DC gain at β = 0.5 | ≥ 50 dB | tt 70.9, ss_hot 67.7, ss_cold 70.8, ff_cold 73.0 | schematic | CI-1 (ss_cold: sim, c99cdf3) | met |
+| opamp_phase_margin: op-amp A, worse of its two uses | ≥ 60° | tt 78.3, ss_hot 82.1, ss_cold 83.3, ff_cold 73.1 | schematic | CI-1 (ss_cold: sim, c99cdf3) | met |
+| opamp_phase_margin in `opamp_a.toml`: op-amp A alone | ≥ 60° | tt 76.1, ss_hot 80.7, ss_cold 82.2, ff_cold 69.5 | extracted | sim and `signoff run signoff/opamp_a.toml` at c99cdf3 | met |
+| backend_phase_margin: op-amps B and C in their four uses | ≥ 60° | tt 69.9, ss_hot 76.5, ss_cold 73.3, ff_cold 63.4 | schematic | CI-1 (ss_cold: sim, c99cdf3) | met |
+| settling: -Vref then +Vref on successive samples, to 0.25 LSB | ≤ 17 ns | tt 10.58, ss_hot 13.65, ss_cold 14.32, ff_cold 9.71 | schematic | CI-1 | met |
+| settling in `stage1.toml`: extracted stage 1 with op-amp A | ≤ 17 ns | tt 12.48, ss_cold 15.39 | extracted | sim at c99cdf3 | met |
+| startup: cycles from `en` until every op-amp and bias has settled | ≤ 16 cycles | 6 at every corner | schematic | CI-1 | met |
+| model_sndr, model_calibration, agreement | | the behavioural model is not built yet | model | | pending |
+| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | the logic's bench and its flow script are not built yet | | | pending |
 
-Run times are wall times in the run of record, where up to nine simulations shared the 8 cores.
-Commit fe59dd4 differs from b8fb736 in its blocks only by instance names and comments in the clock
-generator and the back-end stage. The settling figures come from the run of record's waveforms, read again with the settling bench's analysis
-as committed after that run (the run of record stopped on an index error at the end of its record).
-The logic itself passes its own testbench in pytest (`tests/logic/tb_adc_logic.sv`: calibration with
-unequal capacitor halves, a ramp after calibration, reset and a sub-cycle `en` pulse).
+The main bench runs trapezoidal integration with `chgtol=1e-13` and `rshunt=1e12`, which the
+converter's hour in CI needs. Against a record with the default charge tolerance at tt (0.576 LSB peak, 0.280 LSB rms,
+1.759 mW, 76 minutes) it changes 6 of the 64 codes by one code each (doc/design_notes.rst,
+Simulation speed). The logic passes its own testbench in pytest (`tests/logic/tb_adc_logic.sv`:
+calibration with unequal capacitor halves, a ramp after calibration, reset and a sub-cycle `en`
+pulse).
 
 ![sine at tt](doc/sine_tt.png)
 
-CI wall time: 89 minutes for the run of record (74 for the spec check, 14 for the planted fault) on this machine's 8 cores, against an aim of 30 minutes. The kit's PSP model costs
-20 to 40 µs of CPU for each transistor and Newton iteration here, and the 24 aperture runs dominate CI
-(doc/design_notes.rst, Simulation speed).
+### Time
+
+CPU minutes a run, measured among eight busy processes (about half the speed of a lone process on
+this machine):
+
+| bench | CPU minutes a run | runs in CI |
+|---|---|---|
+| main | about 30 (40 to 48 minutes of wall time) | 4 corners |
+| aperture | 10 alone, 12 to 18 among busy processes | 4 corners, 20 samples, 4 for the planted fault |
+| settling (adc.toml, stage1.toml) | 5.5 to 6 (schematic), 8.7 (extracted) | 4 corners each |
+| startup | 3 to 5 | 4 corners |
+| noise, stability | under 1 | 4 corners each |
+
+In CI-1 the check of `signoff/adc.toml` took 73 minutes of wall time on 8 cores, while up to six other
+simulations ran beside it, and its planted fault was stopped after 6 minutes. The whole CI, with
+`stage1.toml` and `opamp_a.toml` and the fault, is therefore expected near 90 minutes, against an aim
+of 30 and a budget of 60. The 24 aperture runs and the four main records dominate it.
+
+### Crossed corners
+
+Each block's shortest bench ran once at six crossings of the specification's ranges beyond the four
+locked corners (doc/crossed_corners.rst, `make crossed`). Every row was met except two cases at ss,
+1.26 V, 0 °C: the aperture bench reads 0.4033 Vref, and the start-up bench stops in the supply ramp
+with a time step too small. Both are listed in `signoff/pending`.
 
 ## Commands
 
@@ -61,7 +96,9 @@ ngspice, Icarus Verilog and the IHP kit are part of the machine image).
 
 | command | what it does |
 |---|---|
-| `make setup sine` | converts the 64-sample sine on transistors at tt through the main bench (about 90 minutes), prints the peak and rms code error and writes `doc/sine_tt.png` |
+| `make setup sine` | converts the 64-sample sine on transistors at tt through CI's main bench (about 30 to 45 minutes), prints the peak and rms code error and writes `doc/sine_tt.png` |
+| `make en-drop` | the main record with `en` low for 30 ns during calibration, outside CI |
+| `make crossed` | each block's shortest bench at six crossed corners, outside CI |
 | `make setup test` | the project's test command: pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 `signoff` is the project's sign-off tool and must be installed on the machine. Only a last line of
@@ -74,8 +111,10 @@ ngspice, Icarus Verilog and the IHP kit are part of the machine image).
 |---|---|
 | `spice/` | one block a file, hand-written subcircuits, and the top `adc.sp` |
 | `rtl/adc_logic.sv` | capture, alignment, calibration sequencer and correction |
-| `akimbo_pipe/` | measurements (sine fit, residue extraction) and the command benches |
+| `akimbo_pipe/` | measurements (sine fit, residue extraction), the command benches and the decks' post scripts |
+| `bench/` | plain decks (settling, start-up), the supplies and front end that benches include, and the co-simulation wrapper of the logic |
+| `layout/` | the stage-1 layout: one script a part (`opamp_a.py`, `sampler.py`, `decision.py`), joined by `stage1.py` (`make layout`), and `picture.py` for the PNG (`make picture`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, the logic testbench and the planted faults |
 | `sweeps/` | configurations for runs too long for CI, used by make targets |
-| `doc/` | design notes, the design review and the plots |
+| `doc/` | design notes, the design review, the crossed corners and the plots |
