@@ -10,21 +10,6 @@ UNIT_FF = 1.5
 BETA = 0.5
 LOW_HZ = 20e3
 
-# op-amp a fed by the bench with the bias bank's 10 ua and top-plate bias
-BENCH_FEED = """\
-vavdd avdd 0 {vdd}
-vrefp refp 0 0.8
-vrefn refn 0 0.4
-vvcm vcm 0 0.6
-iib_a avdd ib_a 10u
-vvtop vtop 0 0.3
-vpa pa 0 {pa}
-vpab pab 0 {pab}
-vpb pb 0 {pb}
-vpbb pbb 0 {pbb}
-"""
-
-
 @dataclass
 class Use:
     name: str
@@ -113,18 +98,12 @@ def side_um(capacitance_ff):
     return math.sqrt(capacitance_ff / UNIT_FF)
 
 
-def bench_feed(vdd, phase):
-    levels = {"pa": vdd, "pab": 0, "pb": 0, "pbb": vdd} if phase == "a" else \
-             {"pa": 0, "pab": vdd, "pb": vdd, "pbb": 0}
-    return BENCH_FEED.format(vdd=vdd, **levels)
-
-
-def run_use(env, use, sampling_ff):
+def run_use(env, use, sampling_ff, bank):
     inputs = "sum_p sum_n idle_p idle_n" if use.phase == "a" else "idle_p idle_n sum_p sum_n"
     deck = env["dir"] / f"{use.name}.sp"
     deck.write_text(DECK.format(
         name=use.name, header=env["header"], netlist=env["netlist"], inputs=inputs,
-        opamp_bias=env["feed"](env["vdd"], use.phase),
+        opamp_bias=sources.opamp_bias(env["vdd"], use.phase, bank),
         amplifier="opamp_a" if use.name.startswith("a_") else f"opamp scale={use.scale}",
         feedback_side=side_um(use.feedback_ff), sampling_side=side_um(sampling_ff),
         load_side=side_um(use.load_ff), low=LOW_HZ))
@@ -137,7 +116,7 @@ def run_use(env, use, sampling_ff):
     return values
 
 
-def measure(env, use):
+def measure(env, use, bank):
     """Trim Cs until the feedback factor at the loop's crossover is 0.5, then read the loop.
 
     The op-amp's input capacitance grows at low frequency, where the fold nodes see the first stage's
@@ -145,7 +124,7 @@ def measure(env, use):
     is the loop gain over the feedback factor both taken at the low frequency."""
     sampling_ff = use.feedback_ff
     for _ in range(4):
-        values = run_use(env, use, sampling_ff)
+        values = run_use(env, use, sampling_ff, bank)
         beta = values["beta_crossover"]
         if abs(beta - BETA) < 0.003:
             break
@@ -167,9 +146,8 @@ def measure(env, use):
     }
 
 
-def report(env, uses, feed):
-    env["feed"] = feed
-    results = {use.name: measure(env, use) for use in uses}
+def report(env, uses, bank):
+    results = {use.name: measure(env, use, bank) for use in uses}
     for name, result in results.items():
         for key, value in result.items():
             print(f"{name}_{key} = {value:.3f}")
@@ -185,5 +163,4 @@ if __name__ == "__main__":
     # --opamp-a: op-amp a alone and fed by the bench, for its own drawn cell
     alone = "--opamp-a" in sys.argv[1:]
     chosen = [use for use in USES if use.name.startswith("a_")] if alone else USES
-    feed = bench_feed if alone else sources.opamp_bias
-    sys.exit(ngspice.run_bench("stability", lambda env: report(env, chosen, feed)))
+    sys.exit(ngspice.run_bench("stability", lambda env: report(env, chosen, not alone)))
