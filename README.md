@@ -39,7 +39,7 @@ Runs named below:
 | row | limit | figure | label | run | status |
 |---|---|---|---|---|---|
 | main_typical: peak code error of the 64-sample sine at -1 dBFS after calibration, tt | ≤ 1.5 LSB | 0.714 (rms 0.270, W1 = 64.00) | schematic | CI-1 | met |
-| main: the same at every corner | ≤ 1.5 LSB | ss_hot 0.512, ss_cold 0.576; ff_cold stopped at 2.42 µs with a time step too small (with KLU) | schematic | CI-1 | met at three corners; ff_cold rerun without KLU in the final CI |
+| main: the same at every corner | ≤ 1.5 LSB | ss_hot 0.512, ss_cold 0.576; at ff_cold ngspice stops at a clock edge with a time step too small (2.42 µs with KLU in CI-1, 4.06 µs with the present options in a run outside CI) | schematic | CI-1 | missed at ff_cold, no figure, pending |
 | power: converting, tt, every supply and reference | ≤ 6.5 mW | 1.760 | schematic | CI-1 | met |
 | aperture: stage-1 residue for a 2 ns edge landing within 1 ns | ≤ 0.4 Vref | tt 0.311, ss_hot 0.323, ss_cold 0.347, ff_cold 0.345 | schematic | CI-1 | met |
 | aperture on the extracted stage 1 | ≤ 0.4 Vref | ss_cold 0.4651 | extracted | sim, sweeps/extracted.toml | missed, pending |
