@@ -53,7 +53,7 @@ First review
        op-amp reads 49 dB, and the stage-2 use is judged at the wrong β.
      - Blocks the op-amp rows
      - Cs trimmed in each use so that β is exactly 0.5 with the real load. DC gain reported as T(0)/β.
-     - ``stability`` bench at every corner, on the schematic op-amp until op-amp A is drawn (see C2)
+     - ``stability`` bench at every corner; op-amp A extracted alone in ``opamp_a.toml`` (see C2)
    * - R6
      - The comparator allowance left out op-amp A's offset and the skew between the top-plate switch and
        the latch strobe, which sum to 74 to 81 mV against 60.
@@ -73,7 +73,8 @@ First review
      - Blocks the layout fault and the drawn core
      - ``signoff/stage1.toml`` of kind analog with one row on stage 1, and a layout key on stage 1 in
        ``signoff/adc.toml``.
-     - Pending: ``stage1_layout``, ``fault_unit_capacitor_reversed``
+     - ``stage1.toml`` (DRC, LVS, extraction, settling) and its layout fault; the layout key in
+       ``adc.toml`` is pending as ``extracted_rows``
    * - R9
      - A sub-cycle ``en`` pulse powers the bias down but a two-flop synchroniser misses it, so the
        calibration goes on averaging during the restart.
@@ -108,7 +109,7 @@ Second review
      - Blocks the extracted op-amp rows
      - Op-amp A to be drawn as its own subcell with its own layout key, and the stability bench built on
        that extracted op-amp with the trimmed capacitors outside it.
-     - Pending: ``opamp_a_layout``; ``stability`` bench on the schematic op-amp until then
+     - ``opamp_a.toml``: the stability bench on the extracted op-amp A alone, Cs trimmed outside it
    * - C3
      - With 0.4 mV of noise against a 3.125 mV code, averaging cannot resolve W1's fractional bits, and a
        true W1 of 63.3 is stored as 63.75, costing about 1 dB of SNDR.
@@ -161,7 +162,7 @@ Review after the first landing
        alone.
      - Blocks the extracted op-amp rows
      - ``opamp_a`` is a cell of its own, placed by stage 1, with its own configuration.
-     - ``opamp_a.toml``, pending as ``opamp_a_layout`` while its extracted margin misses at ss_cold
+     - ``opamp_a.toml`` at every corner (69.5 to 85 degrees on the extraction)
    * - F5
      - The d_cosim wrapper sat in ``rtl/adc_logic.sv`` and stopped Yosys's reader.
      - Blocks the flow
@@ -182,8 +183,10 @@ Review after the first landing
      - Reversed plates on one unit leave the same capacitor between the same nets, so an LVS that
        treats a MIM's terminals alike would pass the layout fault.
      - Blocks the layout fault
-     - Checked on the patched copy; the planted slip follows what LVS sees.
-     - Pending ``fault_unit_capacitor_reversed``
+     - LVS tells a MIM's plates apart (checked on netgen's netlist), but reversing one unit's plates
+       would mean moving its neighbours in this array, so the planted slip lands one unit's top plate
+       on the other summing line.
+     - The layout fault in ``stage1.toml``, caught by ``lvs``
    * - F9
      - The plan said both that kind models runs no extraction and that its rows run on extracted
        netlists.
