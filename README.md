@@ -32,26 +32,27 @@ Runs named below:
 
 | run | what |
 |---|---|
-| CI-1 | `.ci/run` on a clean clone of commit 9024278, every bench of `signoff/adc.toml` with KLU in the main and aperture benches |
+| CI-2 | `.ci/run` on a clean clone of commit 96653bb, the benches as they stand |
+| CI-1 | `.ci/run` on a clean clone of commit 9024278, with KLU in the main and aperture benches |
 | sim | `signoff sim CONFIG BENCH --corner C` on the working tree at the commit named |
 | crossed | the runs that `make crossed` lists, called one by one at commit c99cdf3 (doc/crossed_corners.rst) |
 
 | row | limit | figure | label | run | status |
 |---|---|---|---|---|---|
-| main_typical: peak code error of the 64-sample sine at -1 dBFS after calibration, tt | ≤ 1.5 LSB | 0.714 (rms 0.270, W1 = 64.00) | schematic | CI-1 | met |
-| main: the same at every corner | ≤ 1.5 LSB | ss_hot 0.512, ss_cold 0.576; at ff_cold ngspice stops at a clock edge with a time step too small (2.42 µs with KLU in CI-1, 4.06 µs with the present options in a run outside CI) | schematic | CI-1 | missed at ff_cold, no figure, pending |
-| power: converting, tt, every supply and reference | ≤ 6.5 mW | 1.760 | schematic | CI-1 | met |
-| aperture: stage-1 residue for a 2 ns edge landing within 1 ns | ≤ 0.4 Vref | tt 0.311, ss_hot 0.323, ss_cold 0.347, ff_cold 0.345 | schematic | CI-1 | met |
+| main_typical: peak code error of the 64-sample sine at -1 dBFS after calibration, tt | ≤ 1.5 LSB | 0.714 (rms 0.270, W1 = 64.00) | schematic | CI-2 | met |
+| main: the same at every corner | ≤ 1.5 LSB | ss_hot 0.512, ss_cold 0.576; at ff_cold ngspice stops at a clock edge with a time step too small (4.06 µs; 2.42 µs with KLU in CI-1) | schematic | CI-2 | no figure at ff_cold, pending |
+| power: converting, tt, every supply and reference | ≤ 6.5 mW | 1.760 | schematic | CI-2 | met |
+| aperture: stage-1 residue for a 2 ns edge landing within 1 ns | ≤ 0.4 Vref | tt 0.311, ss_hot 0.323, ss_cold 0.347, ff_cold 0.345 | schematic | CI-2 | met |
 | aperture on the extracted stage 1 | ≤ 0.4 Vref | ss_cold 0.4651 | extracted | sim, sweeps/extracted.toml | missed, pending |
-| aperture_mismatch: the same over 20 fixed-seed samples at tt | ≤ 0.4 Vref | 0.312 to 0.365 in 18 samples; samples 13 and 14 stopped with a time step too small (with KLU) | schematic | CI-1 | met in 18 samples; 13 and 14 rerun without KLU in the final CI |
-| noise: input-referred, 100 °C, estimate from `.noise` | ≤ 0.4 mV rms | tt 0.301, ss_hot 0.294, ss_cold 0.294, ff_cold 0.313 | schematic | CI-1 | met (stretch 0.3 met at ss_hot and ss_cold only) |
-| opamp_gain: op-amp A DC gain at β = 0.5 | ≥ 50 dB | tt 70.9, ss_hot 67.7, ss_cold 70.8, ff_cold 73.0 | schematic | CI-1 (ss_cold: sim, c99cdf3) | met |
-| opamp_phase_margin: op-amp A, worse of its two uses | ≥ 60° | tt 78.3, ss_hot 82.1, ss_cold 83.3, ff_cold 73.1 | schematic | CI-1 (ss_cold: sim, c99cdf3) | met |
-| opamp_phase_margin in `opamp_a.toml`: op-amp A alone | ≥ 60° | tt 76.1, ss_hot 80.7, ss_cold 82.2, ff_cold 69.5 | extracted | sim and `signoff run signoff/opamp_a.toml` at c99cdf3 | met |
-| backend_phase_margin: op-amps B and C in their four uses | ≥ 60° | tt 69.9, ss_hot 76.5, ss_cold 73.3, ff_cold 63.4 | schematic | CI-1 (ss_cold: sim, c99cdf3) | met |
-| settling: -Vref then +Vref on successive samples, to 0.25 LSB | ≤ 17 ns | tt 10.58, ss_hot 13.65, ss_cold 14.32, ff_cold 9.71 | schematic | CI-1 | met |
-| settling in `stage1.toml`: extracted stage 1 with op-amp A | ≤ 17 ns | tt 12.48, ss_cold 15.39 | extracted | sim at c99cdf3 | met |
-| startup: cycles from `en` until every op-amp and bias has settled | ≤ 16 cycles | 6 at every corner | schematic | CI-1 | met |
+| aperture_mismatch: the same over 20 fixed-seed samples at tt | ≤ 0.4 Vref | 0.312 to 0.365 in 19 samples; sample 14 stops at a clock edge (0.98 µs) with a time step too small at `refp` | schematic | CI-2 | no figure for sample 14, pending |
+| noise: input-referred, 100 °C, estimate from `.noise` | ≤ 0.4 mV rms | tt 0.301, ss_hot 0.294, ss_cold 0.294, ff_cold 0.313 | schematic | CI-2 | met (stretch 0.3 met at ss_hot and ss_cold only) |
+| opamp_gain: op-amp A DC gain at β = 0.5 | ≥ 50 dB | tt 70.9, ss_hot 67.7, ss_cold 70.8, ff_cold 73.0 | schematic | CI-2 | met |
+| opamp_phase_margin: op-amp A, worse of its two uses | ≥ 60° | tt 78.3, ss_hot 82.1, ss_cold 83.3, ff_cold 73.1 | schematic | CI-2 | met |
+| opamp_phase_margin in `opamp_a.toml`: op-amp A alone | ≥ 60° | tt 76.1, ss_hot 80.7, ss_cold 82.2, ff_cold 69.5 | extracted | CI-2 (`SIGNOFF PASS opamp_a`) | met |
+| backend_phase_margin: op-amps B and C in their four uses | ≥ 60° | tt 69.9, ss_hot 76.5, ss_cold 73.3, ff_cold 63.4 | schematic | CI-2 | met |
+| settling: -Vref then +Vref on successive samples, to 0.25 LSB | ≤ 17 ns | tt 10.58, ss_hot 13.65, ss_cold 14.32, ff_cold 9.71 | schematic | CI-2 | met |
+| settling in `stage1.toml`: extracted stage 1 with op-amp A | ≤ 17 ns | tt 12.48, ss_hot 15.54, ss_cold 15.39, ff_cold 11.14 | extracted stage 1; clock generator, bias and stage 2 schematic | CI-2 | figures under the limit, but signoff judges the row on the schematic while the bench runs undrawn cells beside stage 1, pending |
+| startup: cycles from `en` until every op-amp and bias has settled | ≤ 16 cycles | 6 at every corner | schematic | CI-2 | met |
 | model_sndr, model_calibration, agreement | | the behavioural model is not built yet | model | | pending |
 | logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | the logic's bench and its flow script are not built yet | | | pending |
 
@@ -66,21 +67,22 @@ pulse).
 
 ### Time
 
-CPU minutes a run, measured among eight busy processes (about half the speed of a lone process on
-this machine):
+Wall minutes of each run in CI-2, one single-threaded ngspice process a core with eight running at
+once. CPU time was not recorded apart; the main record's process waits on its co-simulated logic
+for about a quarter of its wall time.
 
-| bench | CPU minutes a run | runs in CI |
+| bench | minutes a run | runs in CI |
 |---|---|---|
-| main | about 30 (40 to 48 minutes of wall time) | 4 corners |
-| aperture | 10 alone, 12 to 18 among busy processes | 4 corners, 20 samples, 4 for the planted fault |
-| settling (adc.toml, stage1.toml) | 5.5 to 6 (schematic), 8.7 (extracted) | 4 corners each |
+| main | 30 to 32 (ff_cold stops at 27) | 4 corners |
+| aperture | 10 to 12 | 4 corners, 20 samples, 4 for the planted fault |
+| settling (adc.toml, stage1.toml) | about 6 (schematic), 9 (extracted) | 4 corners each |
 | startup | 3 to 5 | 4 corners |
 | noise, stability | under 1 | 4 corners each |
 
-In CI-1 the check of `signoff/adc.toml` took 73 minutes of wall time on 8 cores, while up to six other
-simulations ran beside it, and its planted fault was stopped after 6 minutes. The whole CI, with
-`stage1.toml` and `opamp_a.toml` and the fault, is therefore expected near 90 minutes, against an aim
-of 30 and a budget of 60. The 24 aperture runs and the four main records dominate it.
+In CI-2 the check of `signoff/adc.toml` took 59 minutes of wall time on 8 cores and its planted fault
+18 more, then `opamp_a.toml` about 1 and `stage1.toml` about 12, so the whole CI took about 90
+minutes, against an aim of 30 and a budget of 60 (another CI run shared the cores during the last
+half hour). The 24 aperture runs and the four main records dominate it.
 
 ### Crossed corners
 
