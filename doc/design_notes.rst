@@ -231,3 +231,11 @@ Time step too small at a clock edge
    trapezoidal integration with KLU and ``chgtol=1e-13``, with which the four locked corners ran
    through in CI, while two crossed corners still stop (doc/crossed_corners.rst).
 
+
+Stage 1's settling row judged on the schematic
+   ``signoff/stage1.toml`` runs the converter's settling deck, which places the clock generator, the
+   bias bank and stage 2 beside the extracted stage 1. Those cells are not drawn, so signoff judges the
+   row on the schematic and fails it although every corner settles under 17 ns (11.1 to 15.5 ns in
+   CI). The row's own wording asks for clocks, bias, references and the stage-2 load from the bench,
+   so the deck of this configuration must drive stage 1 from bench sources and load it with stage 2's
+   input network instead. Until then the row stands in ``signoff/pending``.
