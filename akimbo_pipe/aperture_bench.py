@@ -18,7 +18,7 @@ FINE_NS = 0.05
 REACH_NS = 1.0
 RAMP_NS = 2.5
 SETTLE_CYCLES = 3
-# the reach is planned 5 ps inside, so the measured landing never falls just outside it
+# the reach is planned 5 ps inside, so a landing seldom falls outside it
 INSIDE_NS = 0.005
 DRIFT_NS = 0.025
 # the differential input crosses +-Vref/4 0.31 ns either side of its 50 % point at 0.32 V/ns

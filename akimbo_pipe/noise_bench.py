@@ -84,11 +84,10 @@ print onoise_total
 """
 
 
-def integrated(env, name, text):
+def integrated(env, name, text, expect=("onoise_total",)):
     deck = env["dir"] / f"{name}.sp"
     deck.write_text(text)
-    values = ngspice.run(deck, env["dir"] / f"{name}.log", expect=["onoise_total"])
-    return values["onoise_total"], values.get("capacitance_side")
+    return ngspice.run(deck, env["dir"] / f"{name}.log", expect=list(expect))
 
 
 def sampling_path(env, name, capacitance_ff, switch_um, source_ohm, top_differential_um=0.0,
@@ -102,18 +101,18 @@ def sampling_path(env, name, capacitance_ff, switch_um, source_ohm, top_differen
         top = ["vtie_p top_p vtop 0", "vtie_n top_n vtop 0"]
     if top_differential_um:
         top.append(f"xtop_differential top_p topgate top_n 0 sg13_lv_nmos w={top_differential_um}u l=0.13u")
-    return integrated(env, name, SAMPLING.format(
+    values = integrated(env, name, SAMPLING.format(
         name=name, header=env["header"], netlist=env["netlist"], vdd=env["vdd"],
         gate=0.6 + env["vdd"], source_ohm=source_ohm, switch=switch_um, side=side,
         top_switches="\n".join(top), band=BAND))
+    return values["onoise_total"], values.get("capacitance_side")
 
 
 def amplifier_noise(env):
     """Op-amp a in closed loop; a hold that misses the common-mode node leaves the output far from vcm."""
-    deck = env["dir"] / "opamp_a.sp"
-    deck.write_text(AMPLIFIER.format(header=env["header"], netlist=env["netlist"],
-                                     opamp_bias=sources.opamp_bias(env["vdd"], "a"), band=BAND))
-    values = ngspice.run(deck, env["dir"] / "opamp_a.log", expect=["onoise_total", "output_common_mode"])
+    values = integrated(env, "opamp_a", AMPLIFIER.format(
+        header=env["header"], netlist=env["netlist"], opamp_bias=sources.opamp_bias(env["vdd"], "a"),
+        band=BAND), expect=("onoise_total", "output_common_mode"))
     if abs(values["output_common_mode"] - 0.6) > 0.05:
         raise ngspice.BenchError(f"op-amp a output common mode {values['output_common_mode']:.3f} V, "
                                  "so the bench's common-mode hold does not reach the op-amp")
