@@ -141,8 +141,8 @@ def en_points(vdd):
 def conversion_window_ns():
     """From the first sine code to the last, from the cycle counts of the logic after en last rose."""
     last_rise = EN_DROP_NS[1] if EN_DROP_NS else EN_RISE_NS
-    done_rise = last_rise + PERIOD_NS * (2 + CAL_WAIT + 4 * (FLUSH + 2 ** CAL_LOG2) + 1)
-    start = done_rise + PERIOD_NS * 6
+    done_rise = last_rise + PERIOD_NS * (2 + CAL_WAIT + 4 * (FLUSH + 2 ** CAL_LOG2) + FLUSH + 1)
+    start = done_rise
     return start, start + PERIOD_NS * SAMPLES
 
 

@@ -16,7 +16,8 @@ module adc_logic #(
     output logic       cal_short,
     output logic       force_en,
     output logic       force_sel,
-    output logic       force_pol
+    output logic       force_pol,
+    output logic [1:0] cal_dither
 );
 
     localparam int SAMPLES = 1 << CAL_LOG2;
@@ -111,7 +112,7 @@ module adc_logic #(
     assign backend = backend_sum[6:0];
 
     // calibration sequencer
-    typedef enum logic [1:0] {WAIT, MEASURE, DONE} cal_state_t;
+    typedef enum logic [1:0] {WAIT, MEASURE, FLUSH, DONE} cal_state_t;
 
     cal_state_t state;
     logic [15:0] cycle;
@@ -155,13 +156,18 @@ module adc_logic #(
                         cycle <= '0;
                         level <= level + 1'b1;
                         if (level == 2'd3) begin
-                            state <= DONE;
+                            state <= FLUSH;
                             force_en <= 1'b0;
                             cal_short <= 1'b0;
                         end
                     end else begin
                         cycle <= cycle + 1'b1;
                     end
+                end
+                // forced samples still in the pipeline must leave before cal_done
+                FLUSH: begin
+                    if (cycle == 16'(CAL_FLUSH - 1)) state <= DONE;
+                    else cycle <= cycle + 1'b1;
                 end
                 DONE: begin
                     if (!cal_done) begin
@@ -172,6 +178,30 @@ module adc_logic #(
                 default: state <= WAIT;
             endcase
         end
+    end
+
+    // flash dither, offsets -3, -1, +1 and +3 vref/16 in equal shares of each level's sum.
+    // A flash decision reaches the sum DITHER_LEAD rises after the rise that sets its
+    // offset, so the offset is chosen by the sample that will be summed then.
+    localparam int DITHER_LEAD = 3;
+
+    logic [15:0] dither_cycle;
+    logic [15:0] dither_sample;
+
+    assign dither_cycle = cycle + 16'(DITHER_LEAD);
+    assign dither_sample = dither_cycle - 16'(CAL_FLUSH);
+
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) cal_dither <= 2'd0;
+        else if (!run || state != MEASURE || dither_cycle < 16'(CAL_FLUSH)
+                 || dither_cycle >= 16'(LEVEL_CYCLES))
+            cal_dither <= 2'd0;
+        else if (CAL_LOG2 >= 2)
+            cal_dither <= dither_sample[1:0];
+        else if (CAL_LOG2 == 1)
+            cal_dither <= {~dither_sample[0], dither_sample[0]};
+        else
+            cal_dither <= 2'd0;
     end
 
     // w1 in quarters: sum / 2^(CAL_LOG2+1) with two fractional bits, rounded half up

@@ -13,6 +13,7 @@ module tb_adc_logic;
     logic [3:1] flash = '0;
     logic [7:0] code;
     logic cal_done, cal_short, force_en, force_sel, force_pol;
+    logic [1:0] cal_dither;
 
     adc_logic #(.CAL_LOG2(CAL_LOG2)) dut (.*);
 
