@@ -28,9 +28,19 @@ build/logic/tb_adc_logic: rtl/adc_logic.sv tests/logic/tb_adc_logic.sv
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, so that the drawn cells fill the cores that the
+# converter's fault runs leave idle; each log is printed whole once all have ended
 signoff: layout
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config >build/logs/$$name.log 2>&1; echo $$? >build/logs/$$name.status ) & \
+	done; \
+	wait; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
