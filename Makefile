@@ -1,14 +1,12 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest signoff sine en-drop crossed logic layout picture clean
+.PHONY: setup test pytest signoff sine en-drop crossed layout picture clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-
-logic: build/logic/tb_adc_logic
 
 # stage 1 draws its three parts (op-amp a, sampler, decision) and joins them
 layout: build/layout/stage1.gds
@@ -20,10 +18,6 @@ build/layout/stage1.gds: $(wildcard layout/*.py)
 # doc/stage1_layout.png, committed, is written by this target
 picture: build/layout/stage1.gds
 	$(KLAYOUT) -r layout/picture.py
-
-build/logic/tb_adc_logic: rtl/adc_logic.sv tests/logic/tb_adc_logic.sv
-	mkdir -p build/logic
-	iverilog -g2012 -o $@ $^
 
 pytest:
 	$(PYTHON) -m pytest -q tests

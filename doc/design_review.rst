@@ -32,7 +32,7 @@ First review
        level, so W1 reads near 36 instead of 64.
      - Blocks the main rows and the model
      - Latency of 5 rises, flush of 6 cycles, N = 1 in the transistor run (32 cycles).
-     - ``tests/logic/tb_adc_logic.sv`` (distinct B at each level, W1 within one code); ``main`` prints
+     - ``logic`` bench (distinct B at each level, first summed sample of each level, stored W1); ``main`` prints
        each level's mean and spread from the samples the logic accumulated, and W1 as the logic holds
        it and as computed from those samples
    * - R3
@@ -41,7 +41,7 @@ First review
      - Blocks the model SNDR, costs main margin
      - Flash thresholds at -3Vref/4, -Vref/4 and +Vref/4 so the forced levels sit mid-code. W1 kept with
        two fractional bits and ``round(W1 d1)`` taken half away from zero.
-     - ``main`` bench; ``model_sndr`` when the model lands (pending)
+     - ``main`` bench; ``model`` bench (``model_sndr`` at every corner)
    * - R4
      - A model that repeats the noiseless calibration moves W1 by one code at a third of the corners and
        fails the agreement row.
@@ -80,7 +80,8 @@ First review
        calibration goes on averaging during the restart.
      - Minor
      - ``en`` low and ``rst_n`` low clear the sequencer asynchronously, released synchronously.
-     - ``tests/logic/tb_adc_logic.sv`` (a 10 ns ``en`` pulse clears ``cal_done`` and calibration repeats)
+     - ``logic`` bench (a sub-cycle ``en`` pulse, and ``en`` and ``rst_n`` each dropped during calibration,
+       clear the sequencer and calibration repeats to the same count and W1)
 
 Second review
 -------------

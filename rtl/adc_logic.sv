@@ -164,17 +164,17 @@ module adc_logic #(
                         cycle <= cycle + 1'b1;
                     end
                 end
-                // forced samples still in the pipeline must leave before cal_done
+                // forced samples leave the pipeline before cal_done, and w1 is stored a rise
+                // ahead of it, so the first flagged code is corrected with the new weight
                 FLUSH: begin
-                    if (cycle == 16'(CAL_FLUSH - 1)) state <= DONE;
-                    else cycle <= cycle + 1'b1;
-                end
-                DONE: begin
-                    if (!cal_done) begin
+                    if (cycle == 16'(CAL_FLUSH - 1)) begin
+                        state <= DONE;
                         w1_q <= 16'(weight_quarters(sum));
-                        cal_done <= 1'b1;
+                    end else begin
+                        cycle <= cycle + 1'b1;
                     end
                 end
+                DONE: cal_done <= 1'b1;
                 default: state <= WAIT;
             endcase
         end
