@@ -53,7 +53,7 @@ rinn inn_source inn 100
 
 xadc inp inn refp refn vcm ibias clk en
 + dh1 dh2 dh3 dh4 dh5 dh6 dl1 dl2 dl3 dl4 dl5 dl6 f1 f2 f3
-+ cal_short_logic fen_logic fsel_logic fpol_logic
++ cal_short_logic fen_logic fsel_logic fpol_logic dither_logic0 dither_logic1
 + {code_logic}
 + {code_nodes} cal_done
 + cal_done_logic
@@ -66,9 +66,9 @@ xadc inp inn refp refn vcm ibias clk en
 abridge_in [clk rst_n en dh1 dh2 dh3 dh4 dh5 dh6 dl1 dl2 dl3 dl4 dl5 dl6 f1 f2 f3]
 + [dclk drst den ddh1 ddh2 ddh3 ddh4 ddh5 ddh6 ddl1 ddl2 ddl3 ddl4 ddl5 ddl6 df1 df2 df3] to_logic
 alogic [df3 df2 df1 ddl6 ddl5 ddl4 ddl3 ddl2 ddl1 ddh6 ddh5 ddh4 ddh3 ddh2 ddh1 den drst dclk]
-+ [{w1_digital_msb} dfpol dfsel dfen dshort ddone {code_digital_msb}] logic
-abridge_out [{code_digital} ddone dshort dfen dfsel dfpol]
-+ [{code_logic} cal_done_logic cal_short_logic fen_logic fsel_logic fpol_logic] to_pins
++ [{w1_digital_msb} ddither1 ddither0 dfpol dfsel dfen dshort ddone {code_digital_msb}] logic
+abridge_out [{code_digital} ddone dshort dfen dfsel dfpol ddither0 ddither1]
++ [{code_logic} cal_done_logic cal_short_logic fen_logic fsel_logic fpol_logic dither_logic0 dither_logic1] to_pins
 abridge_w1 [{w1_digital}] [{w1_nodes}] to_pins
 
 .control

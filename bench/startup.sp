@@ -11,7 +11,7 @@ vlow low 0 0
 
 xadc inp inn refp refn vcm ibias clk en
 + dh1 dh2 dh3 dh4 dh5 dh6 dl1 dl2 dl3 dl4 dl5 dl6 f1 f2 f3
-+ low low low low low low low low low low low low
++ low low low low low low low low low low low low low low
 + code0 code1 code2 code3 code4 code5 code6 code7 cal_done
 + low
 + avdd 0 dvdd 0 adc

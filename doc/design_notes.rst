@@ -78,6 +78,22 @@ Flash kickback
    Three latches on one 100 ohm source shift the -3Vref/4 threshold by more than 5 mV. This is left
    open, because it is small once referred to the converter's input.
 
+Flash dither on the bias ladder
+   Tapping the bias cell's ladder for the dither offsets would have changed the bias cell's ports,
+   which the aperture, noise and stability benches instantiate. The flash has a ladder of its own
+   (rppd units of about 1.2 kΩ, taps at odd multiples of 12.5 mV above ``refn``), switched off by
+   ``force_en`` so that it draws 20 µA from the references only during calibration. Each threshold
+   input moves by half the offset and its partner by the other half, so the threshold common mode
+   stays where the latch's gain to its threshold was set.
+
+Kickback on the switched threshold inputs
+   With 100 fF at each threshold input, 2.4 kΩ ladder units and 1 to 2 µm switches, every strobe
+   pulled the threshold common mode down by about 12 mV, against 3 to 6 mV on the decoupled bias
+   ladder nodes, because the switches cut the inputs off from that decoupling. The hold capacitors
+   are now 200 fF and the ladder units and switch resistance were halved. The kick is 5.1 to 5.6 mV
+   with ``force_en`` low, and every offset settles to 0.1 mV within 17.4 ns of a ``cal_dither`` step
+   at ss_cold (14.3 ns at tt), inside the 20 ns before the flash strobe.
+
 Stage 1
 -------
 

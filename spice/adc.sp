@@ -1,7 +1,7 @@
 * akimbo-pipe converter, analog top with its logic interface
 .subckt adc inp inn refp refn vcm ibias clk en
 + dh1 dh2 dh3 dh4 dh5 dh6 dl1 dl2 dl3 dl4 dl5 dl6 f1 f2 f3
-+ cal_short_logic fen_logic fsel_logic fpol_logic
++ cal_short_logic fen_logic fsel_logic fpol_logic dither_logic0 dither_logic1
 + code_logic0 code_logic1 code_logic2 code_logic3 code_logic4 code_logic5 code_logic6 code_logic7
 + code0 code1 code2 code3 code4 code5 code6 code7 cal_done
 + cal_done_logic
@@ -30,6 +30,14 @@ xfp_n1 fpol_b fpol_logic dvss dvss sg13_lv_nmos w=0.5u l=0.13u
 xfp_p1 fpol_b fpol_logic dvdd dvdd sg13_lv_pmos w=1u l=0.13u
 xfp_n2 fpol fpol_b dvss dvss sg13_lv_nmos w=0.5u l=0.13u
 xfp_p2 fpol fpol_b dvdd dvdd sg13_lv_pmos w=1u l=0.13u
+xdt0_n1 dither_b0 dither_logic0 dvss dvss sg13_lv_nmos w=0.5u l=0.13u
+xdt0_p1 dither_b0 dither_logic0 dvdd dvdd sg13_lv_pmos w=1u l=0.13u
+xdt0_n2 dither0 dither_b0 dvss dvss sg13_lv_nmos w=0.5u l=0.13u
+xdt0_p2 dither0 dither_b0 dvdd dvdd sg13_lv_pmos w=1u l=0.13u
+xdt1_n1 dither_b1 dither_logic1 dvss dvss sg13_lv_nmos w=0.5u l=0.13u
+xdt1_p1 dither_b1 dither_logic1 dvdd dvdd sg13_lv_pmos w=1u l=0.13u
+xdt1_n2 dither1 dither_b1 dvss dvss sg13_lv_nmos w=0.5u l=0.13u
+xdt1_p2 dither1 dither_b1 dvdd dvdd sg13_lv_pmos w=1u l=0.13u
 
 * output buffers
 xc0_n1 code_b0 code_logic0 dvss dvss sg13_lv_nmos w=0.5u l=0.13u
@@ -86,6 +94,11 @@ cw_p2e p2e avss 30f
 cw_sto sto avss 20f
 cw_ste ste avss 20f
 
+* calibration lines to the flash, estimated
+cw_fen fen avss 20f
+cw_dither0 dither0 avss 20f
+cw_dither1 dither1 avss 20f
+
 * stage 1 holds op-amp a, shared with stage 2
 xstage1 inp inn vcm refp refn vtop vtp vtn sum2p sum2n out1p out1n p1 p1b p1e p1eb tp1 st1 p2 p2b
 + cal_short fen fsel fpol ib_a ib_p1 ib_p2 dh1 dl1 avdd avss stage1
@@ -106,7 +119,7 @@ xstage5 out3p out3n sum5p sum5n out5p out5n p1 p1b p1e p1eb p2 p2b sto refp refn
 xstage6 out5p out5n sum6p sum6n out5p out5n p2 p2b p2e p2eb p1 p1b ste refp refn vcm vtop vtp vtn
 + dh6 dl6 avdd avss stage unit=8.165u
 
-* flash resolves stage 6 at the end of phi1
-xflash out5p out5n vtp vtn vt3p vt3n sto f1 f2 f3 avdd avss flash2
+* flash resolves stage 6 at the end of phi1, dithered during calibration
+xflash out5p out5n vtp vtn vt3p vt3n refp refn fen dither0 dither1 sto f1 f2 f3 avdd avss flash2
 
 .ends
