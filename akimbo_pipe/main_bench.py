@@ -3,13 +3,14 @@
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, sources
+from . import model_bench, ngspice, sources
 from .residue import crossings
-from .sinefit import fit_sine
+from .sinefit import SineFit, fit_sine
 from .waveform import read_wrdata, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,6 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = sources.PERIOD_NS
 SAMPLES = 64
 CYCLES = 29
+PHASE_DEGREES = 17.0
+# a code is read at the clock fall five periods after the stage-1 sampling edge
+LATENCY_PERIODS = 5
 CAL_LOG2 = 1
 # the start-up row shows the analog part settled within 6 cycles of en, so the transistor run waits 8
 CAL_WAIT = 8
@@ -112,7 +116,7 @@ def write_deck(env, folder: Path):
         header=env["header"], netlist=env["netlist"], root=ROOT, vdd=vdd, half_vdd=vdd / 2,
         ramp=sources.RAMP_NS,
         en_points=en_points(vdd), dbfs=AMPLITUDE_DBFS, cycles=CYCLES,
-        samples=SAMPLES, half_amplitude=amplitude / 2, frequency=frequency, phase=17.0,
+        samples=SAMPLES, half_amplitude=amplitude / 2, frequency=frequency, phase=PHASE_DEGREES,
         code_logic=code_logic, code_nodes=" ".join(CODE_NODES),
         code_digital=" ".join(f"dcode{bit}" for bit in range(8)),
         code_digital_msb=" ".join(f"dcode{bit}" for bit in reversed(range(8))),
@@ -193,6 +197,8 @@ def analyse(folder: Path, env, measured):
                header="codes of the 64-sample sine, written by the main bench")
     fit = fit_sine(codes, CYCLES / SAMPLES)
 
+    agreement = model_agreement(env, folder, instants, fit, w1)
+
     power_mw = sum(measured[f"p_{name}"] for name in SUPPLIES) * 1e3
     print(f"peak_error_lsb = {fit.peak_error:.4f}")
     print(f"rms_error_lsb = {fit.rms_error:.4f}")
@@ -203,8 +209,42 @@ def analyse(folder: Path, env, measured):
         print(f"cal_{name}_mean = {values.mean():.2f}")
         print(f"cal_{name}_spread = {values.max() - values.min():d}")
     print(f"sine_amplitude_lsb = {fit.amplitude:.3f}")
+    print(f"agreement_rms_lsb = {agreement.rms:.4f}")
+    print(f"model_peak_error_lsb = {agreement.model_fit.peak_error:.4f}")
+    print(f"sampling_delay_ns = {agreement.delay_ns:.3f}")
     for name in SUPPLIES:
         print(f"power_{name}_uw = {measured[f'p_{name}'] * 1e6:.3f}")
+
+
+@dataclass
+class Agreement:
+    rms: float
+    model_fit: SineFit
+    delay_ns: float
+
+
+def model_agreement(env, folder: Path, read_instants, fit, w1):
+    """The model on the same sine samples with the weight that the transistors computed.
+
+    The model samples at the transistors' effective sampling instant, which lies after the clock
+    fall by the top-plate drive's delay less the sampling network's lag. It is taken from the phase of
+    the transistor record's best-fit sine, so both quantise the same input values."""
+    amplitude = VREF * 10 ** (AMPLITUDE_DBFS / 20)
+    omega = 2 * np.pi * CYCLES / SAMPLES / PERIOD_NS
+    nominal = np.asarray(read_instants) - LATENCY_PERIODS * PERIOD_NS
+    expected_phase = omega * nominal[0] + np.radians(PHASE_DEGREES) - np.pi / 2
+    delay_ns = float(np.angle(np.exp(1j * (fit.phase - expected_phase)))) / omega
+    # a sample slip would show as a delay of a whole period modulo the sine's
+    if abs(delay_ns) > 2.0:
+        raise ngspice.BenchError(f"the sine codes lie {delay_ns:+.2f} ns from their sampling edges")
+    sampled = nominal + delay_ns
+    volts = amplitude * np.sin(omega * sampled + np.radians(PHASE_DEGREES))
+    codes = model_bench.model_codes(env, sampled, volts, w1, folder / "model")
+    np.savetxt(folder / "model_codes.txt", codes, fmt="%d",
+               header="codes of the model on the main sine, written by the main bench")
+    model_fit = fit_sine(codes, CYCLES / SAMPLES)
+    rms = float(np.sqrt(np.mean((fit.residual - model_fit.residual) ** 2)))
+    return Agreement(rms, model_fit, delay_ns)
 
 
 def measure(env):
