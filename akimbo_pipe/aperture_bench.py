@@ -29,6 +29,10 @@ CLOCK_FALL_NS = sources.CLOCK_FALL_NS
 # no klu, because it could not recover from a failed step in the supply ramp with the extracted
 # stage 1 at ss_cold, where sparse takes the same points and goes on
 OPTIONS = "method=gear reltol=1e-3"
+# a transient that stops with a time step too small is run once more with a 1 pA/V shunt on every
+# node, which moves the time grid; such stops hit one run in about twenty at a clock edge, with no
+# device found at fault (doc/design_notes.rst)
+RERUN_OPTIONS = OPTIONS + " rshunt=1e12"
 
 DECK = """\
 * akimbo-pipe aperture bench
@@ -90,11 +94,24 @@ def pwl(points):
     return " ".join(ordered)
 
 
-def write_deck(env, folder, name, inp, inn, stop_ns):
+def write_deck(env, folder, name, inp, inn, stop_ns, options=OPTIONS):
     deck = folder / name
-    deck.write_text(DECK.format(header=env["header"], netlist=env["netlist"], root=ROOT, options=OPTIONS,
+    deck.write_text(DECK.format(header=env["header"], netlist=env["netlist"], root=ROOT, options=options,
                                 input=sources.differential_input(pwl(inp), pwl(inn)), stop=stop_ns))
     return deck
+
+
+def transient(env, folder, name, inp, inn, stop_ns):
+    """One transient, rerun once with RERUN_OPTIONS if it stops; returns the number of reruns."""
+    deck = write_deck(env, folder, name, inp, inn, stop_ns)
+    try:
+        ngspice.run(deck, folder / (deck.stem + ".log"))
+        return 0
+    except ngspice.TimestepStop as stop:
+        print(f"{stop}; rerun with {RERUN_OPTIONS}", file=sys.stderr)
+    deck = write_deck(env, folder, name, inp, inn, stop_ns, RERUN_OPTIONS)
+    ngspice.run(deck, folder / (deck.stem + "_rerun.log"))
+    return 1
 
 
 def edge_offset(env, folder):
@@ -103,15 +120,14 @@ def edge_offset(env, folder):
     The supplies ramp up during the first period, where tp1 can fall early, so only the later
     edges count."""
     inp, inn = [(0.0, 0.6)], [(0.0, 0.6)]
-    deck = write_deck(env, folder, "edge.sp", inp, inn, CLOCK_FALL_NS + 3 * PERIOD_NS)
-    ngspice.run(deck, folder / "edge.log")
+    reruns = transient(env, folder, "edge.sp", inp, inn, CLOCK_FALL_NS + 3 * PERIOD_NS)
     columns = read_wrdata(folder / "aperture.txt", NAMES)
     falls = crossings(columns["time"] * 1e9, columns["tp1"], env["vdd"] / 2, rising=False)
     falls = falls[falls > CLOCK_FALL_NS + PERIOD_NS / 2]
     if falls.size < 2:
         raise ngspice.BenchError("tp1 does not fall once a period")
     clock_falls = CLOCK_FALL_NS + np.arange(0, 4) * PERIOD_NS
-    return float(np.median([fall - clock_falls[clock_falls < fall][-1] for fall in falls]))
+    return float(np.median([fall - clock_falls[clock_falls < fall][-1] for fall in falls])), reruns
 
 
 def analyse(env, folder, plan, offset):
@@ -154,11 +170,11 @@ def analyse(env, folder, plan, offset):
 
 def measure(env):
     folder = env["dir"]
-    offset = edge_offset(env, folder)
+    offset, reruns = edge_offset(env, folder)
     plan, inp, inn, stop_ns = schedule(offset)
-    deck = write_deck(env, folder, "aperture.sp", inp, inn, stop_ns)
-    ngspice.run(deck, folder / "ngspice.log")
+    reruns += transient(env, folder, "aperture.sp", inp, inn, stop_ns)
     analyse(env, folder, plan, offset)
+    print(f"reruns = {reruns}")
 
 
 if __name__ == "__main__":

@@ -14,6 +14,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class TimestepStop(BenchError):
+    """ngspice gave up with a time step too small."""
+
+
 def bench_environment():
     """The corner and files that signoff hands a command bench."""
     missing = [key for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
@@ -75,7 +79,8 @@ def run(deck: Path, log: Path, expect=()):
     for marker in FATAL:
         if marker in text:
             line = next(l for l in text.splitlines() if marker in l)
-            raise BenchError(f"ngspice: {line.strip()} ({log})")
+            error = TimestepStop if "imestep too small" in line else BenchError
+            raise error(f"ngspice: {line.strip()} ({log})")
     values = measures(text)
     missing = [name for name in expect if name not in values]
     if missing:
