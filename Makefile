@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest signoff sine en-drop crossed layout picture clean
+.PHONY: setup test pytest signoff sine aperture-plot model-sweep en-drop crossed layout picture clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -40,9 +40,22 @@ signoff: layout
 
 test: pytest signoff
 
+# doc/sine_tt.png, committed, is written by this target
 sine:
 	signoff sim signoff/adc.toml main --corner tt --out build/sine
 	$(PYTHON) -m akimbo_pipe.plot_sine build/sine/spec/main/tt/sine_codes.txt doc/sine_tt.png
+
+# doc/aperture_corners.png, committed, is written by this target from the aperture runs that
+# signoff run signoff/adc.toml leaves; give another folder as APERTURE_RUNS=...
+APERTURE_RUNS ?= build/signoff/adc/spec/aperture
+APERTURE_LABEL ?= schematic
+aperture-plot:
+	$(PYTHON) -m akimbo_pipe.plot_aperture $(APERTURE_RUNS) doc/aperture_corners.png --label $(APERTURE_LABEL)
+
+# doc/model_sndr.png, committed, is written by this target
+model-sweep:
+	signoff sim sweeps/model_sweep.toml model_sweep --corner tt --out build/model_sweep
+	$(PYTHON) -m akimbo_pipe.plot_model_sweep build/model_sweep/spec/model_sweep/tt/model_sweep.csv doc/model_sndr.png
 
 en-drop:
 	signoff sim sweeps/en_drop.toml main --corner tt --samples 0 --out build/en_drop

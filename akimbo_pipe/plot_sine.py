@@ -18,7 +18,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("codes", help="sine_codes.txt written by the main bench")
     parser.add_argument("png")
-    parser.add_argument("--title", default="64-sample sine at -1 dBFS, transistors, tt")
+    parser.add_argument("--title", default="64-sample sine at -1 dBFS, schematic, tt")
     arguments = parser.parse_args()
 
     codes = read_codes(arguments.codes)
