@@ -2,12 +2,11 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
-from .ngspice import BenchError
+from .ngspice import BenchError, cpu_seconds
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = "model/adc_model.sv"
@@ -159,8 +158,7 @@ def measure():
     print(f"failures = {failures}")
     print(f"reset_checks = {reset[1]}")
     print(f"reset_unknowns = {reset[0]}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 def main():

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -40,10 +41,18 @@ def run_bench(name, body):
         env = bench_environment()
         write_spiceinit(env["dir"])
         body(env)
+        print(f"cpu_s = {cpu_seconds():.1f}")
     except (BenchError, ValueError, IndexError, OSError, subprocess.CalledProcessError) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def cpu_seconds():
+    """CPU time of this bench and of every simulator it ran, user and system."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def write_spiceinit(folder: Path):

@@ -237,16 +237,26 @@ Sampling noise read on the top plates
    input-referred total 0.294 mV at ss_hot, against 0.388 mV before.
 
 Time step too small at a clock edge
-   Records stopped with 'timestep too small' exactly at the start of a clock rise: the main record at
-   2.42 µs at ff_cold with KLU and at tt without it, and start-up records at 0.22, 0.26 and 0.46 µs at
-   various corners, the start-up ones naming ``refp``, which carries 10 pF of decoupling. Whether a
-   record stopped, and where, changed with options that should not matter (KLU, ``rshunt``,
-   ``abstol``, the integration method), so no device was found at fault and the cause is still open.
-   The main bench adds ``rshunt=1e12`` (1 pA per volt on every node, under 0.1 mV on any held node
-   over a phase), with which the records at all four corners ran through. The start-up deck keeps
-   trapezoidal integration with KLU and ``chgtol=1e-13``, with which the four locked corners ran
-   through in CI, while two crossed corners still stop (doc/crossed_corners.rst).
+   Records stopped with 'timestep too small' exactly at a clock edge or in the supply ramp, naming
+   ``refp``: the main record at ff_cold (4.06 µs), aperture mismatch sample 14 (0.98 µs), start-up at
+   two crossed corners (44 ns and 421 ns). Each stop repeats exactly when its deck is rerun, so they
+   were studied on the saved decks of CI-2 and of the crossed corners.
 
+   At the stop the last accepted point lies on the breakpoint of a clock edge, or (in the ramp) one
+   step has carried several latches through their whole regeneration, and every smaller step is then
+   refused down to 2.5e-21 s. Raising ``itl4`` to 40 changed nothing (the same points, the same 1313
+   iterations at the last point), so the steps are refused by the truncation test and not by Newton's
+   iteration limit. Replacing the 10 pF decoupling MIMs (with the kit's 55 mΩ in series) by ideal
+   capacitors, adding ``rshunt=1e12``, ``abstol=1e-9``, ``vntol=1e-5`` or ``chgtol=1e-13``, or
+   trapezoidal integration each let aperture sample 14 run to its end, while ``gmin=1e-10`` did not.
+   A 7 Ω rsil resistor in series with each decoupling MIM did not remove the start-up stop at
+   ss_cold_high. Dropping ``chgtol=1e-13`` removed that start-up stop but not the one at fs_hot_low,
+   which then stopped at 140 ns. Every option that removes one stop moves the time grid, so no device
+   or node has been found at fault, and the cause is still open.
+
+   The aperture bench therefore reruns a transient that stops this way once with ``rshunt=1e12``
+   (1 pA a volt on every node), which moves the grid, and prints the number of reruns. The main
+   record cannot be rerun inside its hour.
 
 Stage 1's settling row judged on the schematic
    ``signoff/stage1.toml`` runs the converter's settling deck, which places the clock generator, the

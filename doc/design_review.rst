@@ -115,9 +115,10 @@ Second review
      - With 0.4 mV of noise against a 3.125 mV code, averaging cannot resolve W1's fractional bits, and a
        true W1 of 63.3 is stored as 63.75, costing about 1 dB of SNDR.
      - Costs the model SNDR row
-     - To be built with the model: the flash thresholds stepped through four offsets Vref/8 apart during
-       each calibration sum, and a model case with W1 near 63.3.
-     - Pending: ``flash_threshold_dither``, ``model``
+     - The flash thresholds step through four offsets Vref/8 apart during each calibration sum, from a
+       switched ladder of the flash's own, scheduled by the summed sample.
+     - ``model`` bench: a stage 1 whose true W1 is 63.30 stores 63.25 with the dither and 63.00 without
+       it (``w1_case_*`` figures); ``logic`` bench (a quarter of each level's samples at each offset)
    * - C4
      - Op-amp A is never reset, so a -Vref then +Vref input asks stage 1 to move 0.8 V, while a settling
        test started from balance moves only 0.4 V.
@@ -168,7 +169,7 @@ Review after the first landing
      - The d_cosim wrapper sat in ``rtl/adc_logic.sv`` and stopped Yosys's reader.
      - Blocks the flow
      - The wrapper is in ``bench/adc_logic_cosim.sv``; ``rtl/`` holds only the synthesisable logic.
-     - The flow bench, pending as ``flow_routing``
+     - ``flow`` bench (Yosys reads ``rtl/adc_logic.sv`` alone)
    * - F6
      - Input noise read 0.388 mV at ss_hot against 0.4, with op-amp A at 0.248 mV.
      - Costs margin
@@ -203,8 +204,10 @@ Review after the first landing
    * - F11
      - The dither reached no summed sample, and forced samples reached ``code`` after ``cal_done``.
      - Minor, a product flaw
-     - To be built with the model and the logic bench.
-     - Pending ``flash_threshold_dither``, ``logic_bench``
+     - ``cal_dither`` set three rises ahead of the sample it dithers, and a final flush of 6 cycles, with
+       W1 stored a rise ahead of ``cal_done``.
+     - ``logic`` bench (dither shares, no code after ``cal_done`` from a forced sample, first flagged
+       code corrected with the stored W1); ``model`` bench (``cal_cycles``)
    * - F12
      - A record with ``en`` low for 30 ns during calibration stopped with 'timestep too small' at
        6.18 µs.
