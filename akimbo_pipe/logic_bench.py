@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import model_bench
 from .ngspice import BenchError, cpu_seconds
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,7 +29,6 @@ CASES = ["cal_cycles", "level_codes", "first_sample", "stored_w1", "dither_share
 # distinct codes, and their sum is 4 % above cf, so that the stored weight (about 66) differs from
 # the nominal 64 and every corrected code shows which weight it used.
 PARAMETERS = {
-    "vref_v": 0.4,
     "stage1_cs_a_ff": 136.0,
     "stage1_cs_b_ff": 124.0,
     "stage2_cs_ff": 125.0,
@@ -42,18 +42,10 @@ PARAMETERS = {
     **{f"stage{k}_input_ff": 72.0 for k in range(3, 7)},
     **{f"stage{k}_gain_db": 56.0 for k in range(1, 7)},
     **{f"stage{k}_tau_ns": 2.0 for k in range(1, 7)},
-    "amplify_ns": 18.0,
-    "cap_sigma_pct_um": 1.0,
-    "cap_density_ff_um2": 1.5,
     "offset_upper_v": 0.0,
     "offset_lower_v": 0.0,
     "offset_flash_v": 0.0,
-    "stage1_offset_sigma_v": 0.010 / 3,
-    "latch_offset_sigma_v": 0.010,
-    "noise_rms_v": 0.4e-3,
-    "mismatch_seed": 1,
-    "offset_seed": 2,
-    "noise_seed": 3,
+    **model_bench.FIXED,
 }
 
 FAILURE_LINES_SHOWN = 40
