@@ -259,9 +259,13 @@ Time step too small at a clock edge
    record cannot be rerun inside its hour.
 
 Stage 1's settling row judged on the schematic
-   ``signoff/stage1.toml`` runs the converter's settling deck, which places the clock generator, the
-   bias bank and stage 2 beside the extracted stage 1. Those cells are not drawn, so signoff judges the
-   row on the schematic and fails it although every corner settles under 17 ns (11.1 to 15.5 ns in
-   CI). The row's own wording asks for clocks, bias, references and the stage-2 load from the bench,
-   so the deck of this configuration must drive stage 1 from bench sources and load it with stage 2's
-   input network instead. Until then the row stands in ``signoff/pending``.
+   ``signoff/stage1.toml`` ran the converter's settling deck, which places the undrawn clock
+   generator, bias bank and stage 2 beside the extracted stage 1, so signoff judged the row on the
+   schematic. Its own deck, ``bench/stage1_settling.sp``, now drives stage 1 from bench sources alone:
+   phases with the edges and delays that the clock generator gives in the whole converter at each
+   corner, through 50 Ω, the bias bank's currents into the consumers' diodes, the bank's reference
+   ladder and decoupling, and stage 2's capacitors, switches and sub-DAC written out at
+   ``unit=9.13u``. It reads 12.55 ns at tt on the extraction against 10.73 ns on the schematic
+   (10.58 ns in the converter's settling bench). The extraction adds about 80 fF of wiring on each
+   summing node and 90 fF on each output and Cf bottom plate, which lowers the feedback factor and
+   loads op-amp A; that cause is read from the extracted capacitances, not simulated apart.
