@@ -126,3 +126,8 @@ Start-up with other solver options
    corners run through in CI, so both crossings stay failed and are listed in ``signoff/pending``
    (``crossed_startup_ss_cold_high``, ``crossed_startup_fs_hot_low``). The aperture miss at
    ss_cold_high is listed there as ``crossed_aperture_ss_cold_high``.
+
+   Rerun at commit c47385d, the two stops repeat to the step (44.3 ns at ss_cold_high, 420.6 ns at
+   fs_hot_low). The saved decks without ``chgtol=1e-13`` ran through at ss_cold_high but stopped at
+   140 ns at fs_hot_low, and a 7 Ω rsil resistor in series with each 10 pF decoupling MIM moved the
+   ss_cold_high stop to 24.2 ns, so neither is a cure.

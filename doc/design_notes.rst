@@ -254,6 +254,10 @@ Time step too small at a clock edge
    which then stopped at 140 ns. Every option that removes one stop moves the time grid, so no device
    or node has been found at fault, and the cause is still open.
 
+   The saved main deck at ff_cold ran past 4.06 µs with a maximum step of 0.5 ns (to its end) and with
+   ``chgtol=3e-14`` (stopped by hand at 4.1 µs), and the main record with the flash dither in the
+   circuit ran through at ff_cold with the bench's own options, again because the grid moved.
+
    The aperture bench therefore reruns a transient that stops this way once with ``rshunt=1e12``
    (1 pA a volt on every node), which moves the grid, and prints the number of reruns. The main
    record cannot be rerun inside its hour.

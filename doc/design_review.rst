@@ -212,9 +212,10 @@ Review after the first landing
      - A record with ``en`` low for 30 ns during calibration stopped with 'timestep too small' at
        6.18 µs.
      - Blocks a row at random
-     - A stop of the same kind, at a clock edge with the cause unrecorded, met the main record at
-       ff_cold and two aperture samples in CI while KLU solved the matrix. KLU could not recover from a
-       rejected step where Sparse goes on, so no bench uses it (design notes, Simulation speed). The
-       stop in the review came without KLU, so its cause is still open. The record with ``en``
-       dropped is kept as ``make en-drop`` and has not been run to its end yet.
-     - ``make en-drop`` (not yet run); every transistor row in CI
+     - The stops repeat exactly on a saved deck, so four were studied there (main at ff_cold, aperture
+       sample 14, start-up at two crossed corners). Each follows a clock-edge breakpoint or a step that
+       carried latches through their regeneration, and every option that removes one moves the time
+       grid, so no device was found at fault (design notes, Time step too small at a clock edge). The
+       aperture bench reruns a stopped transient once with ``rshunt=1e12`` and prints ``reruns``.
+     - ``make en-drop``; every transistor row in CI; the main record at ff_cold with a 0.5 ns maximum
+       step or ``chgtol=3e-14`` ran past the stop
