@@ -83,13 +83,13 @@ def run(deck: Path, log: Path, expect=()):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode}; see {log}")
     for marker in FATAL:
         if marker in text:
             line = next(l for l in text.splitlines() if marker in l)
             error = TimestepStop if "imestep too small" in line else BenchError
             raise error(f"ngspice: {line.strip()} ({log})")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode}; see {log}")
     values = measures(text)
     missing = [name for name in expect if name not in values]
     if missing:
