@@ -170,8 +170,10 @@ Simulation speed
 
    The settling deck runs gear at ``reltol=1e-4`` over 10 cycles and read 10.58 ns at tt, against
    10.71 ns with ``reltol=1e-5`` over 12 cycles. The start-up deck runs the whole converter for 18
-   cycles with trapezoidal integration, KLU and ``chgtol=1e-13`` and read 6 cycles at every locked corner,
-   as the earlier gear record did.
+   cycles with trapezoidal integration and KLU. With ``chgtol=1e-13`` as well it read 6 cycles at every
+   locked corner until the flash dither was added, after which it stopped with a time step too small
+   at ss_hot (383 ns) and ss_cold (28 ns). With the default charge tolerance it runs through at all
+   four locked corners (saved decks, same circuit).
    Each accepted time point was capped at the print step until every transient bench set its own
    maximum step, because ngspice's default maximum step is the print step.
 
