@@ -1,0 +1,296 @@
+akimbo-pipe datasheet
+=====================
+
+akimbo-pipe is an 8-bit, 25 MS/s pipeline analog-to-digital converter for the IHP SG13G2 process
+(sg13_lv devices). It digitises supply-droop waveforms beside a processor's power grid. Six 1.5-bit
+stages and a 2-bit flash resolve a 0.8 Vpp differential input. The first stage samples the input
+directly, with no sample-and-hold. Auto-zeroed resistive-load preamplifiers ahead of the stage-1
+latches, and top-plate switches driven through local inverters, make the sub-ADC and the MDAC see
+the same input at the sampling edge, and the ±Vref/4 redundancy absorbs what remains. At start-up the
+logic measures the stage-1 weight W1 against the back end, with the flash thresholds dithered, and
+uses it in the correction adder.
+
+.. contents::
+   :local:
+
+Operation
+---------
+
+The converter samples on every fall of ``clk``. A sample reaches ``code`` on the fifth rise of
+``clk`` after it is taken. When ``en`` rises, the bias bank starts, the logic waits 16 cycles, and the
+calibration sequencer forces each half of the stage-1 sampling capacitor to ±Vref/2 with the input
+shorted to ``vcm`` (levels A+, A-, B+ and B-). At each level it flushes 6 cycles and sums 2^7 back-end
+codes, with the flash thresholds stepped through four offsets (-3, -1, +1 and +3 Vref/16) in equal
+shares. W1 is kept with two fractional bits:
+
+   W1 = (ΣA- - ΣA+ + ΣB- - ΣB+) / 2^8
+
+After a last flush of 6 cycles the weight is stored and ``cal_done`` rises, 561 rises of ``clk``
+after ``en`` (558 cycles of the sequencer, two of reset release and one to store W1). Until then the
+output uses W1 = 64. The output is ``B + round(W1 d1) + 64``, clipped to 0 to 255, where B is the
+back-end code and d1 the stage-1 decision, with ``round`` taken half away from zero. ``en`` low or
+``rst_n`` low clears the sequencer at once, and calibration starts again when both are high.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 72
+
+   * - pin
+     - dir
+     - description
+   * - ``inp``, ``inn``
+     - in
+     - differential input, 0.6 V common mode, full scale ±0.4 V differential
+   * - ``refp``, ``refn``, ``vcm``
+     - in
+     - references 0.8 V and 0.4 V and common mode 0.6 V, each with 10 pF of on-chip decoupling
+   * - ``ibias``
+     - in
+     - 20 µA bias current, sunk by a diode-connected NMOS
+   * - ``clk``
+     - in
+     - 25 MHz sample clock, 50 % duty
+   * - ``rst_n``
+     - in
+     - asynchronous reset of the logic, active low
+   * - ``en``
+     - in
+     - enable; low powers the bias down and clears the calibration
+   * - ``code[7:0]``
+     - out
+     - offset-binary output, registered on the rise of ``clk``
+   * - ``cal_done``
+     - out
+     - high once the start-up calibration has finished
+   * - ``avdd``, ``avss``, ``dvdd``, ``dvss``
+     - supply
+     - analog and logic supplies, 1.14 to 1.26 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - supply
+     - 1.2 V (1.14 to 1.26 V)
+   * - temperature
+     - 0 to 100 °C
+   * - Vref (``refp - refn``)
+     - 0.4 V, so one LSB is 3.125 mV at the input
+   * - input source
+     - 100 Ω a pin, edges of 2 ns (10 to 90 %)
+   * - clock source
+     - 50 Ω, 0.2 ns edges
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - sample rate
+     - 25 MS/s, period 40 ns
+   * - sampling edge
+     - the fall of ``clk``, delayed by the top-plate drive (0.48 ns at tt, 0.66 ns at ss_cold)
+   * - latency
+     - 5 rises of ``clk`` from the sampling edge to ``code``
+   * - start-up of the analog part
+     - 6 cycles after ``en`` rises, at every corner
+   * - calibration
+     - 561 cycles from the rise of ``en`` to ``cal_done``
+
+Results
+-------
+
+The rows below are the specification's, with the figure at each corner, its label and the run
+that made it. Transistor figures come from the schematic unless labelled extracted. Model figures take
+their block parameters from schematic simulations at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 34 10 12 10
+
+   * - row
+     - limit
+     - figure (tt, ss_hot, ss_cold, ff_cold)
+     - label
+     - run
+     - status
+   * - main_typical: peak code error of the 64-sample sine at -1 dBFS after calibration, tt
+     - ≤ 1.5 LSB
+     - 0.714 (rms 0.270, W1 = 64.00)
+     - schematic
+     - P1
+     - met
+   * - main: the same at every corner
+     - ≤ 1.5 LSB
+     - 0.714, 0.561, 0.727, 0.768 (W1 = 64.00 at each)
+     - schematic
+     - P1, P2
+     - met
+   * - power: converting, tt, every supply and reference
+     - ≤ 6.5 mW
+     - 1.760 (1.474 at ss_cold, 1.910 at ff_cold)
+     - schematic
+     - P1
+     - met
+   * - aperture: stage-1 residue for a 2 ns edge landing within 1 ns
+     - ≤ 0.4 Vref
+     - 0.311, 0.323, 0.347, 0.345
+     - schematic
+     - P1
+     - met
+   * - aperture_mismatch: the same over 20 fixed-seed samples at tt
+     - ≤ 0.4 Vref
+     - 0.312 to 0.365; sample 14 0.317 after one rerun
+     - schematic
+     - P1, S14
+     - met
+   * - noise: input-referred, 100 °C, estimate from ``.noise``
+     - ≤ 0.4 mV rms
+     - 0.301, 0.294, 0.294, 0.313
+     - schematic
+     - P1
+     - met (stretch 0.3 missed at tt and ff_cold)
+   * - opamp_gain: op-amp A DC gain at a feedback factor of 0.5
+     - ≥ 50 dB
+     - 70.9, 67.7, 70.8, 73.0
+     - schematic
+     - P1
+     - met
+   * - opamp_phase_margin: op-amp A, worse of its two uses
+     - ≥ 60°
+     - 78.3, 82.1, 83.3, 73.1 (schematic); 76.1, 80.7, 82.2, 69.5 (extracted, ``opamp_a.toml``)
+     - schematic, extracted
+     - P1, CI-2
+     - met
+   * - backend_phase_margin: op-amps B and C in their four uses
+     - ≥ 60°
+     - 69.9, 76.5, 73.3, 63.4
+     - schematic
+     - P1
+     - met
+   * - settling: -Vref then +Vref on successive samples, to 0.25 LSB
+     - ≤ 17 ns
+     - 10.58, 13.65, 14.32, 9.71 (schematic); 12.55, 15.57, 15.42, 11.24 (extracted stage 1, ``stage1.toml``)
+     - schematic, extracted
+     - P1, S1
+     - met
+   * - startup: cycles from ``en`` until every op-amp and bias has settled
+     - ≤ 16 cycles
+     - 6 at each corner (CI-2, before the flash dither); runs through at each corner with the flash dither
+     - schematic
+     - CI-2, ST
+     - met in CI-2
+   * - model_sndr: 11.9 MHz at -1 dBFS after calibration, 4096 samples
+     - ≥ 47 dB
+     - 48.16, 48.13, 48.17, 48.16
+     - model
+     - P1
+     - met (stretch 48 met)
+   * - model_calibration: cycles from the rise of ``en`` to ``cal_done``
+     - ≤ 1024 cycles
+     - 561 at each corner
+     - model
+     - P1
+     - met
+   * - agreement: model against transistors, rms of the difference of their code errors
+     - ≤ 0.5 LSB rms
+     - 0.277, 0.365, 0.400, 0.453
+     - model, schematic
+     - P1
+     - met
+   * - logic_bench: failures of the self-checking bench around the model
+     - 0
+     - 0 of 23,323 checks
+     - model
+     - P1
+     - met
+   * - logic_reset: unknown outputs after reset in Icarus
+     - 0
+     - 0 of 1,405 checks
+     - model
+     - P1
+     - met
+   * - flow_routing, flow_setup, flow_hold: the logic through the stock OpenROAD flow, slow and fast, 5 % derate
+     - 0, ≥ 0 ns, ≥ 0 ns
+     - 0 violations, 9.02 ns setup, 0.107 ns hold
+     - extracted (routed logic)
+     - FL
+     - met
+
+Other figures of the same runs: the logic's power from the flow is 0.54 mW (typical Liberty,
+vectorless). In the model bench a stage 1 whose true W1 is 63.30 stores 63.25 with the dither and
+63.00 without it, at every corner. With ``en`` held low from 1480 to 1510 ns during calibration, the
+main record at tt recalibrates to W1 = 64.00 and reads 0.704 LSB peak and 0.243 LSB rms agreement
+(``make en-drop``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - run
+     - what
+   * - P1
+     - ``signoff run signoff/adc.toml`` on a clean clone of commit f051552 (the flash dither, model,
+       logic bench and agreement in, no flow bench yet), with other simulations beside it
+   * - P2
+     - ``signoff sim signoff/adc.toml main`` on a clean clone of commit 126b6d1 (reset and enable
+       synchronisers in the logic); ss_hot, ss_cold and ff_cold gave P1's figures exactly
+   * - S14
+     - the aperture bench on P1's mismatch sample 14 at commit 9aefce4, which stops at 0.98 µs and is
+       rerun once with ``rshunt=1e12``
+   * - S1
+     - ``signoff sim signoff/stage1.toml settling`` at each corner with ``bench/stage1_settling.sp``
+   * - ST
+     - P1's start-up decks with the default charge tolerance (commit 9997d89), each corner to its end
+   * - FL
+     - ``signoff sim signoff/adc.toml flow`` at commit 961f4c0
+   * - CI-2
+     - ``.ci/run`` on a clean clone of commit 96653bb
+
+Plots
+-----
+
+The sine below is the main bench's 64-sample record at -1 dBFS after calibration at tt (schematic),
+folded onto one period with its best-fit sine, and its code error at each sample against the
+±1.5 LSB limit.
+
+.. image:: sine_tt.png
+   :alt: sine and code error at tt
+
+The stage-1 residue at the sampling edge against the landing time of a 2 ns full-scale step, rising
+and falling, is shown at each corner (schematic). Open markers show each residue line carried to
+the next landing where the stage-1 decision changes. Every point stays below the 0.4 Vref limit.
+
+.. image:: aperture_corners.png
+   :alt: residue against landing at each corner
+
+SNDR and SFDR against input frequency come from the behavioural model at tt, with block parameters
+from schematic simulations, calibrated once, 4096 samples at -1 dBFS (``make model-sweep``). SNDR stays
+at 48.2 dB, 0.7 dB below an ideal 8-bit converter. The model has no front-end bandwidth or aperture
+error, so this curve does not predict a loss at high input frequency.
+
+.. image:: model_sndr.png
+   :alt: model SNDR and SFDR against input frequency
+
+Layout
+------
+
+Stage 1 with op-amp A is drawn with the kit's PCells in KLayout (``layout/``, ``make layout``):
+225.4 × 94.9 µm, 0.0214 mm², DRC clean and LVS matched. The sampling capacitors form a common-centroid
+array with a ring of dummies, and the preamp input pairs and op-amp A's input pair are
+common-centroid. The top-plate drive and the latch strobe come from one buffered edge, but their tracks
+inside stage 1 are 88.7 and 136 µm long and not yet matched. The rest of the converter is not drawn
+yet.
+
+.. image:: stage1_layout.png
+   :alt: stage 1 layout

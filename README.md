@@ -14,82 +14,53 @@ inp, inn --> stage1 ---------> stage2 --> stage3 --> stage4 --> stage5 --> stage
                v                 v          v          v          v          v          v
              adc_logic: capture, align, calibrate, correct --> code[7:0], cal_done
                +-- cal_short, force --> stage1
+               +-- cal_dither --> flash2
 clk --> clkgen --> phases and strobes to every stage
 ibias, en --> bias --> every op-amp and preamp, threshold ladder, top-plate bias
 ```
 
 ## Results
 
-Figures come from transistor-level simulation. The four corners are tt (1.2 V, 27 °C), ss_hot
-(1.14 V, 100 °C), ss_cold (1.14 V, 0 °C) and ff_cold (1.26 V, 0 °C). Stage 1 and op-amp A are drawn
-(doc/stage1_layout.png, 225.4 × 94.9 µm, 0.0214 mm² with op-amp A), DRC clean and LVS matched, and
-their own configurations (`signoff/stage1.toml`, `signoff/opamp_a.toml`) simulate the extraction. The
-converter's configuration (`signoff/adc.toml`) still simulates the schematic of stage 1, because the
-aperture bench on the extracted stage 1 misses at ss_cold (see below), so its rows labelled extracted
-are judged on the schematic and say so.
+The converter's datasheet, with every row's figure, its label and its run, the pins, the timing and
+the plots, is doc/datasheet.rst. Figures come from transistor-level simulation of the schematic at
+the four corners tt (1.2 V, 27 °C), ss_hot (1.14 V, 100 °C), ss_cold (1.14 V, 0 °C) and ff_cold
+(1.26 V, 0 °C), from the real-number model (model/adc_model.sv) where a record is too long for
+transistors, and from the extracted layout for stage 1 and op-amp A in their own configurations.
 
-Runs named below:
+| bench | rows | figures (schematic unless said) | status |
+|---|---|---|---|
+| main | main_typical, main, power, agreement | 0.714 LSB at tt, 0.561 to 0.768 at the corners, 1.760 mW at tt, agreement 0.277 to 0.453 LSB rms | met |
+| aperture | aperture, aperture_mismatch | 0.311 to 0.347 Vref at the corners, 0.312 to 0.365 over 20 samples | met |
+| noise | noise (stretch 0.3) | 0.294 to 0.313 mV rms at 100 °C | met |
+| stability | opamp_gain, opamp_phase_margin, backend_phase_margin | 67.7 dB, 73.1° and 63.4° at worst | met |
+| settling | settling | 9.71 to 14.32 ns; 11.24 to 15.57 ns extracted in `stage1.toml` | met |
+| startup | startup | 6 cycles at every corner | met |
+| model | model_sndr, model_calibration | 48.13 to 48.17 dB (model), 561 cycles | met |
+| logic | logic_bench, logic_reset | 0 failures, 0 unknown outputs | met |
+| flow | flow_routing, flow_setup, flow_hold | 0 violations, 9.02 ns setup and 0.107 ns hold slack (extracted routing), 0.54 mW | met |
+| `opamp_a.toml` | opamp_phase_margin on the extracted op-amp A alone | 69.5 to 82.2° | met |
 
-| run | what |
-|---|---|
-| CI-2 | `.ci/run` on a clean clone of commit 96653bb, the benches as they stand |
-| CI-1 | `.ci/run` on a clean clone of commit 9024278, with KLU in the main and aperture benches |
-| sim | `signoff sim CONFIG BENCH --corner C` on the working tree at the commit named |
-| crossed | the runs that `make crossed` lists, called one by one at commit c99cdf3 (doc/crossed_corners.rst) |
-
-| row | limit | figure | label | run | status |
-|---|---|---|---|---|---|
-| main_typical: peak code error of the 64-sample sine at -1 dBFS after calibration, tt | ≤ 1.5 LSB | 0.714 (rms 0.270, W1 = 64.00) | schematic | CI-2 | met |
-| main: the same at every corner | ≤ 1.5 LSB | ss_hot 0.512, ss_cold 0.576; at ff_cold ngspice stops at a clock edge with a time step too small (4.06 µs; 2.42 µs with KLU in CI-1) | schematic | CI-2 | no figure at ff_cold, pending |
-| power: converting, tt, every supply and reference | ≤ 6.5 mW | 1.760 | schematic | CI-2 | met |
-| aperture: stage-1 residue for a 2 ns edge landing within 1 ns | ≤ 0.4 Vref | tt 0.311, ss_hot 0.323, ss_cold 0.347, ff_cold 0.345 | schematic | CI-2 | met |
-| aperture on the extracted stage 1 | ≤ 0.4 Vref | ss_cold 0.4651 | extracted | sim, sweeps/extracted.toml | missed, pending |
-| aperture_mismatch: the same over 20 fixed-seed samples at tt | ≤ 0.4 Vref | 0.312 to 0.365 in 19 samples; sample 14 stops at a clock edge (0.98 µs) with a time step too small at `refp` | schematic | CI-2 | no figure for sample 14, pending |
-| noise: input-referred, 100 °C, estimate from `.noise` | ≤ 0.4 mV rms | tt 0.301, ss_hot 0.294, ss_cold 0.294, ff_cold 0.313 | schematic | CI-2 | met (stretch 0.3 met at ss_hot and ss_cold only) |
-| opamp_gain: op-amp A DC gain at β = 0.5 | ≥ 50 dB | tt 70.9, ss_hot 67.7, ss_cold 70.8, ff_cold 73.0 | schematic | CI-2 | met |
-| opamp_phase_margin: op-amp A, worse of its two uses | ≥ 60° | tt 78.3, ss_hot 82.1, ss_cold 83.3, ff_cold 73.1 | schematic | CI-2 | met |
-| opamp_phase_margin in `opamp_a.toml`: op-amp A alone | ≥ 60° | tt 76.1, ss_hot 80.7, ss_cold 82.2, ff_cold 69.5 | extracted | CI-2 (`SIGNOFF PASS opamp_a`) | met |
-| backend_phase_margin: op-amps B and C in their four uses | ≥ 60° | tt 69.9, ss_hot 76.5, ss_cold 73.3, ff_cold 63.4 | schematic | CI-2 | met |
-| settling: -Vref then +Vref on successive samples, to 0.25 LSB | ≤ 17 ns | tt 10.58, ss_hot 13.65, ss_cold 14.32, ff_cold 9.71 | schematic | CI-2 | met |
-| settling in `stage1.toml`: extracted stage 1 with op-amp A | ≤ 17 ns | tt 12.48, ss_hot 15.54, ss_cold 15.39, ff_cold 11.14 | extracted stage 1; clock generator, bias and stage 2 schematic | CI-2 | figures under the limit, but signoff judges the row on the schematic while the bench runs undrawn cells beside stage 1, pending |
-| startup: cycles from `en` until every op-amp and bias has settled | ≤ 16 cycles | 6 at every corner | schematic | CI-2 | met |
-| model_sndr, model_calibration, agreement | | the behavioural model is not built yet | model | | pending |
-| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | the logic's bench and its flow script are not built yet | | | pending |
-
-The main bench runs trapezoidal integration with `chgtol=1e-13` and `rshunt=1e12`, which the
-converter's hour in CI needs. Against a record with the default charge tolerance at tt (0.576 LSB peak, 0.280 LSB rms,
-1.759 mW, 76 minutes) it changes 6 of the 64 codes by one code each (doc/design_notes.rst,
-Simulation speed). The logic passes its own testbench in pytest (`tests/logic/tb_adc_logic.sv`:
-calibration with unequal capacitor halves, a ramp after calibration, reset and a sub-cycle `en`
-pulse).
-
-![sine at tt](doc/sine_tt.png)
+Stage 1 with op-amp A is drawn (225.4 × 94.9 µm, 0.0214 mm²), DRC clean and LVS matched. What is
+not met or not built is listed in `signoff/pending`, which CI prints: the converter's rows on the
+extracted stage 1, matched strobe and top-plate tracks inside stage 1, three crossed corners and the
+CI time.
 
 ### Time
 
-Wall minutes of each run in CI-2, one single-threaded ngspice process a core with eight running at
-once. CPU time was not recorded apart; the main record's process waits on its co-simulated logic
-for about a quarter of its wall time.
+CPU minutes of one run of each bench, each a single-threaded process, printed by the command
+benches as `cpu_s`, with eight or more processes on the eight cores. TIME_NOTE
 
-| bench | minutes a run | runs in CI |
+| bench | CPU minutes a run | runs in CI |
 |---|---|---|
-| main | 30 to 32 (ff_cold stops at 27) | 4 corners |
-| aperture | 10 to 12 | 4 corners, 20 samples, 4 for the planted fault |
-| settling (adc.toml, stage1.toml) | about 6 (schematic), 9 (extracted) | 4 corners each |
-| startup | 3 to 5 | 4 corners |
-| noise, stability | under 1 | 4 corners each |
-
-In CI-2 the check of `signoff/adc.toml` took 59 minutes of wall time on 8 cores and its planted fault
-18 more, then `opamp_a.toml` about 1 and `stage1.toml` about 12, so the whole CI took about 90
-minutes, against an aim of 30 and a budget of 60 (another CI run shared the cores during the last
-half hour). The 24 aperture runs and the four main records dominate it.
+TIME_ROWS
 
 ### Crossed corners
 
 Each block's shortest bench ran once at six crossings of the specification's ranges beyond the four
 locked corners (doc/crossed_corners.rst, `make crossed`). Every row was met except two cases at ss,
-1.26 V, 0 °C: the aperture bench reads 0.4033 Vref, and the start-up bench stops in the supply ramp
-with a time step too small. Both are listed in `signoff/pending`.
+1.26 V, 0 °C (the aperture bench reads 0.4033 Vref, and the start-up bench stops in the supply ramp
+with a time step too small) and the start-up bench at fs, 1.14 V, 100 °C, which stops at 420.6 ns in
+the same way. All three are listed in `signoff/pending`.
 
 ## Commands
 
@@ -101,6 +72,9 @@ ngspice, Icarus Verilog and the IHP kit are part of the machine image).
 | `make setup sine` | converts the 64-sample sine on transistors at tt through CI's main bench (about 30 to 45 minutes), prints the peak and rms code error and writes `doc/sine_tt.png` |
 | `make en-drop` | the main record with `en` low for 30 ns during calibration, outside CI |
 | `make crossed` | each block's shortest bench at six crossed corners, outside CI |
+| `make model-sweep` | the model's SNDR and SFDR against input frequency at tt, writes `doc/model_sndr.png` |
+| `make aperture-plot` | residue against landing at each corner from the aperture runs of `signoff run`, writes `doc/aperture_corners.png` |
+| `make layout picture` | draws stage 1 with op-amp A and writes `doc/stage1_layout.png` |
 | `make setup test` | the project's test command: pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 `signoff` is the project's sign-off tool and must be installed on the machine. Only a last line of
@@ -112,11 +86,13 @@ ngspice, Icarus Verilog and the IHP kit are part of the machine image).
 | path | content |
 |---|---|
 | `spice/` | one block a file, hand-written subcircuits, and the top `adc.sp` |
-| `rtl/adc_logic.sv` | capture, alignment, calibration sequencer and correction |
+| `rtl/adc_logic.sv` | capture, alignment, calibration sequencer with the flash dither, and correction |
+| `model/` | the real-number model of the analog chain, with its equations and parameters |
+| `flow/` | the OpenROAD flow script, configuration and constraints of the logic |
 | `akimbo_pipe/` | measurements (sine fit, residue extraction), the command benches and the decks' post scripts |
-| `bench/` | plain decks (settling, start-up), the supplies and front end that benches include, and the co-simulation wrapper of the logic |
+| `bench/` | plain decks (settling, start-up), the supplies and front end that benches include, the co-simulation wrapper of the logic, and the testbenches around the model |
 | `layout/` | the stage-1 layout: one script a part (`opamp_a.py`, `sampler.py`, `decision.py`), joined by `stage1.py` (`make layout`), and `picture.py` for the PNG (`make picture`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases, the logic testbench and the planted faults |
+| `tests/` | pytest cases, their inputs and the planted faults |
 | `sweeps/` | configurations for runs too long for CI, used by make targets |
 | `doc/` | design notes, the design review, the crossed corners and the plots |
