@@ -22,12 +22,13 @@ class SineFit:
         return float(np.sqrt(np.mean(self.residual ** 2)))
 
 
-def _checked(codes) -> np.ndarray:
+def checked_record(codes, minimum: int = 8) -> np.ndarray:
+    """A record of codes as floats, refused if it is not one finite row of at least minimum."""
     values = np.asarray(codes, dtype=float)
     if values.ndim != 1:
         raise ValueError("codes must be one-dimensional")
-    if values.size < 8:
-        raise ValueError(f"need at least 8 samples, got {values.size}")
+    if values.size < minimum:
+        raise ValueError(f"need at least {minimum} samples, got {values.size}")
     if not np.all(np.isfinite(values)):
         raise ValueError("codes contain a value that is not finite")
     return values
@@ -42,7 +43,7 @@ def _three_parameter(values, n, cycles_per_sample):
 
 def fit_sine(codes, cycles_per_sample: float, iterations: int = 20) -> SineFit:
     """Least-squares fit of A cos(wn) + B sin(wn) + C, with w refined by Gauss-Newton."""
-    values = _checked(codes)
+    values = checked_record(codes)
     if not 0 < cycles_per_sample < 0.5:
         raise ValueError("cycles_per_sample must lie between 0 and 0.5")
     n = np.arange(values.size, dtype=float)
@@ -85,4 +86,4 @@ def read_codes(path) -> np.ndarray:
                 codes.append(int(text))
             except ValueError:
                 raise ValueError(f"{path}:{number}: not a code: {line.rstrip()!r}") from None
-    return _checked(codes)
+    return checked_record(codes)

@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .sinefit import checked_record
+
 
 @dataclass
 class Spectrum:
@@ -17,13 +19,7 @@ class Spectrum:
 def analyse(codes, cycles: int) -> Spectrum:
     """The record must hold a whole number of cycles, so the tone falls in one bin and every other
     bin but dc counts as noise and distortion."""
-    values = np.asarray(codes, dtype=float)
-    if values.ndim != 1:
-        raise ValueError("codes must be one-dimensional")
-    if values.size < 16:
-        raise ValueError(f"need at least 16 samples, got {values.size}")
-    if not np.all(np.isfinite(values)):
-        raise ValueError("codes contain a value that is not finite")
+    values = checked_record(codes, 16)
     if int(cycles) != cycles or not 0 < cycles < values.size / 2:
         raise ValueError(f"{cycles} cycles is not a whole number inside the band of {values.size} samples")
     cycles = int(cycles)
