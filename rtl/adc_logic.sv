@@ -38,25 +38,6 @@ module adc_logic #(
     logic run;
     assign run = release_sync[1];
 
-    // rst_n released and en sampled through two flops, because both come from pads
-    logic [1:0] reset_sync;
-    logic [1:0] enable_sync;
-    logic reset_n;
-    logic enabled;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            reset_sync <= 2'b00;
-            enable_sync <= 2'b00;
-        end else begin
-            reset_sync <= {reset_sync[0], 1'b1};
-            enable_sync <= {enable_sync[0], en};
-        end
-    end
-
-    assign reset_n = reset_sync[1];
-    assign enabled = enable_sync[1];
-
     // decision capture, odd stages and flash on the rise
     logic signed [1:0] d1_rise, d3_rise, d5_rise;
     logic [1:0] flash_rise;
@@ -65,8 +46,8 @@ module adc_logic #(
         return $signed({1'b0, high}) + $signed({1'b0, low}) - 2'sd1;
     endfunction
 
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             d1_rise <= '0;
             d3_rise <= '0;
             d5_rise <= '0;
@@ -82,8 +63,8 @@ module adc_logic #(
     // even stages on the fall
     logic signed [1:0] d2_fall, d4_fall, d6_fall;
 
-    always_ff @(negedge clk or negedge reset_n) begin
-        if (!reset_n) begin
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             d2_fall <= '0;
             d4_fall <= '0;
             d6_fall <= '0;
@@ -102,8 +83,8 @@ module adc_logic #(
     logic signed [1:0] d5_a;
     logic signed [1:0] d6_a;
 
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             {d1_a, d1_b, d1_c} <= '0;
             {d2_a, d2_b, d2_c} <= '0;
             {d3_a, d3_b} <= '0;
@@ -242,11 +223,11 @@ module adc_logic #(
                                         : -((-weighted_q + 18'sd2) >>> 2);
     assign corrected = $signed({11'b0, backend}) + weighted + 18'sd64;
 
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             code <= '0;
             backend_reg <= '0;
-        end else if (enabled) begin
+        end else if (en) begin
             backend_reg <= backend;
             if (corrected < 0)         code <= 8'd0;
             else if (corrected > 255)  code <= 8'd255;
