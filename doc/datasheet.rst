@@ -55,10 +55,12 @@ Pins
      - 25 MHz sample clock, 50 % duty
    * - ``rst_n``
      - in
-     - asynchronous reset of the logic, active low
+     - reset of the logic, active low, asserted asynchronously; must be released in step with a rise
+       of ``clk``
    * - ``en``
      - in
-     - enable; low powers the bias down and clears the calibration
+     - enable; low powers the bias down, clears the calibration and holds ``code``; must change in
+       step with a rise of ``clk``
    * - ``code[7:0]``
      - out
      - offset-binary output, registered on the rise of ``clk``

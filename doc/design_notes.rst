@@ -260,6 +260,11 @@ Time step too small at a clock edge
    ``chgtol=3e-14`` (stopped by hand at 4.1 µs), and the main record with the flash dither in the
    circuit ran through at ff_cold with the bench's own options, again because the grid moved.
 
+   Two-flop synchronisers on ``rst_n``'s release and on ``en``'s hold of the output registers left
+   the main records at ss_hot, ss_cold and ff_cold unchanged to the code, but the record at tt then
+   stopped at 4.3 µs in CI, because the logic's outputs switched a cycle later during start-up and the
+   time grid moved. The synchronisers were taken out again and are listed in ``signoff/pending``.
+
    The aperture bench therefore reruns a transient that stops this way once with ``rshunt=1e12``
    (1 pA a volt on every node), which moves the grid, and prints the number of reruns. The main
    record cannot be rerun inside its hour.
