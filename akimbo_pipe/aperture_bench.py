@@ -107,8 +107,9 @@ def transient(env, folder, name, inp, inn, stop_ns):
     try:
         ngspice.run(deck, folder / (deck.stem + ".log"))
         return 0
-    except ngspice.TimestepStop as stop:
-        print(f"{stop}; rerun with {RERUN_OPTIONS}", file=sys.stderr)
+    except ngspice.TimestepStop:
+        # the stop's own line stays in the first log, so that only the rerun's result is reported
+        print(f"{deck.name} stopped before its end; rerun with {RERUN_OPTIONS}", file=sys.stderr)
     deck = write_deck(env, folder, name, inp, inn, stop_ns, RERUN_OPTIONS)
     ngspice.run(deck, folder / (deck.stem + "_rerun.log"))
     return 1

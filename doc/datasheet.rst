@@ -136,7 +136,7 @@ their block parameters from schematic simulations at the same corner.
      - ≤ 1.5 LSB
      - 0.714, 0.561, 0.727, 0.768 (W1 = 64.00 at each)
      - schematic
-     - P1, P2
+     - P1
      - met
    * - power: converting, tt, every supply and reference
      - ≤ 6.5 mW
@@ -154,7 +154,7 @@ their block parameters from schematic simulations at the same corner.
      - ≤ 0.4 Vref
      - 0.312 to 0.365; sample 14 0.317 after one rerun
      - schematic
-     - P1, S14
+     - P1, CI-3
      - met
    * - noise: input-referred, 100 °C, estimate from ``.noise``
      - ≤ 0.4 mV rms
@@ -244,12 +244,10 @@ main record at tt recalibrates to W1 = 64.00 and reads 0.704 LSB peak and 0.243 
    * - P1
      - ``signoff run signoff/adc.toml`` on a clean clone of commit f051552 (the flash dither, model,
        logic bench and agreement in, no flow bench yet), with other simulations beside it
-   * - P2
-     - ``signoff sim signoff/adc.toml main`` on a clean clone of commit 126b6d1 (reset and enable
-       synchronisers in the logic); ss_hot, ss_cold and ff_cold gave P1's figures exactly
-   * - S14
-     - the aperture bench on P1's mismatch sample 14 at commit 9aefce4, which stops at 0.98 µs and is
-       rerun once with ``rshunt=1e12``
+   * - CI-3
+     - ``.ci/run`` on a clean clone of commit 9997d89, whose logic still held the synchronisers that
+       moved the main record at tt into a stop (see ``signoff/pending``); every other figure of this
+       table that it made equals P1's
    * - S1
      - ``signoff sim signoff/stage1.toml settling`` at each corner with ``bench/stage1_settling.sp``
    * - ST

@@ -48,11 +48,22 @@ CI time.
 ### Time
 
 CPU minutes of one run of each bench, each a single-threaded process, printed by the command
-benches as `cpu_s`, with eight or more processes on the eight cores. TIME_NOTE
+benches as `cpu_s`, with eight or more processes on the eight cores. The deck benches (settling, start-up) print no CPU time, so their wall minutes from the run
+folders' times are given, which match CPU minutes while no process waits for a core. The figures
+come from CI-3, `.ci/run` on a clean clone of commit 9997d89, in which `signoff/adc.toml`,
+`signoff/stage1.toml` and `signoff/opamp_a.toml` ran side by side.
 
 | bench | CPU minutes a run | runs in CI |
 |---|---|---|
-TIME_ROWS
+| main | 32.9 to 34.3 (tt stopped, see below) | 4 corners |
+| aperture | 9.4 to 13.6 (sample 14 includes its rerun) | 4 corners, 20 samples, 4 for the preamp fault |
+| settling (`adc.toml`) | 3.9 to 4.3 (wall) | 4 corners |
+| settling (`stage1.toml`, extracted) | 6.0 to 6.5 (wall) | 4 corners |
+| startup | 4.2 to 4.7 (wall) | 4 corners |
+| noise, stability | under 0.3 | 4 corners each |
+| model | 1.0 to 1.1 | 4 corners, 4 for the feedback-capacitor fault |
+| logic | 0.1 | one, and one for the divider fault |
+| flow | 4.8 | one |
 
 ### Crossed corners
 
