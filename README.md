@@ -65,6 +65,15 @@ come from CI-3, `.ci/run` on a clean clone of commit 9997d89, in which `signoff/
 | logic | 0.1 | one, and one for the divider fault |
 | flow | 4.8 | one |
 
+CI-3 took 80 minutes of wall time against a budget of 60 and an aim of 30: the rows of
+`signoff/adc.toml` 59 minutes and its three planted faults 20, with `signoff/stage1.toml` (SIGNOFF
+PASS) and `signoff/opamp_a.toml` (SIGNOFF PASS) done alongside within the first 7. In CI-3 the main
+record at tt stopped at 4.3 µs with a time step too small, and aperture mismatch sample 14 was rerun
+but its stop line was printed, which signoff reads as a failure. The first came from reset and enable
+synchronisers in the logic, which moved the record's time grid and were taken out again; the second
+is mended in the aperture bench. Both are described in doc/design_notes.rst (Time step too small at a
+clock edge).
+
 ### Crossed corners
 
 Each block's shortest bench ran once at six crossings of the specification's ranges beyond the four
