@@ -224,12 +224,12 @@ their block parameters from schematic simulations at the same corner.
      - met
    * - flow_routing, flow_setup, flow_hold: the logic through the stock OpenROAD flow, slow and fast, 5 % derate
      - 0, ≥ 0 ns, ≥ 0 ns
-     - 0 violations, 9.02 ns setup, 0.107 ns hold
+     - 0 violations, 8.21 ns setup, 0.117 ns hold
      - extracted (routed logic)
      - FL
      - met
 
-Other figures of the same runs: the logic's power from the flow is 0.54 mW (typical Liberty,
+Other figures of the same runs: the logic's power from the flow is 0.52 mW (typical Liberty,
 vectorless). In the model bench a stage 1 whose true W1 is 63.30 stores 63.25 with the dither and
 63.00 without it, at every corner. With ``en`` held low from 1480 to 1510 ns during calibration, the
 main record at tt recalibrates to W1 = 64.00 and reads 0.704 LSB peak and 0.243 LSB rms agreement
@@ -253,7 +253,9 @@ main record at tt recalibrates to W1 = 64.00 and reads 0.704 LSB peak and 0.243 
    * - ST
      - P1's start-up decks with the default charge tolerance (commit 9997d89), each corner to its end
    * - FL
-     - ``signoff sim signoff/adc.toml flow`` at commit 961f4c0
+     - ``signoff sim signoff/adc.toml main flow logic --corner tt`` on a clean clone of commit 7080481
+       (the logic without the synchronisers); its main record at tt repeats P1's to the figure
+       (0.714 LSB, 1.760 mW, 0.277 LSB rms agreement)
    * - CI-2
      - ``.ci/run`` on a clean clone of commit 96653bb
 

@@ -37,7 +37,7 @@ transistors, and from the extracted layout for stage 1 and op-amp A in their own
 | startup | startup | 6 cycles at every corner | met |
 | model | model_sndr, model_calibration | 48.13 to 48.17 dB (model), 561 cycles | met |
 | logic | logic_bench, logic_reset | 0 failures, 0 unknown outputs | met |
-| flow | flow_routing, flow_setup, flow_hold | 0 violations, 9.02 ns setup and 0.107 ns hold slack (extracted routing), 0.54 mW | met |
+| flow | flow_routing, flow_setup, flow_hold | 0 violations, 8.21 ns setup and 0.117 ns hold slack (extracted routing), 0.52 mW | met |
 | `opamp_a.toml` | opamp_phase_margin on the extracted op-amp A alone | 69.5 to 82.2° | met |
 
 Stage 1 with op-amp A is drawn (225.4 × 94.9 µm, 0.0214 mm²), DRC clean and LVS matched. What is
