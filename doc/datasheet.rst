@@ -154,7 +154,7 @@ their block parameters from schematic simulations at the same corner.
      - ≤ 0.4 Vref
      - 0.312 to 0.365; sample 14 0.317 after one rerun
      - schematic
-     - P1, CI-3
+     - P1, V14
      - met
    * - noise: input-referred, 100 °C, estimate from ``.noise``
      - ≤ 0.4 mV rms
@@ -248,6 +248,9 @@ main record at tt recalibrates to W1 = 64.00 and reads 0.704 LSB peak and 0.243 
      - ``.ci/run`` on a clean clone of commit 9997d89, whose logic still held the synchronisers that
        moved the main record at tt into a stop (see ``signoff/pending``); every other figure of this
        table that it made equals P1's
+   * - V14
+     - ``signoff sim signoff/adc.toml aperture --corner tt --samples 14`` on a clean clone of commit
+       2ec9bd0: samples 1 to 14 met, 0.312 to 0.365 Vref, sample 14 after one rerun
    * - S1
      - ``signoff sim signoff/stage1.toml settling`` at each corner with ``bench/stage1_settling.sp``
    * - ST
