@@ -27,6 +27,7 @@ CAL_WAIT = 8
 FLUSH = 6
 VREF = 0.4
 AMPLITUDE_DBFS = -1.0
+AMPLITUDE = VREF * 10 ** (AMPLITUDE_DBFS / 20)
 EN_RISE_NS = 110.0
 EN_DROP_NS = ()
 OPTIONS = "reltol=1e-3 chgtol=1e-13 rshunt=1e12"
@@ -102,7 +103,6 @@ def stop_time_ns():
 
 def write_deck(env, folder: Path):
     vdd = env["vdd"]
-    amplitude = VREF * 10 ** (AMPLITUDE_DBFS / 20)
     frequency = CYCLES / SAMPLES / (PERIOD_NS * 1e-9)
     window = conversion_window_ns()
     code_logic = " ".join(f"code_logic{bit}" for bit in range(8))
@@ -116,7 +116,7 @@ def write_deck(env, folder: Path):
         header=env["header"], netlist=env["netlist"], root=ROOT, vdd=vdd, half_vdd=vdd / 2,
         ramp=sources.RAMP_NS,
         en_points=en_points(vdd), dbfs=AMPLITUDE_DBFS, cycles=CYCLES,
-        samples=SAMPLES, half_amplitude=amplitude / 2, frequency=frequency, phase=PHASE_DEGREES,
+        samples=SAMPLES, half_amplitude=AMPLITUDE / 2, frequency=frequency, phase=PHASE_DEGREES,
         code_logic=code_logic, code_nodes=" ".join(CODE_NODES),
         code_digital=" ".join(f"dcode{bit}" for bit in range(8)),
         code_digital_msb=" ".join(f"dcode{bit}" for bit in reversed(range(8))),
@@ -229,7 +229,6 @@ def model_agreement(env, folder: Path, read_instants, fit, w1):
     The model samples at the transistors' effective sampling instant, which lies after the clock
     fall by the top-plate drive's delay less the sampling network's lag. It is taken from the phase of
     the transistor record's best-fit sine, so both quantise the same input values."""
-    amplitude = VREF * 10 ** (AMPLITUDE_DBFS / 20)
     omega = 2 * np.pi * CYCLES / SAMPLES / PERIOD_NS
     nominal = np.asarray(read_instants) - LATENCY_PERIODS * PERIOD_NS
     expected_phase = omega * nominal[0] + np.radians(PHASE_DEGREES) - np.pi / 2
@@ -238,7 +237,7 @@ def model_agreement(env, folder: Path, read_instants, fit, w1):
     if abs(delay_ns) > 2.0:
         raise ngspice.BenchError(f"the sine codes lie {delay_ns:+.2f} ns from their sampling edges")
     sampled = nominal + delay_ns
-    volts = amplitude * np.sin(omega * sampled + np.radians(PHASE_DEGREES))
+    volts = AMPLITUDE * np.sin(omega * sampled + np.radians(PHASE_DEGREES))
     codes = model_bench.model_codes(env, sampled, volts, w1, folder / "model")
     np.savetxt(folder / "model_codes.txt", codes, fmt="%d",
                header="codes of the model on the main sine, written by the main bench")
