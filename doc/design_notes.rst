@@ -21,6 +21,18 @@ Array patterns and automatic variables in Icarus
    ``always`` blocks, and forked calls of one task shared an automatic array. The alignment registers
    are plain vectors and the testbench keeps one decision history indexed by sample.
 
+First code after cal_done corrected with the nominal weight
+   The sequencer stored W1 and raised ``cal_done`` on the same rise, so the first code flagged valid
+   was still corrected with W1 = 64, an error of round(W1) - 64 codes once a calibration. The logic
+   bench found it with stage-1 halves 4 % above Cf (true W1 about 66.25). W1 is now stored in the last
+   flush cycle, a rise ahead of ``cal_done``.
+
+Aperture rerun reported as a failure
+   The first aperture rerun printed ngspice's stop line on its way, and signoff read that line as the
+   bench's failure although the rerun gave a figure. The bench now reports the rerun in its own words,
+   and the stop line stays only in the first run's log. Before that, the rerun was never reached,
+   because the bench read ngspice's exit status ahead of the log's stop line.
+
 Op-amp
 ------
 
