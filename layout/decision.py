@@ -21,6 +21,9 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 pcell_cache = {}
 
+# wire from a top-edge port to its farthest gate, by net, read by stage1.py
+PATHS = {}
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -402,6 +405,7 @@ class Block:
         self.height = height
 
         # devices, stubs and wells
+        entry_gates = []
         for b, side, row in rows:
             face = faces[b][0 if side > 0 else 1]
             wells = []
@@ -418,6 +422,8 @@ class Block:
                         self.holes.setdefault(net, []).append((x, y_track))
                         continue
                     y_pin = place.y(y_local)
+                    if net == self.entry:
+                        entry_gates.append((x, y_pin, y_track))
                     top_metal = "metal2" if side > 0 else "metal4"
                     via(cell, x, y_pin, metal, top_metal)
                     # short stubs run on past their track for the minimum metal area
@@ -460,6 +466,9 @@ class Block:
                 square(cell, "via3", width - 0.3, entry_y, VIA_SIZE)
                 rect(cell, "metal3", x - 0.15, entry_y - 0.1, width - 0.15, entry_y + 0.1)
                 rect(cell, "metal4", width - 0.4, entry_y - 0.15, width - 0.2, height)
+                reach = max(entry_y - y_track + abs(x - x_pin) + abs(y_track - y_pin)
+                            for x_pin, y_pin, y_track in entry_gates)
+                PATHS[net] = height - entry_y + width - 0.3 - x + reach
             rect(cell, "metal4", x - 0.1, low - 0.15, x + 0.1, high + (0 if net in self.top_ports else 0.15))
 
         # supply straps

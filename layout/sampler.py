@@ -134,7 +134,7 @@ class Mos:
 class Channel:
     def __init__(self, kit, slots, y, x1, x2):
         self.kit = kit
-        self.y, self.span = {}, {}
+        self.y, self.span, self.gates = {}, {}, {}
         for i, slot in enumerate(slots):
             for key, start, end in ([(slot, x1, x2)] if isinstance(slot, str) else slot):
                 self.y[key] = y + 0.35 + i * TRACK_PITCH
@@ -207,6 +207,8 @@ class Row:
             stub(x - 0.4, -0.35, source)
             box("Metal1", x + mos.width - 0.07, f + 0.2, x + mos.width + 0.64, f + 0.46)
             stub(x + mos.width + 0.45, f + 0.33, gate)
+            channel.gates.setdefault(gate, []).append(
+                (x + mos.width + 0.45, base + sign * (f + 0.33), channel.track(gate, self.pmos)))
             for drain_x in mos.drains:
                 track = channel.track(drain, self.pmos)
                 kit.box("Metal2", x + drain_x - 0.105, base + sign * f, x + drain_x + 0.105, track)
@@ -284,6 +286,9 @@ TP1_X = 0.5
 TP1_Y = HEIGHT - 2.0
 # as high as the strap allows, to keep tp1 short
 TOP_PLATE_Y = 66.0
+
+# wire from a top-edge port to its farthest gate, by net, read by stage1.py
+PATHS = {}
 
 
 def unit_origin(column, row):
@@ -538,6 +543,10 @@ def main():
     kit.box("Metal3", TP1_X - 0.15, TP1_Y - 0.15, SPINES["tp1"] + 0.15, TP1_Y + 0.15)
     kit.via(SPINES["tp1"], TP1_Y, "Metal3", "Metal4")
     spine(kit, "tp1", SPINES["tp1"], TP1_Y, top_plate.y["tp1"], [top_plate])
+    x = SPINES["tp1"]
+    reach = max(TP1_Y - track + abs(x - gate_x) + abs(track - gate_y)
+                for gate_x, gate_y, track in top_plate.gates["tp1"])
+    PATHS["tp1"] = HEIGHT - TP1_Y + x - TP1_X + reach
 
     # nets between channels
     for net in ("gatep", "gaten"):

@@ -53,14 +53,16 @@ def snap(value):
 
 def build_parts():
     # each part script writes its own GDS under build/layout
+    paths = {}
     for script in ("opamp_a.py", "sampler.py", "decision.py"):
         path = os.path.join(ROOT, "layout", script)
         saved = sys.argv
         sys.argv = [path]
         try:
-            runpy.run_path(path, run_name="__main__")
+            paths.update(runpy.run_path(path, run_name="__main__").get("PATHS", {}))
         finally:
             sys.argv = saved
+    return paths
 
 
 def read_pins(source, cell, dx=0.0, dy=0.0):
@@ -160,7 +162,7 @@ class Drawing:
 
 
 def main():
-    build_parts()
+    paths = build_parts()
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -169,8 +171,8 @@ def main():
     draw = Drawing(layout, top)
 
     # placement
-    # The gap between decision and sampler is chosen so that tp1, which crosses it, is as long at the
-    # top level as st1, which drops the sampler's extra height onto the decision part.
+    # The gap between decision and sampler is chosen so that tp1's run across it is as long as st1's
+    # drop over the sampler's extra height.
     decision = Part(layout, top, "stage1_decision", 0.0, 0.0)
     sampler_local = read_pins(*read_part("stage1_sampler"))
     sampler_top = max(box.top for _, box in sampler_local["avdd"])
@@ -197,8 +199,8 @@ def main():
         pins.setdefault(net, []).append((metal, box))
 
     # enables, one metal4 column each in the gap
-    for i, net in enumerate(ENABLES):
-        x = decision.width + 0.8 + i * TRACK_PITCH
+    enable_x = {net: decision.width + 0.8 + i * TRACK_PITCH for i, net in enumerate(ENABLES)}
+    for net, x in enable_x.items():
         left, right = decision.pin(net, "Metal3"), sampler.pin(net, "Metal3")
         y_left, y_right = left.center().y, right.center().y
         draw.wire("Metal3", left.center().x, y_left, x, y_left)
@@ -251,19 +253,34 @@ def main():
             draw.wire("Metal3", min(xs), levels[net], max(xs), levels[net])
 
     # tp1 and st1 from one point
+    # st1 reaches its farthest latch over more wire than tp1 reaches its inverters, so tp1 drops
+    # into the gap beside the decision part and comes back up, deep enough to make up the difference.
     st1_x, st1_y = columns["st1"][0][1]
     tp1_x, tp1_y = columns["tp1"][0][1]
     feed_x = st1_x + FEED_OFFSET
+    back_x = feed_x + TRACK_PITCH
+    st1_total = height - decision.pin("st1").top + paths["st1"]
+    direct = (height - base) + TRACK_PITCH + (tp1_x - back_x) + (base - sampler.pin("tp1").top) + paths["tp1"]
+    depth = snap((st1_total - direct) / 2)
+    turn = base - depth
+    # the return leg shares its x with the first enable column
+    clear = max((sampler.pin(net, "Metal3").top for net, x in enable_x.items() if x < back_x + TRACK_PITCH),
+                default=0.0)
+    if depth < 0 or turn < clear + TRACK_PITCH:
+        raise RuntimeError(f"no room for a tp1 detour of {2 * depth:.2f} um")
     draw.wire("Metal4", st1_x, st1_y, st1_x, height - 0.1)
     port("Metal4", "st1", db.DBox(st1_x - 0.1, height - 0.5, st1_x + 0.1, height))
-    draw.wire("Metal4", feed_x, base, feed_x, height - 0.1)
-    draw.via(feed_x, base, "Metal3", "Metal4", "h", "v")
-    draw.wire("Metal3", feed_x, base, tp1_x, base)
+    draw.wire("Metal4", feed_x, turn, feed_x, height - 0.1)
+    draw.wire("Metal4", feed_x, turn, back_x, turn)
+    draw.wire("Metal4", back_x, turn, back_x, base)
+    draw.via(back_x, base, "Metal3", "Metal4", "h", "v")
+    draw.wire("Metal3", back_x, base, tp1_x, base)
     draw.via(tp1_x, base, "Metal3", "Metal4", "h", "v")
     draw.wire("Metal4", tp1_x, tp1_y, tp1_x, base)
     port("Metal4", "tp1", db.DBox(feed_x - 0.1, height - 0.5, feed_x + 0.1, height))
     lengths = {"st1": height - st1_y,
-               "tp1": (height - base) + (tp1_x - feed_x) + (base - tp1_y)}
+               "tp1": (height - turn) + TRACK_PITCH + (base - turn) + (tp1_x - back_x) + (base - tp1_y)}
+    totals = {"st1": st1_total, "tp1": direct + 2 * depth}
 
     # summing nodes
     # Each side leaves the array on TopMetal2, runs an equal riser and drops to the op-amp pin on
@@ -339,7 +356,8 @@ def main():
     print(f"stage1: {width:.2f} x {height:.2f} um, {width * height * 1e-6:.4f} mm2")
     print(f"sampler at x {sampler_x:.3f}, op-amp A at ({opamp_x:.3f}, {opamp_y:.3f})")
     for net, length in lengths.items():
-        print(f"  {net} top-level wire {length:.2f} um")
+        total = f", {totals[net]:.2f} um from the feed to the farthest gate" if net in totals else ""
+        print(f"  {net} top-level wire {length:.2f} um{total}")
 
 
 main()

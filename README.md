@@ -42,8 +42,8 @@ transistors, and from the extracted layout for stage 1 and op-amp A in their own
 
 Stage 1 with op-amp A is drawn (225.4 × 94.9 µm, 0.0214 mm²), DRC clean and LVS matched. What is
 not met or not built is listed in `signoff/pending`, which CI prints: the converter's rows on the
-extracted stage 1, matched strobe and top-plate tracks inside stage 1, three crossed corners and the
-CI time.
+extracted stage 1, three crossed corners, the pad synchronisers of the logic and the CI time. The
+top-plate drive and the latch strobe reach their farthest gates over equal wires of 141.35 µm.
 
 ### Time
 
