@@ -1,6 +1,7 @@
 """Stage-1 aperture: a full-scale step landing within 1 ns of the sampling edge, every 50 ps."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,13 +27,17 @@ CROSSING_NS = 0.1 / 0.32
 FINE_REACH_NS = 0.2
 SWING = 0.2
 CLOCK_FALL_NS = sources.CLOCK_FALL_NS
-# no klu, because it could not recover from a failed step in the supply ramp with the extracted
-# stage 1 at ss_cold, where sparse takes the same points and goes on
-OPTIONS = "method=gear reltol=1e-3"
+# trapezoidal with klu takes two thirds of gear's time; against gear at reltol 1e-4 it reads 0.003
+# high at tt and 0.011 high at ss_cold, where gear at 1e-3 reads 0.003 and 0.010 low
+OPTIONS = "reltol=1e-3 klu"
 # a transient that stops with a time step too small is run once more with a 1 pA/V shunt on every
 # node, which moves the time grid; such stops hit one run in about twenty at a clock edge, with no
 # device found at fault (doc/design_notes.rst)
 RERUN_OPTIONS = OPTIONS + " rshunt=1e12"
+# The rising and falling steps run as two transients side by side. They run at a lower priority, so
+# that a longer record sharing the machine keeps its cores.
+POLARITIES = {"rise": +1, "fall": -1}
+NICENESS = 5
 
 DECK = """\
 * akimbo-pipe aperture bench
@@ -47,7 +52,7 @@ DECK = """\
 save v(tp1) v(p2e) v(out1p) v(out1n) v(dh1) v(dl1)
 tran 0.1n {stop}n 0 2n uic
 set wr_singlescale
-wrdata aperture.txt v(tp1) v(p2e) v(out1p) v(out1n) v(dh1) v(dl1)
+wrdata {record} v(tp1) v(p2e) v(out1p) v(out1n) v(dh1) v(dl1)
 .endc
 .end
 """
@@ -66,15 +71,14 @@ def landing_grid():
     return np.clip(grid, -REACH_NS + INSIDE_NS, REACH_NS - INSIDE_NS)
 
 
-def schedule(edge_offset_ns):
-    """One landing a cycle after the settling cycles, rising steps first, then falling."""
-    grid = landing_grid()
-    plan = [(+1, landing) for landing in grid] + [(-1, landing) for landing in grid]
-    points = [(0.0, -plan[0][0] * SWING)]
-    for index, (polarity, landing) in enumerate(plan):
+def schedule(edge_offset_ns, polarity):
+    """One landing a cycle after the settling cycles, every step with the same polarity."""
+    plan = [(polarity, landing) for landing in landing_grid()]
+    points = [(0.0, -polarity * SWING)]
+    for index, (_, landing) in enumerate(plan):
         edge = CLOCK_FALL_NS + (SETTLE_CYCLES + index) * PERIOD_NS + edge_offset_ns
         middle = edge + landing
-        following = -plan[index + 1][0] * SWING if index + 1 < len(plan) else polarity * SWING
+        following = -polarity * SWING if index + 1 < len(plan) else polarity * SWING
         # step across the edge, then move to the next start level during phi2
         points += [(middle - RAMP_NS / 2, -polarity * SWING), (middle + RAMP_NS / 2, polarity * SWING),
                    (edge + 8.0, polarity * SWING), (edge + 8.0 + RAMP_NS, following)]
@@ -95,23 +99,24 @@ def pwl(points):
 
 
 def write_deck(env, folder, name, inp, inn, stop_ns, options=OPTIONS):
-    deck = folder / name
+    deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(header=env["header"], netlist=env["netlist"], root=ROOT, options=options,
-                                input=sources.differential_input(pwl(inp), pwl(inn)), stop=stop_ns))
+                                input=sources.differential_input(pwl(inp), pwl(inn)), stop=stop_ns,
+                                record=f"{name}.txt"))
     return deck
 
 
-def transient(env, folder, name, inp, inn, stop_ns):
+def transient(env, folder, name, inp, inn, stop_ns, niceness=0):
     """One transient, rerun once with RERUN_OPTIONS if it stops; returns the number of reruns."""
     deck = write_deck(env, folder, name, inp, inn, stop_ns)
     try:
-        ngspice.run(deck, folder / (deck.stem + ".log"))
+        ngspice.run(deck, folder / f"{name}.log", niceness=niceness)
         return 0
     except ngspice.TimestepStop:
         # the stop's own line stays in the first log, so that only the rerun's result is reported
         print(f"{deck.name} stopped before its end; rerun with {RERUN_OPTIONS}", file=sys.stderr)
     deck = write_deck(env, folder, name, inp, inn, stop_ns, RERUN_OPTIONS)
-    ngspice.run(deck, folder / (deck.stem + "_rerun.log"))
+    ngspice.run(deck, folder / f"{name}_rerun.log", niceness=niceness)
     return 1
 
 
@@ -121,8 +126,8 @@ def edge_offset(env, folder):
     The supplies ramp up during the first period, where tp1 can fall early, so only the later
     edges count."""
     inp, inn = [(0.0, 0.6)], [(0.0, 0.6)]
-    reruns = transient(env, folder, "edge.sp", inp, inn, CLOCK_FALL_NS + 3 * PERIOD_NS)
-    columns = read_wrdata(folder / "aperture.txt", NAMES)
+    reruns = transient(env, folder, "edge", inp, inn, CLOCK_FALL_NS + 3 * PERIOD_NS)
+    columns = read_wrdata(folder / "edge.txt", NAMES)
     falls = crossings(columns["time"] * 1e9, columns["tp1"], env["vdd"] / 2, rising=False)
     falls = falls[falls > CLOCK_FALL_NS + PERIOD_NS / 2]
     if falls.size < 2:
@@ -131,9 +136,9 @@ def edge_offset(env, folder):
     return float(np.median([fall - clock_falls[clock_falls < fall][-1] for fall in falls])), reruns
 
 
-def analyse(env, folder, plan, offset):
+def measure_landings(env, record, plan, offset):
     vdd = env["vdd"]
-    columns = read_wrdata(folder / "aperture.txt", NAMES)
+    columns = read_wrdata(record, NAMES)
     time_ns = columns["time"] * 1e9
     edges = crossings(time_ns, columns["tp1"], vdd / 2, rising=False)
     reads = crossings(time_ns, columns["p2e"], vdd / 2, rising=False)
@@ -155,6 +160,13 @@ def analyse(env, folder, plan, offset):
         low = value_at(time_ns, columns["dl1"], read)[0] > vdd / 2
         landings.append(Landing(polarity, landing, float(residue_vref(output, VREF)),
                                 int(high) + int(low) - 1))
+    return landings
+
+
+def analyse(env, folder, plans, offset):
+    landings = []
+    for name, plan in plans.items():
+        landings += measure_landings(env, folder / f"{name}.txt", plan, offset)
     extend_at_decision_changes(landings)
     chosen = worst(landings)
     with open(folder / "landings.csv", "w") as table:
@@ -172,9 +184,16 @@ def analyse(env, folder, plan, offset):
 def measure(env):
     folder = env["dir"]
     offset, reruns = edge_offset(env, folder)
-    plan, inp, inn, stop_ns = schedule(offset)
-    reruns += transient(env, folder, "aperture.sp", inp, inn, stop_ns)
-    analyse(env, folder, plan, offset)
+
+    plans, jobs = {}, []
+    with ThreadPoolExecutor(max_workers=len(POLARITIES)) as pool:
+        for half, polarity in POLARITIES.items():
+            name = f"aperture_{half}"
+            plans[name], inp, inn, stop_ns = schedule(offset, polarity)
+            jobs.append(pool.submit(transient, env, folder, name, inp, inn, stop_ns, NICENESS))
+        reruns += sum(job.result() for job in jobs)
+
+    analyse(env, folder, plans, offset)
     print(f"reruns = {reruns}")
 
 

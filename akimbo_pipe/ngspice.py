@@ -77,10 +77,13 @@ FATAL = [
 ]
 
 
-def run(deck: Path, log: Path, expect=()):
+def run(deck: Path, log: Path, expect=(), niceness=0):
     """Run a deck in its own folder; any fatal line in the log or a missing measure fails."""
+    command = ["ngspice", "-b", deck.name]
+    if niceness:
+        command = ["nice", "-n", str(niceness)] + command
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
+        result = subprocess.run(command, cwd=deck.parent, stdout=stream,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     for marker in FATAL:
