@@ -16,8 +16,20 @@ VREF = 0.4
 LIMIT_V = 0.25 * 2 * (2 * VREF / 256)
 
 
+def band_entry(time_ns, excess, start):
+    """Last crossing into the band, interpolated between the last sample outside and the next."""
+    outside = np.nonzero(excess > 0)[0]
+    if outside.size == 0:
+        return start
+    last = outside[-1]
+    if last + 1 == time_ns.size:
+        return time_ns[last]
+    fraction = excess[last] / (excess[last] - excess[last + 1])
+    return time_ns[last] + fraction * (time_ns[last + 1] - time_ns[last])
+
+
 def settling_times(time_ns, p2, p2e, output, vdd):
-    """Last time outside the limit in each amplification phase, measured from the rise of p2."""
+    """Time at which each amplification phase's residue last enters the limit, from the rise of p2."""
     starts = crossings(time_ns, p2, vdd / 2, rising=True)
     ends = crossings(time_ns, p2e, vdd / 2, rising=False)
     # p2 can rise once during the supply ramp
@@ -30,8 +42,7 @@ def settling_times(time_ns, p2, p2e, output, vdd):
         end = later[0]
         final = value_at(time_ns, output, end - 0.05)[0]
         window = (time_ns >= start) & (time_ns <= end - 0.05)
-        outside = np.nonzero(np.abs(output[window] - final) > LIMIT_V)[0]
-        times.append((time_ns[window][outside[-1]] if outside.size else start) - start)
+        times.append(band_entry(time_ns[window], np.abs(output[window] - final) - LIMIT_V, start) - start)
         steps.append(final - value_at(time_ns, output, start)[0])
     return times, steps
 
