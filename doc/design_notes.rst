@@ -169,16 +169,40 @@ Simulation speed
    ``chgtol=1e-13`` because only that record fits CI's hour, and its peak error reads the higher of the
    two.
 
-   The main and aperture benches do not use KLU. In CI the main record with KLU stopped at ff_cold
-   and two aperture samples stopped, and KLU could not recover from a rejected step where Sparse goes
-   on (see Extracted stage 1 in the aperture bench). It saved only about 10 % of the time. The main
-   bench also adds ``rshunt=1e12`` (see Time step too small at a clock edge).
+   The main bench does not use KLU. In CI the main record with KLU stopped at ff_cold, and in a later
+   run of all four corners (``signoff sim``, eight records at once) it stopped at tt at 3.86 µs, while
+   the records that ran through gave the same codes as Sparse (0.5605 LSB at ss_hot, 0.7677 at
+   ff_cold). It saved only about 10 % of the time. The main bench also adds ``rshunt=1e12`` (see Time
+   step too small at a clock edge).
 
    The charge tolerance is not loosened where timing matters. In the aperture bench at ss_cold,
    ``chgtol=1e-13`` moved the sampling edges by 8 to 38 ps with gear integration and by 22 to 96 ps
-   with trapezoidal integration, and read 0.385 Vref against 0.347 Vref with the default. The aperture
-   bench keeps gear integration at ``reltol=1e-3`` with a 2 ns maximum step (``abstol``, ``vntol``
-   and ``itl4`` saved nothing on a 12-cycle probe).
+   with trapezoidal integration, and read 0.385 Vref against 0.347 Vref with the default. With
+   trapezoidal integration and KLU at ``chgtol=1e-13`` the record at tt stopped at 81 ns and a landing
+   at ss_cold moved 53 ps past the reach (``abstol``, ``vntol`` and ``itl4`` saved nothing on a
+   12-cycle probe).
+
+   The aperture bench was first solved with gear integration at ``reltol=1e-3``. The saved decks of
+   the CI run at tt and ss_cold were run again with other options, eight processes at once, and
+   compared with gear at ``reltol=1e-4`` as the reference:
+
+   ==============================  ========  =============  ====================  =============
+   options                         tt, Vref  ss_cold, Vref  edge, tt and ss_cold  CPU-min at tt
+   ==============================  ========  =============  ====================  =============
+   gear, ``reltol=1e-4``            0.3082     0.3572        reference              22.7
+   gear, ``reltol=1e-3``            0.3113     0.3472        4 and 6 ps late        10.6
+   trapezoidal, ``reltol=1e-3``     0.3115     0.3682        10 and 29 ps late       7.8
+   the same with KLU                0.3115     0.3682        10 and 29 ps late       7.4
+   ==============================  ========  =============  ====================  =============
+
+   Both methods at ``reltol=1e-3`` read within 0.011 Vref of the reference, gear on the low side and
+   trapezoidal on the high side, so the bench now runs trapezoidal integration with KLU. The rising
+   and falling steps run as two transients side by side, each with its own start-up, which adds about
+   7 % of CPU but halves the time of a run when cores are free, as in the fault runs, where signoff
+   gives each fault two of the eight cores. The two transients run at nice 5, so that a main record
+   sharing the machine keeps its core. With eight main records at normal priority on the eight cores,
+   the ss_cold run at nice 5 did not finish within the bench's 45 minutes, so the priority is only
+   for a machine shared with a few long records, as in CI.
 
    The settling deck runs gear at ``reltol=1e-4`` over 10 cycles and read 10.58 ns at tt, against
    10.71 ns with ``reltol=1e-5`` over 12 cycles. The start-up deck runs the whole converter for 18
@@ -276,9 +300,13 @@ Time step too small at a clock edge
    the main records at ss_hot, ss_cold and ff_cold unchanged to the code, but the record at tt then
    stopped at 4.3 µs in CI, because the logic's outputs switched a cycle later during start-up and the
    time grid moved. The synchronisers were taken out again and are listed in ``signoff/pending``.
+   With KLU in the main bench as well, the record with the synchronisers ran through at tt (0.7139
+   LSB, the figure without them) and stopped at ff_cold at 4.14 µs.
 
    The aperture bench therefore reruns a transient that stops this way once with ``rshunt=1e12``
-   (1 pA a volt on every node), which moves the grid, and prints the number of reruns. The main
+   (1 pA a volt on every node), which moves the grid, and prints the number of reruns. With
+   trapezoidal integration, the falling half at ss_cold stops at 0.98 µs on ``refp`` and its rerun
+   goes on. The main
    record cannot be rerun inside its hour.
 
 Stage 1's settling row judged on the schematic
