@@ -209,7 +209,8 @@ Simulation speed
    cycles with trapezoidal integration and KLU. With ``chgtol=1e-13`` as well it read 6 cycles at every
    locked corner until the flash dither was added, after which it stopped with a time step too small
    at ss_hot (383 ns) and ss_cold (28 ns). With the default charge tolerance it runs through at all
-   four locked corners (saved decks, same circuit).
+   four locked corners (saved decks, same circuit). It stopped again at ss_cold without KLU, and
+   with ``rshunt=1e12`` added to KLU it runs through at the four locked corners and six crossed ones.
    Each accepted time point was capped at the print step until every transient bench set its own
    maximum step, because ngspice's default maximum step is the print step.
 
