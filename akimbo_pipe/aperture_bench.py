@@ -27,9 +27,9 @@ CROSSING_NS = 0.1 / 0.32
 FINE_REACH_NS = 0.2
 SWING = 0.2
 CLOCK_FALL_NS = sources.CLOCK_FALL_NS
-# trapezoidal with klu takes two thirds of gear's time; against gear at reltol 1e-4 it reads 0.003
-# high at tt and 0.011 high at ss_cold, where gear at 1e-3 reads 0.003 and 0.010 low
-OPTIONS = "reltol=1e-3 klu"
+# Gear, because trapezoidal integration moved the sampling edge 29 ps against gear at reltol 1e-4 and
+# read 0.3544 Vref at ss/1.26 V/0 C where the reference reads 0.4046, while gear at 1e-3 reads 0.4033
+OPTIONS = "method=gear reltol=1e-3"
 # a transient that stops with a time step too small is run once more with a 1 pA/V shunt on every
 # node, which moves the time grid; such stops hit one run in about twenty at a clock edge, with no
 # device found at fault (doc/design_notes.rst)

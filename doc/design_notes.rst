@@ -195,8 +195,13 @@ Simulation speed
    the same with KLU                0.3115     0.3682        10 and 29 ps late       7.4
    ==============================  ========  =============  ====================  =============
 
-   Both methods at ``reltol=1e-3`` read within 0.011 Vref of the reference, gear on the low side and
-   trapezoidal on the high side, so the bench now runs trapezoidal integration with KLU. The rising
+   Both methods at ``reltol=1e-3`` read within 0.011 Vref of the reference there, gear on the low side
+   and trapezoidal on the high side, and the bench ran trapezoidal integration with KLU for a while.
+   In the bench itself, with its own edge run, trapezoidal integration read 0.3834 Vref at ss_cold
+   (CI-5). At the crossing ss/1.26 V/0 °C it read 0.3544 Vref, where gear at ``reltol=1e-3`` reads
+   0.4033 and gear at ``reltol=1e-4`` reads 0.4046. Trapezoidal integration moves tp1's edge against
+   the latch strobe, which is the very timing that the bench measures, so the bench is back on gear
+   at ``reltol=1e-3``. The rising
    and falling steps run as two transients side by side, each with its own start-up, which adds about
    7 % of CPU but halves the time of a run when cores are free, as in the fault runs, where signoff
    gives each fault two of the eight cores. The two transients run at nice 5, so that a main record
@@ -244,7 +249,9 @@ Extracted stage 1 in the aperture bench
    read 0.3472 Vref against 0.3473 with KLU, every extended residue within 0.0011 Vref, in 10.2
    CPU-minutes. The extracted stage 1 then ran to its end at ss_cold in 18.0 CPU-minutes and read
    0.4651 Vref, with the sampling edge 22 ps later than on the schematic and the comparator decisions
-   near -0.5 and +0.44 ns changed, so the row is missed on the extracted stage 1.
+   near -0.5 and +0.44 ns changed, so the row is missed on the extracted stage 1. With the tp1 and
+   st1 wires matched and trapezoidal integration, the extracted stage 1 reads 0.4571 Vref at ss_cold
+   (``signoff sim sweeps/extracted.toml aperture --corner ss_cold``), still missed.
 
 Calibration samples read from the output code
    The main bench first took each calibration level's samples from the output code less 64, and
