@@ -30,9 +30,9 @@ BENCH --corner NAME --samples 0 --out build/crossed/RUN``. The stability, start-
 ran at all six crossings, and the noise bench at the three crossings whose temperature is that of its
 row (100 °C). The aperture bench ran at ss_cold_high and ff_hot_low only. The main bench was not run.
 Run folders are under ``build/crossed``. The stability, settling and noise figures are from commit
-c99cdf3. The start-up and aperture figures are from the benches as they are now, with the start-up
-deck at ``rshunt=1e12`` and the aperture bench on trapezoidal integration (the circuits are those of
-c99cdf3 with the flash dither added).
+c99cdf3, and so are the aperture figures, from the bench on gear integration with its rising and
+falling steps in one transient. The start-up figures are from the deck as it is now, at
+``rshunt=1e12``, on the circuits of c99cdf3 with the flash dither added.
 
 =========  ====================  ============  =============  ============  ===================================  =========  ======================
 Bench      Row                   Crossing      Figure         Limit         Status                               Label      Run folder
@@ -73,8 +73,8 @@ noise      noise                 fs_hot_low    0.3038 mV rms  ≤ 0.4 mV rms  me
 noise      noise_stretch         fs_hot_low    0.3038 mV rms  ≤ 0.3 mV rms  missed (stretch)                     schematic  noise_fs_hot_low
 noise      noise                 ss_hot_bcs    0.318 mV rms   ≤ 0.4 mV rms  met                                  schematic  noise_ss_hot_bcs
 noise      noise_stretch         ss_hot_bcs    0.318 mV rms   ≤ 0.3 mV rms  missed (stretch)                     schematic  noise_ss_hot_bcs
-aperture   aperture              ss_cold_high  0.3544 Vref    ≤ 0.4 Vref    met                                  schematic  aperture_ss_cold_high
-aperture   aperture              ff_hot_low    0.3569 Vref    ≤ 0.4 Vref    met                                  schematic  aperture_ff_hot_low
+aperture   aperture              ss_cold_high  0.4033 Vref    ≤ 0.4 Vref    missed                               schematic  aperture_ss_cold_high
+aperture   aperture              ff_hot_low    0.3528 Vref    ≤ 0.4 Vref    met                                  schematic  aperture_ff_hot_low
 =========  ====================  ============  =============  ============  ===================================  =========  ======================
 
 The noise stretch row gates nothing and is missed at all three crossings, by 0.004 to 0.018 mV rms.
@@ -88,9 +88,9 @@ two start-up failures were met with the deck's earlier options (no ``rshunt``), 
 run through (see the last entry).
 
 Aperture at ss_cold_high
-   With gear integration at ``reltol=1e-3`` the bench read 0.4033 Vref here (missed), and with
-   trapezoidal integration it reads 0.3544 Vref. The gear run is described below. The residue
-   reached 0.3645 Vref at the landing of +0.449 ns, where the sub-ADC still decided
+   Gear integration at ``reltol=1e-4`` reads 0.4046 Vref here, so the miss is not an error of the
+   bench's tolerance. Trapezoidal integration read 0.3544 Vref, because it moves tp1's edge against
+   the latch strobe (design notes, Simulation speed). In the bench's own run the residue reached 0.3645 Vref at the landing of +0.449 ns, where the sub-ADC still decided
    0, and the bench carried that line to the next landing (+0.498 ns, decision 1), which gives 0.4033
    Vref. Both polarities give the same figure within 0.0001 Vref. The decision changes between -0.350
    and -0.305 ns and between +0.449 and +0.498 ns, while the residue crosses zero near 0 ns. The middle

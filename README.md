@@ -78,10 +78,10 @@ clock edge).
 ### Crossed corners
 
 Each block's shortest bench ran once at six crossings of the specification's ranges beyond the four
-locked corners (doc/crossed_corners.rst, `make crossed`). Every row is met. At ss, 1.26 V, 0 °C the
-aperture bench reads 0.3544 Vref on trapezoidal integration but read 0.4033 Vref on gear, so that
-crossing stays listed in `signoff/pending` until a tighter run decides it. The start-up bench, which
-stopped at two crossings with a time step too small, runs through at all six with `rshunt=1e12`.
+locked corners (doc/crossed_corners.rst, `make crossed`). Every row is met except the aperture at
+ss, 1.26 V, 0 °C, which reads 0.4033 Vref (0.4046 with a tenfold tighter tolerance) and is listed in
+`signoff/pending`. The start-up bench, which stopped at two crossings with a time step too small,
+runs through at all six with `rshunt=1e12`.
 
 ## Commands
 
