@@ -101,7 +101,7 @@ Timing
    * - sample rate
      - 25 MS/s, period 40 ns
    * - sampling edge
-     - the fall of ``clk``, delayed by the top-plate drive (0.48 ns at tt, 0.66 ns at ss_cold)
+     - the fall of ``clk``, delayed by the top-plate drive (0.48 ns at tt, 0.63 ns at ss_cold)
    * - latency
      - 5 rises of ``clk`` from the sampling edge to ``code``
    * - start-up of the analog part
@@ -130,103 +130,103 @@ their block parameters from schematic simulations at the same corner.
      - ≤ 1.5 LSB
      - 0.714 (rms 0.270, W1 = 64.00)
      - schematic
-     - P1
+     - CI-6
      - met
    * - main: the same at every corner
      - ≤ 1.5 LSB
      - 0.714, 0.561, 0.727, 0.768 (W1 = 64.00 at each)
      - schematic
-     - P1
+     - CI-6
      - met
    * - power: converting, tt, every supply and reference
      - ≤ 6.5 mW
      - 1.760 (1.474 at ss_cold, 1.910 at ff_cold)
      - schematic
-     - P1
+     - CI-6
      - met
    * - aperture: stage-1 residue for a 2 ns edge landing within 1 ns
      - ≤ 0.4 Vref
      - 0.311, 0.323, 0.347, 0.345
      - schematic
-     - P1
+     - CI-6
      - met
    * - aperture_mismatch: the same over 20 fixed-seed samples at tt
      - ≤ 0.4 Vref
-     - 0.312 to 0.365; sample 14 0.317 after one rerun
+     - 0.312 to 0.365; samples 8 and 14 after one rerun each
      - schematic
-     - P1, V14
+     - CI-6
      - met
    * - noise: input-referred, 100 °C, estimate from ``.noise``
      - ≤ 0.4 mV rms
      - 0.301, 0.294, 0.294, 0.313
      - schematic
-     - P1
+     - CI-6
      - met (stretch 0.3 missed at tt and ff_cold)
    * - opamp_gain: op-amp A DC gain at a feedback factor of 0.5
      - ≥ 50 dB
      - 70.9, 67.7, 70.8, 73.0
      - schematic
-     - P1
+     - CI-6
      - met
    * - opamp_phase_margin: op-amp A, worse of its two uses
      - ≥ 60°
      - 78.3, 82.1, 83.3, 73.1 (schematic); 76.1, 80.7, 82.2, 69.5 (extracted, ``opamp_a.toml``)
      - schematic, extracted
-     - P1, CI-2
+     - CI-6
      - met
    * - backend_phase_margin: op-amps B and C in their four uses
      - ≥ 60°
      - 69.9, 76.5, 73.3, 63.4
      - schematic
-     - P1
+     - CI-6
      - met
    * - settling: -Vref then +Vref on successive samples, to 0.25 LSB
      - ≤ 17 ns
-     - 10.58, 13.65, 14.32, 9.71 (schematic); 12.55, 15.57, 15.42, 11.24 (extracted stage 1, ``stage1.toml``)
+     - 10.76, 13.70, 14.33, 9.76 (schematic); 12.61, 15.69, 15.52, 11.28 (extracted stage 1, ``stage1.toml``)
      - schematic, extracted
-     - P1, S1
+     - CI-6
      - met
    * - startup: cycles from ``en`` until every op-amp and bias has settled
      - ≤ 16 cycles
-     - 6 at each corner (CI-2, before the flash dither); runs through at each corner with the flash dither
+     - 6 at each corner
      - schematic
-     - CI-2, ST
-     - met in CI-2
+     - CI-6
+     - met
    * - model_sndr: 11.9 MHz at -1 dBFS after calibration, 4096 samples
      - ≥ 47 dB
      - 48.16, 48.13, 48.17, 48.16
      - model
-     - P1
+     - CI-6
      - met (stretch 48 met)
    * - model_calibration: cycles from the rise of ``en`` to ``cal_done``
      - ≤ 1024 cycles
      - 561 at each corner
      - model
-     - P1
+     - CI-6
      - met
    * - agreement: model against transistors, rms of the difference of their code errors
      - ≤ 0.5 LSB rms
      - 0.277, 0.365, 0.400, 0.453
      - model, schematic
-     - P1
+     - CI-6
      - met
    * - logic_bench: failures of the self-checking bench around the model
      - 0
      - 0 of 23,323 checks
      - model
-     - P1
+     - CI-6
      - met
    * - logic_reset: unknown outputs after reset in Icarus
      - 0
      - 0 of 1,405 checks
      - model
-     - P1
+     - CI-6
      - met
    * - flow_routing, flow_setup, flow_hold: the logic through the stock OpenROAD flow, slow and fast, 5 % derate
      - 0, ≥ 0 ns, ≥ 0 ns
      - 0 violations, 8.21 ns setup, 0.117 ns hold
      - extracted (routed logic)
-     - FL
+     - CI-6
      - met
 
 Other figures of the same runs: the logic's power from the flow is 0.52 mW (typical Liberty,
@@ -241,26 +241,10 @@ main record at tt recalibrates to W1 = 64.00 and reads 0.704 LSB peak and 0.243 
 
    * - run
      - what
-   * - P1
-     - ``signoff run signoff/adc.toml`` on a clean clone of commit f051552 (the flash dither, model,
-       logic bench and agreement in, no flow bench yet), with other simulations beside it
-   * - CI-3
-     - ``.ci/run`` on a clean clone of commit 9997d89, whose logic still held the synchronisers that
-       moved the main record at tt into a stop (see ``signoff/pending``); every other figure of this
-       table that it made equals P1's
-   * - V14
-     - ``signoff sim signoff/adc.toml aperture --corner tt --samples 14`` on a clean clone of commit
-       2ec9bd0: samples 1 to 14 met, 0.312 to 0.365 Vref, sample 14 after one rerun
-   * - S1
-     - ``signoff sim signoff/stage1.toml settling`` at each corner with ``bench/stage1_settling.sp``
-   * - ST
-     - P1's start-up decks with the default charge tolerance (commit 9997d89), each corner to its end
-   * - FL
-     - ``signoff sim signoff/adc.toml main flow logic --corner tt`` on a clean clone of commit 7080481
-       (the logic without the synchronisers); its main record at tt repeats P1's to the figure
-       (0.714 LSB, 1.760 mW, 0.277 LSB rms agreement)
-   * - CI-2
-     - ``.ci/run`` on a clean clone of commit 96653bb
+   * - CI-6
+     - ``.ci/run`` on a clean clone of commit cb82d8b: ``signoff/adc.toml``, ``signoff/stage1.toml`` and
+       ``signoff/opamp_a.toml`` each SIGNOFF PASS in 83 minutes, every row of the table met and every
+       planted fault caught
 
 Plots
 -----
@@ -273,7 +257,7 @@ folded onto one period with its best-fit sine, and its code error at each sample
    :alt: sine and code error at tt
 
 The stage-1 residue at the sampling edge against the landing time of a 2 ns full-scale step, rising
-and falling, is shown at each corner (schematic). Open markers show each residue line carried to
+and falling, is shown at each corner (schematic, CI-6). Open markers show each residue line carried to
 the next landing where the stage-1 decision changes. Every point stays below the 0.4 Vref limit.
 
 .. image:: aperture_corners.png

@@ -198,16 +198,18 @@ Simulation speed
    Both methods at ``reltol=1e-3`` read within 0.011 Vref of the reference there, gear on the low side
    and trapezoidal on the high side, and the bench ran trapezoidal integration with KLU for a while.
    In the bench itself, with its own edge run, trapezoidal integration read 0.3834 Vref at ss_cold
-   (CI-5). At the crossing ss/1.26 V/0 °C it read 0.3544 Vref, where gear at ``reltol=1e-3`` reads
-   0.4033 and gear at ``reltol=1e-4`` reads 0.4046. Trapezoidal integration moves tp1's edge against
-   the latch strobe, which is the very timing that the bench measures, so the bench is back on gear
-   at ``reltol=1e-3``. The rising
-   and falling steps run as two transients side by side, each with its own start-up, which adds about
-   7 % of CPU but halves the time of a run when cores are free, as in the fault runs, where signoff
-   gives each fault two of the eight cores. The two transients run at nice 5, so that a main record
-   sharing the machine keeps its core. With eight main records at normal priority on the eight cores,
-   the ss_cold run at nice 5 did not finish within the bench's 45 minutes, so the priority is only
-   for a machine shared with a few long records, as in CI.
+   (``.ci/run`` on a clean clone of commit 2d2f7c4, stopped before its end). At the crossing
+   ss/1.26 V/0 °C it read 0.3544 Vref, where gear at ``reltol=1e-3`` reads 0.4033 and gear at
+   ``reltol=1e-4`` reads 0.4046. Trapezoidal integration moves tp1's edge against the latch strobe,
+   which is the very timing that the bench measures, so the bench is back on gear at ``reltol=1e-3``.
+
+   The rising and falling steps run as two transients side by side, each with its own start-up, which
+   adds about 12 % of CPU (12.1 to 13.4 CPU-minutes a run in CI-6) but halves the time of a run when
+   cores are free, as in the fault runs, where signoff gives each fault two of the eight cores. The two
+   transients run at nice 5, so that a main record sharing a CPU with one of them keeps most of it.
+   With eight main records at normal priority on the eight cores, an ss_cold run at nice 5 did not
+   finish within the bench's 45 minutes, so the priority suits a machine shared with a few long
+   records, as in CI.
 
    The settling deck runs gear at ``reltol=1e-4`` over 10 cycles and read 10.58 ns at tt, against
    10.71 ns with ``reltol=1e-5`` over 12 cycles. The start-up deck runs the whole converter for 18
@@ -218,6 +220,31 @@ Simulation speed
    with ``rshunt=1e12`` added to KLU it runs through at the four locked corners and six crossed ones.
    Each accepted time point was capped at the print step until every transient bench set its own
    maximum step, because ngspice's default maximum step is the print step.
+
+CI time
+   CI's hour holds about 480 CPU-minutes on the eight cores. A main record takes 35 to 37 and an
+   aperture run 12 to 13, so the four main records and the 24 aperture runs alone fill about 450.
+   signoff starts the runs eight at a time in the order of the locked rows, so the main records and the
+   aperture runs start first and the flow last, whatever the order of the benches in the
+   configuration. It runs the planted faults after the rows, each on two of the eight cores, so the
+   preamp fault's four aperture runs take two rounds. What was tried:
+
+   * Trapezoidal integration and ``chgtol=1e-13`` for the main record, which cut it from 76 to 40
+     minutes of wall time and is kept.
+   * Trapezoidal integration with KLU in the aperture bench, which saved a third of its CPU but moved
+     the sampling edge against the latch strobe, so it was dropped (Simulation speed).
+   * KLU in the main bench, which saved about a tenth but stopped the record at tt in one run and at
+     ff_cold in another, so it was dropped (Time step too small at a clock edge).
+   * The aperture bench's rising and falling steps as two transients side by side at nice 5, which
+     halves the time of the fault's runs on their two cores and adds about 12 % to each run's CPU. At
+     nice 5 a half that shares a CPU with a main record still takes a quarter of it, so the records
+     ran at 75 to 80 % of a core; a larger niceness was not tried.
+   * The benches listed with the longest records first, which changed nothing, because signoff follows
+     the rows.
+
+   CI-6 (``.ci/run`` on a clean clone of commit cb82d8b) passed in 83 minutes: 69 for the rows, with
+   the main records done at 38 and the last aperture sample at 53, and 15 for the faults, against 20
+   in CI-3 with the aperture bench in one transient.
 
 Subcircuits shared between blocks
    The bootstrap sat inside ``preamp.sp`` and was used by ``stage1.sp`` too, and signoff refused stage

@@ -33,7 +33,7 @@ transistors, and from the extracted layout for stage 1 and op-amp A in their own
 | aperture | aperture, aperture_mismatch | 0.311 to 0.347 Vref at the corners, 0.312 to 0.365 over 20 samples | met |
 | noise | noise (stretch 0.3) | 0.294 to 0.313 mV rms at 100 °C | met |
 | stability | opamp_gain, opamp_phase_margin, backend_phase_margin | 67.7 dB, 73.1° and 63.4° at worst | met |
-| settling | settling | 9.71 to 14.32 ns; 11.24 to 15.57 ns extracted in `stage1.toml` | met |
+| settling | settling | 9.76 to 14.33 ns; 11.28 to 15.69 ns extracted in `stage1.toml` | met |
 | startup | startup | 6 cycles at every corner | met |
 | model | model_sndr, model_calibration | 48.13 to 48.17 dB (model), 561 cycles | met |
 | logic | logic_bench, logic_reset | 0 failures, 0 unknown outputs | met |
@@ -48,32 +48,30 @@ top-plate drive and the latch strobe reach their farthest gates over equal wires
 
 ### Time
 
-CPU minutes of one run of each bench, each a single-threaded process, printed by the command
-benches as `cpu_s`, with eight or more processes on the eight cores. The deck benches (settling, start-up) print no CPU time, so their wall minutes from the run
-folders' times are given, which match CPU minutes while no process waits for a core. The figures
-come from CI-3, `.ci/run` on a clean clone of commit 9997d89, in which `signoff/adc.toml`,
+CPU minutes of one run of each bench, each ngspice a single-threaded process, printed by the command
+benches as `cpu_s`, with eight or more processes on the eight cores. The deck benches (settling,
+start-up) print no CPU time, so their wall minutes from the run folders' times are given. The figures
+come from CI-6, `.ci/run` on a clean clone of commit cb82d8b, in which `signoff/adc.toml`,
 `signoff/stage1.toml` and `signoff/opamp_a.toml` ran side by side.
 
 | bench | CPU minutes a run | runs in CI |
 |---|---|---|
-| main | 32.9 to 34.3 (tt stopped, see below) | 4 corners |
-| aperture | 9.4 to 13.6 (sample 14 includes its rerun) | 4 corners, 20 samples, 4 for the preamp fault |
-| settling (`adc.toml`) | 3.9 to 4.3 (wall) | 4 corners |
-| settling (`stage1.toml`, extracted) | 6.0 to 6.5 (wall) | 4 corners |
-| startup | 4.2 to 4.7 (wall) | 4 corners |
+| main | 33.9 to 35.8 | 4 corners |
+| aperture (two transients side by side) | 12.1 to 13.4; 18.0 for sample 14, which was rerun | 4 corners, 20 samples, 4 for the preamp fault |
+| settling (`adc.toml`) | 4.5 to 5.0 (wall) | 4 corners |
+| settling (`stage1.toml`, extracted) | 6.2 to 6.7 (wall) | 4 corners |
+| startup | 5.0 to 5.6 (wall) | 4 corners |
 | noise, stability | under 0.3 | 4 corners each |
-| model | 1.0 to 1.1 | 4 corners, 4 for the feedback-capacitor fault |
+| model | 0.9 to 1.2 | 4 corners, 4 for the feedback-capacitor fault |
 | logic | 0.1 | one, and one for the divider fault |
-| flow | 4.8 | one |
+| flow | 5.5 | one |
 
-CI-3 took 80 minutes of wall time against a budget of 60 and an aim of 30: the rows of
-`signoff/adc.toml` 59 minutes and its three planted faults 20, with `signoff/stage1.toml` (SIGNOFF
-PASS) and `signoff/opamp_a.toml` (SIGNOFF PASS) done alongside within the first 7. In CI-3 the main
-record at tt stopped at 4.3 µs with a time step too small, and aperture mismatch sample 14 was rerun
-but its stop line was printed, which signoff reads as a failure. The first came from reset and enable
-synchronisers in the logic, which moved the record's time grid and were taken out again; the second
-is mended in the aperture bench. Both are described in doc/design_notes.rst (Time step too small at a
-clock edge).
+CI-6 passed in 83 minutes of wall time against a budget of 60 and an aim of 30: the rows of
+`signoff/adc.toml` took 69 minutes and its three planted faults 15, with `signoff/stage1.toml` and
+`signoff/opamp_a.toml` (both SIGNOFF PASS) done alongside within the first 10. signoff starts the runs
+in the order of the locked rows and gives each fault two cores, so the main records and the aperture
+runs fill the first 38 minutes and the flow comes last. What was tried to shorten it is in
+doc/design_notes.rst (CI time), and the time is listed in `signoff/pending`.
 
 ### Crossed corners
 
