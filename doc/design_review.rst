@@ -158,13 +158,13 @@ Review after the first landing
      - Blocks ``aperture_mismatch``
      - F2's fix. The comparator and op-amp A offsets have not been checked against their 10 mV and
        6 mV budgets over the samples.
-     - ``aperture_mismatch`` over 20 samples (0.312 to 0.365 Vref in 18 samples before the fix of F12)
+     - ``aperture_mismatch`` over 20 samples (0.312 to 0.365 Vref in the CI run of commit cb82d8b, samples 8 and 14 after one rerun)
    * - F4
      - Op-amp A shared the ``opamp`` cell with op-amps B and C, so it could not be drawn and extracted
        alone.
      - Blocks the extracted op-amp rows
      - ``opamp_a`` is a cell of its own, placed by stage 1, with its own configuration.
-     - ``opamp_a.toml`` at every corner (69.5 to 85 degrees on the extraction)
+     - ``opamp_a.toml`` at every corner (69.5 to 82.2 degrees on the extraction in the CI run of commit cb82d8b)
    * - F5
      - The d_cosim wrapper sat in ``rtl/adc_logic.sv`` and stopped Yosys's reader.
      - Blocks the flow
@@ -216,6 +216,7 @@ Review after the first landing
        sample 14, start-up at two crossed corners). Each follows a clock-edge breakpoint or a step that
        carried latches through their regeneration, and every option that removes one moves the time
        grid, so no device was found at fault (design notes, Time step too small at a clock edge). The
-       aperture bench reruns a stopped transient once with ``rshunt=1e12`` and prints ``reruns``.
+       aperture bench reruns a stopped transient once with ``rshunt=1e12`` and prints ``reruns``, and
+       the start-up deck runs with ``rshunt=1e12``, which runs through at every locked and crossed corner.
      - ``make en-drop``; every transistor row in CI; the main record at ff_cold with a 0.5 ns maximum
        step or ``chgtol=3e-14`` ran past the stop
