@@ -35,7 +35,7 @@ OPTIONS = "method=gear reltol=1e-3"
 # device found at fault (doc/design_notes.rst)
 RERUN_OPTIONS = OPTIONS + " rshunt=1e12"
 # The rising and falling steps run as two transients side by side. They run at a lower priority, so
-# that a longer record sharing the machine keeps its cores.
+# that a longer record sharing a CPU with one of them keeps most of it (75 to 80 % in CI).
 POLARITIES = {"rise": +1, "fall": -1}
 NICENESS = 5
 
