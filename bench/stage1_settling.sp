@@ -73,10 +73,6 @@ vtp1 tp1_source 0 pulse(0 {vdd} {pick(21.246n, 21.693n, 21.651n, 20.958n)}
 + {pick(0.077n, 0.103n, 0.092n, 0.061n)} {pick(0.077n, 0.103n, 0.092n, 0.064n)}
 + {pick(19.211n, 18.897n, 18.940n, 19.407n)} 40n)  $ top-plate switch drive
 rtp1 tp1_source tp1 50  $ driver stand-in
-vst1 st1_source 0 pulse({vdd} 0 {pick(21.256n, 21.704n, 21.662n, 20.965n)}
-+ {pick(0.090n, 0.132n, 0.119n, 0.068n)} {pick(0.086n, 0.123n, 0.112n, 0.064n)}
-+ {pick(19.190n, 18.861n, 18.904n, 19.397n)} 40n)  $ stage-1 latch strobe
-rst1 st1_source st1 50  $ driver stand-in
 vp2 p2_source 0 pulse({vdd} 0 {pick(20.888n, 21.187n, 21.159n, 20.695n)}
 + {pick(0.073n, 0.101n, 0.090n, 0.058n)} {pick(0.117n, 0.167n, 0.166n, 0.087n)}
 + {pick(20.420n, 20.596n, 20.585n, 20.301n)} 40n)  $ phi2, stage-1 amplification
@@ -119,7 +115,7 @@ vinn inn_source 0 pulse(0.8 0.4 48.1n 2n 2n 38n 80n)  $ -vref, then +vref from 4
 rinp inp_source inp 100  $ the converter's input pin
 rinn inn_source inn 100  $ the converter's input pin
 
-xstage1 inp inn vcm refp refn vtop vtp vtn sum2p sum2n out1p out1n p1 p1b p1e p1eb tp1 st1 p2 p2b
+xstage1 inp inn vcm refp refn vtop sum2p sum2n out1p out1n p1 p1b p1e p1eb tp1 p2 p2b
 + low low low low ib_a ib_p1 ib_p2 dh1 dl1 avdd 0 stage1  $ block under test
 
 * stage-2 load: capacitors, input, top-plate and feedback switches as spice/stage.sp at unit=9.13u

@@ -83,7 +83,7 @@ xdec_refn refn avss cap_cmim w=81.65u l=81.65u
 xdec_vcm vcm avss cap_cmim w=81.65u l=81.65u
 
 * clocks and bias
-xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb tp1 st1 sto ste avdd avss clkgen
+xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb tp1 sto ste avdd avss clkgen
 xbias ibias en_buf enb ib_a ib_b ib_c ib_p1 ib_p2 vtop vtp vtn vt3p vt3n refp refn avdd avss bias
 
 * phase wiring across the chain, estimated
@@ -100,8 +100,9 @@ cw_dither0 dither0 avss 20f
 cw_dither1 dither1 avss 20f
 
 * stage 1 holds op-amp a, shared with stage 2
-xstage1 inp inn vcm refp refn vtop vtp vtn sum2p sum2n out1p out1n p1 p1b p1e p1eb tp1 st1 p2 p2b
+xstage1 inp inn vcm refp refn vtop sum2p sum2n out1p out1n p1 p1b p1e p1eb tp1 p2 p2b
 + cal_short fen fsel fpol ib_a ib_p1 ib_p2 dh1 dl1 avdd avss stage1
+.include stage1_wiring.sp
 xstage2 out1p out1n sum2p sum2n out1p out1n p2 p2b p2e p2eb p1 p1b ste refp refn vcm vtop vtp vtn
 + dh2 dl2 avdd avss stage unit=9.13u
 

@@ -1,4 +1,4 @@
-.subckt clkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb tp1 st1 sto ste avdd avss
+.subckt clkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb tp1 sto ste avdd avss
 
 * input buffer
 xinb clkb clk avdd avss clkgen_inv wn=0.5u
@@ -35,11 +35,8 @@ xdrv2 late2 p2 p2b avdd avss clkgen_pair wn=12u
 xdrv2e early2 p2e p2eb avdd avss clkgen_pair wn=4u
 
 * stage 1 sampling edge
-* tp1 and st1 are the two sides of one pair driver, so the top-plate opening and the
-* stage 1 strobe leave the same node through equal depth. a linear dummy on st1 brings its
-* load up to the estimated tp1 load.
-xdrvtp early1 tp1 st1 avdd avss clkgen_pair wn=2.5u
-xdummy st1 avss cap_cmim w=4.47u l=4.47u mm_ok=1  $ 30 ff, tp1 minus st1 load
+* tp1 leaves a pair driver, like the phases; stage 1 derives its own strobe from it
+xdrvtp early1 tp1 tp1b avdd avss clkgen_pair wn=2.5u
 
 * odd and even strobes
 xdrvo early1 odd sto avdd avss clkgen_pair wn=1.2u

@@ -1,43 +1,61 @@
-.subckt preamp inp inn thp thn outp outn pt ptb pa pab vcm ib avdd avss
+.subckt preamp inp inn refhi reflo base vcm vtop outp outn pt ptb tpl thr thrb az azb ib avdd avss
 
 * bias
 xdiode ib ib avss avss sg13_lv_nmos w=2u l=0.3u  $ 10 ua reference
-xtail tail ib avss avss sg13_lv_nmos w=30u l=0.3u ng=15  $ 15x mirror, about 120 ua at low vds
+xmirror pdiode ib avss avss sg13_lv_nmos w=2u l=0.3u  $ 10 ua into the pmos diode
+xpdiode pdiode pdiode avdd avdd sg13_lv_pmos w=2u l=0.3u  $ tail reference
+xtail tail pdiode avdd avdd sg13_lv_pmos w=24u l=0.3u ng=6  $ 12x mirror, about 120 ua
 
-* auto-zero input drive
-* The threshold switches open one gate pair after pa falls, so the output reset has
-* already let go when their charge reaches the gates.
-xdelayp1 azb pa avdd avdd sg13_lv_pmos w=0.6u l=0.13u  $ small local delay stage
-xdelayn1 azb pa avss avss sg13_lv_nmos w=0.3u l=0.13u  $ small local delay stage
-xdelayp2 az azb avdd avdd sg13_lv_pmos w=0.6u l=0.13u  $ small local delay stage
-xdelayn2 az azb avss avss sg13_lv_nmos w=0.3u l=0.13u  $ small local delay stage
+* input capacitors
+* Each side holds a quarter unit, which moves to its reference after the freeze, and three
+* quarters, which move to base on both sides, so the held difference is the input less
+* (refhi - reflo) / 4. base is refn, which an nmos switch reaches quickly at every corner where
+* vcm, mid-rail, left both devices of a gate weak at ss_cold.
+xcap outer_ap gatep cap_cmim w=4.08u l=4.08u mm_ok=1  $ 25 ff, threshold quarter
+xcbp outer_bp gatep cap_cmim w=7.07u l=7.07u mm_ok=1  $ 75 ff, base three quarters
+xcan outer_an gaten cap_cmim w=4.08u l=4.08u mm_ok=1  $ matches positive quarter
+xcbn outer_bn gaten cap_cmim w=7.07u l=7.07u mm_ok=1  $ matches positive three quarters
 
-* track switches
+* input switches, bootstrapped
+* Both the switch width per capacitance and the boost ratio follow the mdac's input switches,
+* so the comparator's input network lags the pins by the mdac's time constant.
 xboostp inp bootp pt ptb avdd avss bootstrap size=9u
 xboostn inn bootn pt ptb avdd avss bootstrap size=9u
-xtrackp inp bootp gatep avss sg13_lv_nmos w=2u l=0.13u  $ few ps into pair gates
-xtrackn inn bootn gaten avss sg13_lv_nmos w=2u l=0.13u  $ matches positive track switch
+xinap inp bootp outer_ap avss sg13_lv_nmos w=2.4u l=0.13u  $ 12u per 125 ff, as the mdac
+xinbp inp bootp outer_bp avss sg13_lv_nmos w=7.2u l=0.13u  $ 12u per 125 ff, as the mdac
+xinan inn bootn outer_an avss sg13_lv_nmos w=2.4u l=0.13u  $ matches positive quarter switch
+xinbn inn bootn outer_bn avss sg13_lv_nmos w=7.2u l=0.13u  $ matches positive switch
 
-* threshold switches
-xthpn thp az gatep avss sg13_lv_nmos w=1u l=0.13u  $ only gate load, low injection
-xthpp thp azb gatep avdd sg13_lv_pmos w=2u l=0.13u  $ balances nmos injection
-xthnn thn az gaten avss sg13_lv_nmos w=1u l=0.13u  $ matches positive threshold nmos
-xthnp thn azb gaten avdd sg13_lv_pmos w=2u l=0.13u  $ matches positive threshold pmos
+* top-plate switches, opened by tpl with the mdac's
+* The same gate, the same source level (vtop) and the mdac's width per capacitance make them
+* open with the mdac's top plates.
+xtopd gatep tpl gaten avss sg13_lv_nmos w=8u l=0.13u  $ mdac differential width over five
+xtopp gatep tpl vtop avss sg13_lv_nmos w=1.6u l=0.13u  $ mdac common-mode width over five
+xtopn gaten tpl vtop avss sg13_lv_nmos w=1.6u l=0.13u  $ mdac common-mode width over five
+
+* threshold switches, closed once the input switches are off
+xthapn outer_ap thr refhi avss sg13_lv_nmos w=4u l=0.13u  $ carries refn, settled well before the strobe at ss_cold
+xthapp outer_ap thrb refhi avdd sg13_lv_pmos w=12u l=0.13u  $ carries refp
+xthbp outer_bp thr base avss sg13_lv_nmos w=12u l=0.13u  $ three times the quarter switch
+xthann outer_an thr reflo avss sg13_lv_nmos w=4u l=0.13u  $ matches positive quarter
+xthanp outer_an thrb reflo avdd sg13_lv_pmos w=12u l=0.13u  $ matches positive quarter
+xthbn outer_bn thr base avss sg13_lv_nmos w=12u l=0.13u  $ matches positive three quarters
 
 * input pair and loads
-xpairp drainn gatep tail avss sg13_lv_nmos w=16u l=0.13u ng=4  $ moderate inversion, leaves tail headroom
-xpairn drainp gaten tail avss sg13_lv_nmos w=16u l=0.13u ng=4  $ matches positive pair device
-xloadp avdd drainp avss rppd w=1u l=19u b=0  $ 5 kohm, pole near 2 ghz
-xloadn avdd drainn avss rppd w=1u l=19u b=0  $ matches positive load
+* A pmos pair, because the held gates sit at vtop, below an nmos pair's reach.
+xpairp drainp gatep tail avdd sg13_lv_pmos w=16u l=0.13u ng=4  $ moderate inversion at 60 ua
+xpairn drainn gaten tail avdd sg13_lv_pmos w=16u l=0.13u ng=4  $ matches positive pair device
+xloadp drainp avss avss rppd w=1u l=19u b=0  $ 5 kohm, drains near 0.3 v
+xloadn drainn avss avss rppd w=1u l=19u b=0  $ matches positive load
 
 * offset storage
 xstorep outp drainp cap_cmim w=7u l=7u mm_ok=1  $ 75 ff, 15x latch input
 xstoren outn drainn cap_cmim w=7u l=7u mm_ok=1  $ matches positive storage
 
-* output reset to latch bias
-xresetpn outp pa vcm avss sg13_lv_nmos w=0.5u l=0.13u  $ small for low injection
-xresetpp outp pab vcm avdd sg13_lv_pmos w=1u l=0.13u  $ balances nmos injection
-xresetnn outn pa vcm avss sg13_lv_nmos w=0.5u l=0.13u  $ matches positive reset nmos
-xresetnp outn pab vcm avdd sg13_lv_pmos w=1u l=0.13u  $ matches positive reset pmos
+* output reset to latch bias, through the tracking phase
+xresetpn outp az vcm avss sg13_lv_nmos w=2u l=0.13u  $ settles well within phi1 at ss_cold
+xresetpp outp azb vcm avdd sg13_lv_pmos w=4u l=0.13u  $ balances nmos injection
+xresetnn outn az vcm avss sg13_lv_nmos w=2u l=0.13u  $ matches positive reset nmos
+xresetnp outn azb vcm avdd sg13_lv_pmos w=4u l=0.13u  $ matches positive reset pmos
 
 .ends

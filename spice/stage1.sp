@@ -1,14 +1,26 @@
-.subckt stage1 inp inn vcm refp refn vtop vtp vtn sum2p sum2n outp outn p1 p1b p1e p1eb tp1 st1 p2 p2b
+.subckt stage1 inp inn vcm refp refn vtop sum2p sum2n outp outn p1 p1b p1e p1eb tp1 p2 p2b
 + cal_short fen fsel fpol ib_a ib_p1 ib_p2 dh dl avdd avss
-xsampler inp inn vcm refp refn vtop sum1p sum1n outp outn p1 p2 p2b tp1 cal_short
+xdrive tp1 tpl avdd avss stage1_topdrive
+xsampler inp inn vcm refp refn vtop sum1p sum1n outp outn p1 p2 p2b tpl cal_short
 + enap enapb enam enamb enaz enazb enbp enbpb enbm enbmb enbz enbzb avdd avss stage1_sampler
-xdecision inp inn vcm vtp vtn p1 p1b p2 p2b st1 fen fsel fpol ib_p1 ib_p2 dh dl
+xdecision inp inn vcm refp refn vtop p1 p1b p2 p2b tp1 tpl fen fsel fpol ib_p1 ib_p2 dh dl
 + enap enapb enam enamb enaz enazb enbp enbpb enbm enbmb enbz enbzb avdd avss stage1_decision
 xopa sum1p sum1n sum2p sum2n outp outn p2 p2b p1 p1b vcm ib_a avdd avss opamp_a
+
+.ends
+
+* top-plate drive
+* Two local inverters drive every top-plate switch of stage 1, the mdac's and the comparators',
+* so the switches open one inverter pair after tp1, about the lag of the sampling network.
+.subckt stage1_topdrive tp1 tpl avdd avss
+xtpdn1 tpb tp1 avss avss sg13_lv_nmos w=8u l=0.13u  $ light load on the shared tp1 driver
+xtpdp1 tpb tp1 avdd avdd sg13_lv_pmos w=16u l=0.13u  $ twice nmos, even edges
+xtpdn2 tpl tpb avss avss sg13_lv_nmos w=22u l=0.13u  $ opens 78 um of switch gate in 30 ps
+xtpdp2 tpl tpb avdd avdd sg13_lv_pmos w=44u l=0.13u  $ twice nmos, even edges
 .ends
 
 * capacitor array with its input, top-plate, feedback and dac switches
-.subckt stage1_sampler inp inn vcm refp refn vtop sum1p sum1n outp outn p1 p2 p2b tp1 cal_short
+.subckt stage1_sampler inp inn vcm refp refn vtop sum1p sum1n outp outn p1 p2 p2b tpl cal_short
 + enap enapb enam enamb enaz enazb enbp enbpb enbm enbmb enbz enbzb avdd avss
 
 * calibration complement
@@ -37,14 +49,6 @@ xshortfp bfp short shortb vcm avdd avss stage1_gate
 xshortan ban short shortb vcm avdd avss stage1_gate
 xshortbn bbn short shortb vcm avdd avss stage1_gate
 xshortfn bfn short shortb vcm avdd avss stage1_gate
-
-* top-plate drive
-* Two local inverters drive the top-plate switches, so tp1 carries about the load of st1 and
-* the switches open one inverter pair later, about the lag of the sampling network.
-xtpdn1 tpb tp1 avss avss sg13_lv_nmos w=6u l=0.13u  $ light load on the shared tp1 driver
-xtpdp1 tpb tp1 avdd avdd sg13_lv_pmos w=12u l=0.13u  $ twice nmos, even edges
-xtpdn2 tpl tpb avss avss sg13_lv_nmos w=16u l=0.13u  $ opens 56 um of switch gate in 30 ps
-xtpdp2 tpl tpb avdd avdd sg13_lv_pmos w=32u l=0.13u  $ twice nmos, even edges
 
 * top plates
 * The differential switch carries the signal current at twice the strength of a
@@ -85,8 +89,8 @@ xdacbnz bbn enbz enbzb vcm avdd avss stage1_gate
 
 .ends
 
-* preamps, latches and dac logic
-.subckt stage1_decision inp inn vcm vtp vtn p1 p1b p2 p2b st1 fen fsel fpol ib_p1 ib_p2 dh dl
+* comparators and dac logic
+.subckt stage1_decision inp inn vcm refp refn vtop p1 p1b p2 p2b tp1 tpl fen fsel fpol ib_p1 ib_p2 dh dl
 + enap enapb enam enamb enaz enazb enbp enbpb enbm enbmb enbz enbzb avdd avss
 
 * control complements
@@ -94,11 +98,37 @@ xinvfen fenb fen avdd avss stage1_inverter
 xinvsel fselb fsel avdd avss stage1_inverter
 xinvpol fpolb fpol avdd avss stage1_inverter
 
-* decisions
-xpreh inp inn vtp vtn preouthp preouthn p1 p1b p2 p2b vcm ib_p1 avdd avss preamp
-xprel inp inn vtn vtp preoutlp preoutln p1 p1b p2 p2b vcm ib_p2 avdd avss preamp
-xlatchh preouthp preouthn vcm vcm st1 dh dhb avdd avss latch
-xlatchl preoutlp preoutln vcm vcm st1 dl dlb avdd avss latch
+* preamp output reset, released by tp1 one inverter ahead of the freeze
+xinvaz azb tp1 avdd avss stage1_driver wn=2u
+
+* comparator input switches open one gate pair after tpl, so always after the freeze, and
+* the threshold switches close as they turn off
+xinvtrkb trkb tpl avdd avss stage1_driver wn=3u
+xinvtrk trk trkb avdd avss stage1_driver wn=2u
+xinvthrb thrb trkb avdd avss stage1_driver wn=4u
+xinvthr thr thrb avdd avss stage1_driver wn=8u
+
+* latch strobe from tpl, once the held difference has reached the latch inputs
+* Long-channel stages set the delay, so it tracks the clock generator's own lead over corners.
+xstrobe1 strobe1 tpl avdd avss stage1_slow length=0.32u
+xstrobe2 strobe2 strobe1 avdd avss stage1_slow length=0.32u
+xstrobe3 strobe3 strobe2 avdd avss stage1_slow length=0.32u
+xstrobe4 strobe4 strobe3 avdd avss stage1_slow length=0.32u
+xstrobe5 st strobe4 avdd avss stage1_driver wn=1u
+
+* ready once both latches have resolved, so the dac drives no earlier decision
+xready1 ready1 st avdd avss stage1_slow length=0.36u
+xready2 ready2 ready1 avdd avss stage1_slow length=0.36u
+xready3 ready3 ready2 avdd avss stage1_slow length=0.36u
+xready4 ready4 ready3 avdd avss stage1_slow length=0.36u
+xready5 readyb ready4 avdd avss stage1_slow length=0.36u
+xready6 ready readyb avdd avss stage1_driver wn=1u
+
+* comparators sampling on tpl
+xpreh inp inn refp refn refn vcm vtop preouthp preouthn trk trkb tpl thr thrb tp1 azb ib_p1 avdd avss preamp
+xprel inp inn refn refp refn vcm vtop preoutlp preoutln trk trkb tpl thr thrb tp1 azb ib_p2 avdd avss preamp
+xlatchh preouthp preouthn vcm vcm st dh dhb avdd avss latch
+xlatchl preoutlp preoutln vcm vcm st dl dlb avdd avss latch
 
 * dac code
 xnandnormalplus normalplusb fenb dh dl avdd avss stage1_nand3
@@ -114,19 +144,29 @@ xnandbminus bminus normalminusb forcebminusb avdd avss stage1_nand2
 xnorazero azero aplus aminus avdd avss stage1_nor2
 xnorbzero bzero bplus bminus avdd avss stage1_nor2
 
-* dac enables in p2
-xenableap p2 aplus enap enapb avdd avss stage1_enable
-xenableam p2 aminus enam enamb avdd avss stage1_enable
-xenableaz p2 azero enaz enazb avdd avss stage1_enable
-xenablebp p2 bplus enbp enbpb avdd avss stage1_enable
-xenablebm p2 bminus enbm enbmb avdd avss stage1_enable
-xenablebz p2 bzero enbz enbzb avdd avss stage1_enable
+* dac enables in p2, once ready
+xenableap p2 ready aplus enap enapb avdd avss stage1_enable
+xenableam p2 ready aminus enam enamb avdd avss stage1_enable
+xenableaz p2 ready azero enaz enazb avdd avss stage1_enable
+xenablebp p2 ready bplus enbp enbpb avdd avss stage1_enable
+xenablebm p2 ready bminus enbm enbmb avdd avss stage1_enable
+xenablebz p2 ready bzero enbz enbzb avdd avss stage1_enable
 
+.ends
+
+.subckt stage1_slow y a avdd avss length=0.3u
+xn y a avss avss sg13_lv_nmos w=0.3u l={length}  $ long channel for delay
+xp y a avdd avdd sg13_lv_pmos w=0.6u l={length}  $ long channel for delay
 .ends
 
 .subckt stage1_inverter y a avdd avss
 xn y a avss avss sg13_lv_nmos w=0.5u l=0.13u  $ light local load
 xp y a avdd avdd sg13_lv_pmos w=1u l=0.13u  $ balances nmos drive
+.ends
+
+.subckt stage1_driver y a avdd avss wn=1u
+xn y a avss avss sg13_lv_nmos w={wn} l=0.13u  $ set by the caller for the load
+xp y a avdd avdd sg13_lv_pmos w={2*wn} l=0.13u  $ twice nmos, even edges
 .ends
 
 .subckt stage1_nand2 y a b avdd avss
@@ -152,9 +192,9 @@ xpa mid a avdd avdd sg13_lv_pmos w=2u l=0.13u  $ stacked, twice inverter width
 xpb y b mid avdd sg13_lv_pmos w=2u l=0.13u  $ stacked, twice inverter width
 .ends
 
-* en = clock and select, driving a transmission gate pair
-.subckt stage1_enable clock select en enb avdd avss
-xnand enb clock select avdd avss stage1_nand2
+* en = clock, ready and select, driving a transmission gate pair
+.subckt stage1_enable clock ready select en enb avdd avss
+xnand enb clock ready select avdd avss stage1_nand3
 xna en enb avss avss sg13_lv_nmos w=1u l=0.13u  $ drives one gate pair
 xpa en enb avdd avdd sg13_lv_pmos w=2u l=0.13u  $ drives one gate pair
 .ends
