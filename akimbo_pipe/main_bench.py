@@ -78,7 +78,7 @@ abridge_w1 [{w1_digital}] [{w1_nodes}] to_pins
 
 .control
 save v(clk) v(cal_done) {save_codes} {save_w1} {save_currents}
-tran 0.2n {stop}n 0 2n uic
+tran 0.2n {stop}n 0 0.5n uic
 {power_measures}
 linearize v(clk) v(cal_done) {save_codes} {save_w1}
 set wr_singlescale

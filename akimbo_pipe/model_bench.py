@@ -109,7 +109,7 @@ vavdd avdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} {first_ns}n 0.2n 0.2n 19.8n {period}n)
 {latches}
 .control
-tran 0.1n {stop}n
+tran 0.1n {stop}n 0 0.5n
 {measures}
 rusage all
 .endc

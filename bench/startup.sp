@@ -19,7 +19,7 @@ xadc inp inn refp refn vcm ibias clk en
 .control
 save v(clk) v(xadc.out1p) v(xadc.out1n) v(xadc.out3p) v(xadc.out3n) v(xadc.out5p) v(xadc.out5n)
 + v(xadc.ib_a) v(xadc.ib_b) v(xadc.ib_c) v(xadc.ib_p1) v(xadc.ib_p2) v(xadc.vtop)
-tran 0.2n 850n 0 2n uic
+tran 0.2n 850n 0 0.5n uic
 set wr_singlescale
 wrdata startup.txt v(xadc.out1p) v(xadc.out1n) v(xadc.out3p) v(xadc.out3n) v(xadc.out5p) v(xadc.out5n)
 + v(xadc.ib_a) v(xadc.ib_b) v(xadc.ib_c) v(xadc.ib_p1) v(xadc.ib_p2) v(xadc.vtop)
