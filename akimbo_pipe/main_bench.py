@@ -31,6 +31,9 @@ AMPLITUDE = VREF * 10 ** (AMPLITUDE_DBFS / 20)
 EN_RISE_NS = 110.0
 EN_DROP_NS = ()
 OPTIONS = "reltol=1e-3 chgtol=1e-13 rshunt=1e12"
+# the transistor record has no input noise, capacitor mismatch or random comparator offset, so the
+# model that it is compared with runs without them too
+QUIET = ("noise_rms_v", "cap_sigma_pct_um", "stage1_offset_sigma_v", "latch_offset_sigma_v")
 
 SUPPLIES = ["vavdd", "vdvdd", "vrefp", "vrefn", "vvcm", "vibias"]
 CODE_NODES = [f"code{bit}" for bit in range(8)]
@@ -197,7 +200,8 @@ def analyse(folder: Path, env, measured):
                header="codes of the 64-sample sine, written by the main bench")
     fit = fit_sine(codes, CYCLES / SAMPLES)
 
-    agreement = model_agreement(env, folder, instants, fit, w1)
+    agreement = model_agreement(agreement_parameters(model_bench.characterise(env)), folder, instants,
+                                fit, w1)
 
     power_mw = sum(measured[f"p_{name}"] for name in SUPPLIES) * 1e3
     print(f"peak_error_lsb = {fit.peak_error:.4f}")
@@ -223,12 +227,30 @@ class Agreement:
     delay_ns: float
 
 
-def model_agreement(env, folder: Path, read_instants, fit, w1):
-    """The model on the same sine samples with the weight that the transistors computed.
+def agreement_parameters(parameters):
+    """The model's parameters at the corner with noise, capacitor mismatch and random offsets removed."""
+    missing = [name for name in QUIET if name not in parameters]
+    if missing:
+        raise ngspice.BenchError(f"model parameters lack {', '.join(missing)}")
+    quiet = dict(parameters)
+    quiet.update({name: 0.0 for name in QUIET})
+    return quiet
+
+
+def check_quiet(parameters):
+    loud = {name: parameters.get(name) for name in QUIET if parameters.get(name) != 0.0}
+    if loud:
+        raise ngspice.BenchError(f"the agreement model would run with noise, mismatch or offsets: {loud}")
+
+
+def model_agreement(parameters, folder: Path, read_instants, fit, w1):
+    """The model, without noise, mismatch or random offsets, on the same sine samples with the weight
+    that the transistors computed.
 
     The model samples at the transistors' effective sampling instant, which lies after the clock
     fall by the top-plate drive's delay less the sampling network's lag. It is taken from the phase of
     the transistor record's best-fit sine, so both quantise the same input values."""
+    check_quiet(parameters)
     omega = 2 * np.pi * CYCLES / SAMPLES / PERIOD_NS
     nominal = np.asarray(read_instants) - LATENCY_PERIODS * PERIOD_NS
     expected_phase = omega * nominal[0] + np.radians(PHASE_DEGREES) - np.pi / 2
@@ -238,7 +260,7 @@ def model_agreement(env, folder: Path, read_instants, fit, w1):
         raise ngspice.BenchError(f"the sine codes lie {delay_ns:+.2f} ns from their sampling edges")
     sampled = nominal + delay_ns
     volts = AMPLITUDE * np.sin(omega * sampled + np.radians(PHASE_DEGREES))
-    codes = model_bench.model_codes(env, sampled, volts, w1, folder / "model")
+    codes = model_bench.model_codes(parameters, sampled, volts, w1, folder / "model")
     np.savetxt(folder / "model_codes.txt", codes, fmt="%d",
                header="codes of the model on the main sine, written by the main bench")
     model_fit = fit_sine(codes, CYCLES / SAMPLES)

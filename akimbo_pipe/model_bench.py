@@ -331,9 +331,8 @@ def w1_case(binary: Path, parameters, folder: Path):
 def model_codes(parameters, instants_ns, volts, w1, folder: Path):
     """Codes of the model for one input a stage-1 sampling edge, with the weight held at w1.
 
-    parameters is a dict from characterise() or a bench environment, which is then characterised.
-    The instants must be successive sampling edges; only their spacing is checked, because the model
-    samples the input at each fall of clk."""
+    parameters is a dict from characterise(). The instants must be successive sampling edges; only
+    their spacing is checked, because the model samples the input at each fall of clk."""
     instants = np.asarray(instants_ns, dtype=float)
     inputs = np.asarray(volts, dtype=float)
     if instants.shape != inputs.shape or instants.ndim != 1 or instants.size == 0:
@@ -342,8 +341,6 @@ def model_codes(parameters, instants_ns, volts, w1, folder: Path):
         raise ValueError("the instants are not successive sampling edges")
     if not np.all(np.isfinite(inputs)):
         raise ValueError("an input is not finite")
-    if isinstance(parameters, dict) and "dir" in parameters and "header" in parameters:
-        parameters = characterise(parameters)
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     binary = build(folder)
