@@ -9,6 +9,7 @@ rvcm vcm_source vcm 5
 vibias ibias_supply 0 pwl(0 0 50n {vdd})
 iibias ibias_supply ibias 20u
 
-* 25 mhz clock through 50 ohm
+* 25 mhz clock through 50 ohm, with the clk pin's pad, protection and wiring, estimated
 vclk clk_source 0 pulse(0 {vdd} 20n 0.2n 0.2n 19.8n 40n)
 rclk clk_source clk 50
+cpad_clk clk 0 200f
