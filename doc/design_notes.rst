@@ -172,8 +172,13 @@ Simulation speed
    The main bench does not use KLU. In CI the main record with KLU stopped at ff_cold, and in a later
    run of all four corners (``signoff sim``, eight records at once) it stopped at tt at 3.86 µs, while
    the records that ran through gave the same codes as Sparse (0.5605 LSB at ss_hot, 0.7677 at
-   ff_cold). It saved only about 10 % of the time. The main bench also adds ``rshunt=1e12`` (see Time
-   step too small at a clock edge).
+   ff_cold). It saved only about 10 % of the time.
+
+   With the step capped at 0.5 ns, the first microsecond of the main deck at tt took 40,935
+   iterations and 808 s of CPU with the default charge tolerance, and 26,669 iterations and 525 s with
+   ``chgtol=1e-13``, with the same codes and calibration samples. Adding ``rshunt=1e12`` changed
+   neither the codes nor the count (40,964 and 26,682), so the main bench holds ``chgtol=1e-13``
+   without ``rshunt``.
 
    The charge tolerance is not loosened where timing matters. In the aperture bench at ss_cold,
    ``chgtol=1e-13`` moved the sampling edges by 8 to 38 ps with gear integration and by 22 to 96 ps
@@ -287,6 +292,14 @@ Calibration samples read from the output code
    accumulated the back-end code alone. W1 itself was right (64.00 both ways). The co-simulated logic
    now prints each accumulated sample, and the bench reads those.
 
+Agreement row decided by the model's seeds
+   The main bench compared the transistor record with the model as the model bench runs it, with
+   0.4 mV of input noise, capacitor mismatch and random comparator offsets, none of which the
+   transistor record has. Changing the noise seed alone moved the model's code error by 0.42 to 0.50
+   LSB rms, against a limit of 0.5. The agreement model now runs with those four entries at zero, and
+   the bench refuses to run it otherwise. It keeps the W1 that the transistors computed, and the model
+   bench's SNDR keeps its noise and mismatch.
+
 Designing with ``signoff sim``
    ``signoff sim`` on the aperture bench also ran the 20 mismatch samples of the
    ``aperture_mismatch`` row, which swamped the machine. Runs while designing use ``--samples 0``.
@@ -310,39 +323,26 @@ Sampling noise read on the top plates
    input-referred total 0.294 mV at ss_hot, against 0.388 mV before.
 
 Time step too small at a clock edge
-   Records stopped with 'timestep too small' exactly at a clock edge or in the supply ramp, naming
-   ``refp``: the main record at ff_cold (4.06 µs), aperture mismatch sample 14 (0.98 µs), start-up at
-   two crossed corners (44 ns and 421 ns). Each stop repeats exactly when its deck is rerun, so they
-   were studied on the saved decks of CI-2 and of the crossed corners.
+   Records stopped with 'timestep too small' at a clock edge or in the supply ramp: the main record at
+   ff_cold (4.06 µs), aperture mismatch sample 14 (0.98 µs), start-up at two crossed corners (44 ns
+   and 421 ns) and the main record on the extracted stage 1 at tt (4.5 µs). Each stop repeats exactly
+   when its deck is rerun.
 
-   At the stop the last accepted point lies on the breakpoint of a clock edge, or (in the ramp) one
-   step has carried several latches through their whole regeneration, and every smaller step is then
-   refused down to 2.5e-21 s. Raising ``itl4`` to 40 changed nothing (the same points, the same 1313
-   iterations at the last point), so the steps are refused by the truncation test and not by Newton's
-   iteration limit. Replacing the 10 pF decoupling MIMs (with the kit's 55 mΩ in series) by ideal
-   capacitors, adding ``rshunt=1e12``, ``abstol=1e-9``, ``vntol=1e-5`` or ``chgtol=1e-13``, or
-   trapezoidal integration each let aperture sample 14 run to its end, while ``gmin=1e-10`` did not.
-   A 7 Ω rsil resistor in series with each decoupling MIM did not remove the start-up stop at
-   ss_cold_high. Dropping ``chgtol=1e-13`` removed that start-up stop but not the one at fs_hot_low,
-   which then stopped at 140 ns. Every option that removes one stop moves the time grid, so no device
-   or node has been found at fault, and the cause is still open.
+   The stop is a Newton failure, not a rejection by the truncation test. With ``set ngdebug`` the log
+   reports a node that is NaN: the solution has overflowed, every retry starts from it, and the step is
+   cut down to 2.5e-21 s. The kit's PSP103 and r3_cmc models limit no Newton step, so one wide
+   excursion can overflow. ngspice raises any ``itl4`` below 100 to 100, which is why ``itl4=40``
+   changed nothing, and the 1313 iterations at the last point are 13 attempts of 101. The node named
+   in the message is only the last one still finite in node order. It is ``refp`` because the
+   references come first in the deck.
 
-   The saved main deck at ff_cold ran past 4.06 µs with a maximum step of 0.5 ns (to its end) and with
-   ``chgtol=3e-14`` (stopped by hand at 4.1 µs), and the main record with the flash dither in the
-   circuit ran through at ff_cold with the bench's own options, again because the grid moved.
-
-   Two-flop synchronisers on ``rst_n``'s release and on ``en``'s hold of the output registers left
-   the main records at ss_hot, ss_cold and ff_cold unchanged to the code, but the record at tt then
-   stopped at 4.3 µs in CI, because the logic's outputs switched a cycle later during start-up and the
-   time grid moved. The synchronisers were taken out again and are listed in ``signoff/pending``.
-   With KLU in the main bench as well, the record with the synchronisers ran through at tt (0.7139
-   LSB, the figure without them) and stopped at ff_cold at 4.14 µs.
-
-   The aperture bench therefore reruns a transient that stops this way once with ``rshunt=1e12``
-   (1 pA a volt on every node), which moves the grid, and prints the number of reruns. With
-   trapezoidal integration, the falling half at ss_cold stops at 0.98 µs on ``refp`` and its rerun
-   goes on. The main
-   record cannot be rerun inside its hour.
+   A step long enough to carry the latches or the clock generator through their whole switching sets
+   it off, such as 1.5 ns steps in the supply ramp or the first step after a clock-edge breakpoint
+   with a 2 ns maximum step. Options that move the time grid (``rshunt``, ``abstol``, ``vntol``,
+   ``chgtol``, KLU, ideal decoupling capacitors, two-flop synchronisers in the logic) moved a given
+   stop elsewhere and cured nothing. Every transient bench now caps its step at 0.5 ns. That cap ran
+   the short stopping cases through in less CPU than the runs that stopped, and the main record on the
+   extracted stage 1 to its end at all four corners. No bench reruns a stopped transient.
 
 Stage 1's settling row judged on the schematic
    ``signoff/stage1.toml`` ran the converter's settling deck, which places the undrawn clock
