@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest signoff sine aperture-plot model-sweep en-drop crossed layout picture clean
+.PHONY: setup test pytest signoff sine aperture-plot model-sweep en-drop crossed bootstrap-stress layout picture clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -59,6 +59,15 @@ model-sweep:
 
 en-drop:
 	signoff sim sweeps/en_drop.toml main --corner tt --samples 0 --out build/en_drop
+
+# signoff sim shortens its summary, so every figure is printed from the runs' logs
+bootstrap-stress:
+	signoff sim sweeps/bootstrap_stress.toml bootstrap_stress --corner ff_cold,ss_hot -j 2 --samples 0 \
+	  --out build/bootstrap_stress
+	@for corner in ff_cold ss_hot; do \
+	  echo "== $$corner"; \
+	  grep -E '^[a-z0-9_]+ = ' build/bootstrap_stress/spec/bootstrap_stress/$$corner/run.log || exit 1; \
+	done
 
 crossed:
 	@corners="ss_cold_high ff_hot_low sf_cold_low fs_hot_low ss_hot_bcs ff_cold_wcs"; \

@@ -91,6 +91,7 @@ ngspice, Icarus Verilog and the IHP kit are part of the machine image).
 | `make setup sine` | converts the 64-sample sine on transistors at tt through CI's main bench (about 30 to 45 minutes), prints the peak and rms code error and writes `doc/sine_tt.png` |
 | `make en-drop` | the main record with `en` low for 30 ns during calibration, outside CI |
 | `make crossed` | each block's shortest bench at six crossed corners, outside CI |
+| `make bootstrap-stress` | every device's largest terminal voltages, the lowest bottom plate and the gate timing of a stage-1 input bootstrap at ff_cold and ss_hot, outside CI |
 | `make model-sweep` | the model's SNDR and SFDR against input frequency at tt, writes `doc/model_sndr.png` |
 | `make aperture-plot` | residue against landing at each corner from the aperture runs of `signoff run`, writes `doc/aperture_corners.png` |
 | `make layout picture` | draws stage 1 with op-amp A and writes `doc/stage1_layout.png` |
