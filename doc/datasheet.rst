@@ -275,10 +275,10 @@ Layout
 ------
 
 Stage 1 with op-amp A is drawn with the kit's PCells in KLayout (``layout/``, ``make layout``):
-225.4 × 94.9 µm, 0.0214 mm², DRC clean and LVS matched. The sampling capacitors form a common-centroid
+232.4 × 94.9 µm, 0.0221 mm², DRC clean and LVS matched. The sampling capacitors form a common-centroid
 array with a ring of dummies, and the preamp input pairs and op-amp A's input pair are
 common-centroid. The top-plate drive and the latch strobe come from one buffered edge and one feed
-point at the top edge of stage 1, and each reaches its farthest gate over 141.35 µm of wire (tp1 runs a
+point at the top edge of stage 1, and each reaches its farthest gate over 148.37 µm of wire (tp1 runs a
 Metal4 hairpin beside the decision part to match st1). The rest of the converter is not drawn yet.
 
 .. image:: stage1_layout.png

@@ -524,8 +524,8 @@ def preamp_bands(n, flip_holes=False):
         vin, gate, ck, ckb = net("in" + side), net("boot" + side), net("pt"), net("ptb")
         top, bottom, x, guard = (net(f"{name}_{side}") for name in ("top", "bottom", "x", "guard"))
         return [mos("n", bottom, ckb, "avss", 2), mos("n", x, ck, bottom, 1), mos("n", x, gate, bottom, 1),
-                mos("n", vin, gate, bottom, 2), mos("n", gate, "avdd", guard, 4, ng=2),
-                mos("n", guard, ckb, "avss", 4, ng=2)]
+                mos("n", vin, gate, bottom, 2), mos("n", vin, ck, bottom, 1.5), mos("n", "avdd", ck, guard, 4, ng=2),
+                mos("n", gate, "avdd", guard, 4, ng=2), mos("n", guard, ckb, "avss", 4, ng=2)]
 
     def bootstrap_high(side):
         gate, top, x = net("boot" + side), net("top_" + side), net("x_" + side)

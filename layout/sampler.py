@@ -275,12 +275,12 @@ SUM_SIGN = {4: 1, 3: 1, 2: -1, 1: -1}
 PLATES = {"bap": 14.165, "bfn": 17.165, "bbp": 20.165, "bbn": 25.165, "bfp": 28.165, "ban": 31.165}
 SPINES = {
     "avdd": 2.0, "avss": 2.8, "inp": 3.6, "inn": 4.4, "vcm": 5.2, "refp": 6.0, "refn": 6.8,
-    "p2": 7.6, "p2b": 8.4, "gatep": 9.2, "gaten": 22.6, "p1": 40.8, "cal_short": 41.6,
-    "short": 42.4, "shortb": 43.2, "vtop": 53.0, "tp1": 55.0,
+    "p2": 7.6, "p2b": 8.4, "gatep": 9.2, "gaten": 22.6, "p1": 47.2, "cal_short": 48.0,
+    "short": 48.8, "shortb": 49.6, "vtop": 53.0, "tp1": 55.0,
 }
 RIGHT_AVSS = 66.2
 RIGHT_AVDD = 67.0
-LOGIC_X = 41.0
+LOGIC_X = 47.0
 TOP_PORTS = ["inp", "inn", "vcm", "refp", "refn", "vtop", "p1", "p2", "p2b", "cal_short"]
 TP1_X = 0.5
 TP1_Y = HEIGHT - 2.0
@@ -362,6 +362,7 @@ def gate_pair(a, en, enb, b):
 def bootstrap(vin, gate, top, bottom, x, guard):
     nmos = [(2, 1, bottom, "sampleb", "avss", "avss"), (1, 1, x, "sample", bottom, "avss"),
             (1, 1, x, gate, bottom, "avss"), (2, 1, vin, gate, bottom, "avss"),
+            (1.5, 1, vin, "sample", bottom, "avss"), (4, 2, "avdd", "sample", guard, "avss"),
             (4, 2, gate, "avdd", guard, "avss"), (4, 2, guard, "sampleb", "avss", "avss")]
     pmos = [(2, 1, top, gate, "avdd", top), (4, 2, gate, x, top, top)]
     release = (1, 1, x, "sample", "avdd", "avdd")
@@ -406,7 +407,7 @@ def draw_band(kit):
              shared("gatep'", "calb'"), shared("xp'", "cal_short'"), shared("topp", "p1'"),
              shared("topn", "shortb'"), shared("xn'", "short'"), shared("gaten'", "sampleb'")]
     channel, top = double_row(kit, nmos, pmos, slots, 3.0, 1.5, right)
-    for net, x in (("xp", 36.8), ("xn", 37.6), ("sample", 38.4), ("sampleb", 44.0), ("calb", 44.8)):
+    for net, x in (("xp", 44.9), ("xn", 45.5), ("sample", 46.4), ("sampleb", 50.4), ("calb", 51.2)):
         channel.jumper(net, x)
 
     # boost capacitors over their own switches
@@ -458,6 +459,8 @@ def draw_switches(kit, y):
             if key in ("outp", "outn"):
                 channel.span[key] = (1.5, WIDTH)
                 kit.pin("Metal3", key, WIDTH - 0.6, channel.y[key] - 0.15, WIDTH, channel.y[key] + 0.15)
+            if key in ("short", "shortb"):
+                channel.span[key] = (1.5, SPINES["shortb"] + 0.4)
         channels.append(channel)
         y = top + 0.3
         if len(channels) == 1:
