@@ -127,6 +127,67 @@ Sampling lag and late comparator decisions
    network's lag. The aperture bench reads 0.311 Vref at tt and 0.347 at ss_cold
    (``signoff sim ... aperture``, schematic, commit 95b7475).
 
+Bootstrap bottom plate below ground at turn-on
+   At each turn-on the lift charged the input switches' gates from the boost capacitor's top plate
+   while the follower was still off. Both plates carry only junction capacitance to ground, so they
+   fell together and the bottom plate reached -0.49 V at ff_cold and tt and -0.48 V at ss_hot. That
+   forward-biased the junctions on the bottom plate and on x, and put 1.60 to 1.74 V across pullx
+   and releasex, beyond the 1.65 V maximum gate-source voltage of the thin-oxide devices (SG13G2
+   Process Specification, Rev. 1.2, sections 2.1 and 2.2) at ff_cold and tt.
+
+   xstart (1.5 µm) now connects the bottom plate to the input as soon as ``ck`` rises, and xpreload
+   (4 µm) gives the gates their first 0.7 V from avdd through the guard device. Two alternatives
+   were run on copies of the deck at ff_cold and ss_hot. With xstart alone the bottom plate stayed
+   above ground but rose before the gates did, so chargep conducted back into avdd with 1.5 V
+   between the top plate and its gate, and the boost fell by 3 to 5 %. Added bottom-plate
+   capacitance was rejected, because the follower ties the bottom plate to the input while
+   tracking: 200 fF added 18 ps (ff_cold) to 23 ps (ss_hot) to the sampling network's lag.
+
+   The figures below are from ``bench/bootstrap_stress.sp`` (schematic): one stage-1 input
+   bootstrap driving its 12, 12 and 24 µm switches into their capacitors, over four cycles of a
+   full-scale 6.25 MHz sine through 100 Ω. Timings are taken after p1 crosses half the supply. High
+   and low are the cycles that start near +full scale and -full scale. The switch counts as on while
+   its gate is 0.5 V above the input, and the lag runs from the source to the 125 fF capacitor at
+   the sine's mid-scale crossings.
+
+   ==========================================  ==============  ==============  ==============  ==============
+   figure                                      ff_cold before  ff_cold after   ss_hot before   ss_hot after
+   ==========================================  ==============  ==============  ==============  ==============
+   lowest bottom plate, V                      -0.493          -0.013          -0.477          -0.013
+   lowest x, V                                 -0.476          0.025           -0.469          0.029
+   largest terminal voltage, V                 1.738 (pullx    1.316 (chargep  1.609           1.322 (guard
+                                               Vgs)            Vgd)            (releasex Vds)  Vds)
+   top plate below avdd, V                     0.526           0.204           0.502           0.163
+   gate above input while tracking, V          1.045 / 1.069   1.046 / 1.073   0.980 / 1.000   0.982 / 1.004
+   switch on, high / low, ps                   300 / 247       264 / 222       610 / 488       537 / 433
+   switch off, high / low, ps                  117 / 127       116 / 129       209 / 225       209 / 228
+   gate rise 10 to 90 %, high / low, ps        292 / 244       248 / 194       545 / 453       480 / 366
+   gate fall 90 to 10 %, high / low, ps        121 / 116       123 / 121       207 / 191       210 / 200
+   lag, falling / rising crossing, ps          57.1 / 57.5     57.4 / 57.9     73.9 / 74.4     74.1 / 74.6
+   ==========================================  ==============  ==============  ==============  ==============
+
+   At tt the bottom plate went from -0.495 V to -0.015 V and the largest terminal voltage from
+   1.684 V (releasex) to 1.327 V (guard Vds, 1.329 V before). The guard's drain-source voltage at
+   turn-off is the largest left at ss_hot and tt, and was there before. The switches turn off within
+   3 ps of their old instants and the lag moved by 0.5 ps at most. They turn on 25 to 73 ps earlier,
+   which only lengthens tracking. The aperture bench at ss_cold read 0.3479 Vref against 0.3473 Vref
+   before, with the same sampling edge (0.634 ns after the clock), no changed decision, and no
+   residue of a landing common to both runs moved by more than 0.0011 Vref.
+
+   The preamps' bootstraps (9 µm, a 2 µm track switch) were checked on a copy of the deck with that
+   load, still clocked from the deck's sample gates rather than from p1: the bottom plate went from
+   -0.25 V to -0.08 V at ff_cold and -0.09 V at ss_hot, and the largest terminal voltage from 1.47 V
+   to 1.39 V (releasex Vds at ff_cold). There the switch turns off up to 6 ps later and turns on
+   16 to 60 ps later.
+
+   The two devices in each bootstrap widen the decision part by 7 µm and move the sampler's clock
+   logic 6 µm to the right, so stage 1 is now 232.4 × 94.9 µm.
+
+   Runs: ``make bootstrap-stress`` (``signoff sim sweeps/bootstrap_stress.toml bootstrap_stress
+   --corner ff_cold,ss_hot --samples 0``), the same at ``--corner tt``, and ``signoff sim
+   signoff/adc.toml aperture --corner ss_cold --samples 0``, each on commit 005d335 and, for the
+   figures before, with ``spice/bootstrap.sp`` of commit a506c96. A stress run takes about 32 s.
+
 Benches
 -------
 
