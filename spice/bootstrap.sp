@@ -18,7 +18,7 @@ xfollow vin gate bottom avss sg13_lv_nmos w=2u l=0.13u  $ puts input under boost
 * charge with the follower still off. xstart feeds it from the input from the clock edge, and
 * xpreload gives the gates their first 0.7 V from avdd, so the gates keep close behind the top plate.
 xstart vin ck bottom avss sg13_lv_nmos w=1.5u l=0.13u  $ smallest that holds bottom above -20 mv
-xpreload avdd ck guard avss sg13_lv_nmos w=4u l=0.13u  $ as discharge, keeps chargep within the supply
+xpreload avdd ck guard avss sg13_lv_nmos w=4u l=0.13u  $ as discharge, holds chargep to 1.32 v at ff_cold
 
 * turn off
 xreleasex x ck avdd avdd sg13_lv_pmos w=1u l=0.13u  $ turns top pmos off
