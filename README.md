@@ -40,11 +40,11 @@ transistors, and from the extracted layout for stage 1 and op-amp A in their own
 | flow | flow_routing, flow_setup, flow_hold | 0 violations, 8.21 ns setup and 0.117 ns hold slack (extracted routing), 0.52 mW | met |
 | `opamp_a.toml` | opamp_phase_margin on the extracted op-amp A alone | 69.5 to 82.2° | met |
 
-Stage 1 with op-amp A is drawn (225.4 × 94.9 µm, 0.0214 mm²), DRC clean and LVS matched. What is
+Stage 1 with op-amp A is drawn (232.4 × 94.9 µm, 0.0221 mm²), DRC clean and LVS matched. What is
 not met or not built is listed in `signoff/pending`, which CI prints: the converter's rows on the
 extracted stage 1, the aperture at one crossed corner, the pad synchronisers of the logic and the
 CI time. The
-top-plate drive and the latch strobe reach their farthest gates over equal wires of 141.35 µm.
+top-plate drive and the latch strobe reach their farthest gates over equal wires of 148.37 µm.
 
 ### Time
 
@@ -91,6 +91,7 @@ ngspice, Icarus Verilog and the IHP kit are part of the machine image).
 | `make setup sine` | converts the 64-sample sine on transistors at tt through CI's main bench (about 30 to 45 minutes), prints the peak and rms code error and writes `doc/sine_tt.png` |
 | `make en-drop` | the main record with `en` low for 30 ns during calibration, outside CI |
 | `make crossed` | each block's shortest bench at six crossed corners, outside CI |
+| `make bootstrap-stress` | every device's largest terminal voltages, the lowest bottom plate and the gate timing of a stage-1 input bootstrap at ff_cold and ss_hot, outside CI |
 | `make model-sweep` | the model's SNDR and SFDR against input frequency at tt, writes `doc/model_sndr.png` |
 | `make aperture-plot` | residue against landing at each corner from the aperture runs of `signoff run`, writes `doc/aperture_corners.png` |
 | `make layout picture` | draws stage 1 with op-amp A and writes `doc/stage1_layout.png` |
