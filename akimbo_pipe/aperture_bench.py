@@ -29,11 +29,9 @@ SWING = 0.2
 CLOCK_FALL_NS = sources.CLOCK_FALL_NS
 # Gear, because trapezoidal integration moved the sampling edge 29 ps against gear at reltol 1e-4 and
 # read 0.3544 Vref at ss/1.26 V/0 C where the reference reads 0.4046, while gear at 1e-3 reads 0.4033
+# With the 0.5 ns step cap, chgtol=1e-13 moved landings by up to 16 ps at tt and rshunt=1e12 changed
+# nothing, so neither is set.
 OPTIONS = "method=gear reltol=1e-3"
-# a transient that stops with a time step too small is run once more with a 1 pA/V shunt on every
-# node, which moves the time grid; such stops hit one run in about twenty at a clock edge, with no
-# device found at fault (doc/design_notes.rst)
-RERUN_OPTIONS = OPTIONS + " rshunt=1e12"
 # The rising and falling steps run as two transients side by side. They run at a lower priority, so
 # that a longer record sharing a CPU with one of them keeps most of it (75 to 80 % in CI).
 POLARITIES = {"rise": +1, "fall": -1}
@@ -50,7 +48,7 @@ DECK = """\
 {input}
 .control
 save v(tp1) v(p2e) v(out1p) v(out1n) v(dh1) v(dl1)
-tran 0.1n {stop}n 0 2n uic
+tran 0.1n {stop}n 0 0.5n uic
 set wr_singlescale
 wrdata {record} v(tp1) v(p2e) v(out1p) v(out1n) v(dh1) v(dl1)
 .endc
@@ -98,26 +96,17 @@ def pwl(points):
     return " ".join(ordered)
 
 
-def write_deck(env, folder, name, inp, inn, stop_ns, options=OPTIONS):
+def write_deck(env, folder, name, inp, inn, stop_ns):
     deck = folder / f"{name}.sp"
-    deck.write_text(DECK.format(header=env["header"], netlist=env["netlist"], root=ROOT, options=options,
+    deck.write_text(DECK.format(header=env["header"], netlist=env["netlist"], root=ROOT, options=OPTIONS,
                                 input=sources.differential_input(pwl(inp), pwl(inn)), stop=stop_ns,
                                 record=f"{name}.txt"))
     return deck
 
 
 def transient(env, folder, name, inp, inn, stop_ns, niceness=0):
-    """One transient, rerun once with RERUN_OPTIONS if it stops; returns the number of reruns."""
     deck = write_deck(env, folder, name, inp, inn, stop_ns)
-    try:
-        ngspice.run(deck, folder / f"{name}.log", niceness=niceness)
-        return 0
-    except ngspice.TimestepStop:
-        # the stop's own line stays in the first log, so that only the rerun's result is reported
-        print(f"{deck.name} stopped before its end; rerun with {RERUN_OPTIONS}", file=sys.stderr)
-    deck = write_deck(env, folder, name, inp, inn, stop_ns, RERUN_OPTIONS)
-    ngspice.run(deck, folder / f"{name}_rerun.log", niceness=niceness)
-    return 1
+    ngspice.run(deck, folder / f"{name}.log", niceness=niceness)
 
 
 def edge_offset(env, folder):
@@ -126,14 +115,14 @@ def edge_offset(env, folder):
     The supplies ramp up during the first period, where tp1 can fall early, so only the later
     edges count."""
     inp, inn = [(0.0, 0.6)], [(0.0, 0.6)]
-    reruns = transient(env, folder, "edge", inp, inn, CLOCK_FALL_NS + 3 * PERIOD_NS)
+    transient(env, folder, "edge", inp, inn, CLOCK_FALL_NS + 3 * PERIOD_NS)
     columns = read_wrdata(folder / "edge.txt", NAMES)
     falls = crossings(columns["time"] * 1e9, columns["tp1"], env["vdd"] / 2, rising=False)
     falls = falls[falls > CLOCK_FALL_NS + PERIOD_NS / 2]
     if falls.size < 2:
         raise ngspice.BenchError("tp1 does not fall once a period")
     clock_falls = CLOCK_FALL_NS + np.arange(0, 4) * PERIOD_NS
-    return float(np.median([fall - clock_falls[clock_falls < fall][-1] for fall in falls])), reruns
+    return float(np.median([fall - clock_falls[clock_falls < fall][-1] for fall in falls]))
 
 
 def measure_landings(env, record, plan, offset):
@@ -183,7 +172,7 @@ def analyse(env, folder, plans, offset):
 
 def measure(env):
     folder = env["dir"]
-    offset, reruns = edge_offset(env, folder)
+    offset = edge_offset(env, folder)
 
     plans, jobs = {}, []
     with ThreadPoolExecutor(max_workers=len(POLARITIES)) as pool:
@@ -191,10 +180,10 @@ def measure(env):
             name = f"aperture_{half}"
             plans[name], inp, inn, stop_ns = schedule(offset, polarity)
             jobs.append(pool.submit(transient, env, folder, name, inp, inn, stop_ns, NICENESS))
-        reruns += sum(job.result() for job in jobs)
+        for job in jobs:
+            job.result()
 
     analyse(env, folder, plans, offset)
-    print(f"reruns = {reruns}")
 
 
 if __name__ == "__main__":

@@ -31,7 +31,8 @@ Aperture rerun reported as a failure
    The first aperture rerun printed ngspice's stop line on its way, and signoff read that line as the
    bench's failure although the rerun gave a figure. The bench now reports the rerun in its own words,
    and the stop line stays only in the first run's log. Before that, the rerun was never reached,
-   because the bench read ngspice's exit status ahead of the log's stop line.
+   because the bench read ngspice's exit status ahead of the log's stop line. The rerun was removed
+   once every transient had a maximum step of 0.5 ns, and a transient that stops now fails the bench.
 
 Op-amp
 ------
@@ -203,6 +204,15 @@ Simulation speed
    ``reltol=1e-4`` reads 0.4046. Trapezoidal integration moves tp1's edge against the latch strobe,
    which is the very timing that the bench measures, so the bench is back on gear at ``reltol=1e-3``.
 
+   The aperture transients have a maximum step of 0.5 ns, as every transient bench does (Time step too
+   small at a clock edge). A whole run at tt then took 13.2 CPU-minutes, edge run and both halves
+   included, and read 0.3117 Vref, against 12.1 to 13.4 CPU-minutes and 0.311 Vref with the 2 ns step
+   in CI-6. With the cap, ``rshunt=1e12`` moved no landing by more than 0.1 ps and no residue by more
+   than 0.0001 Vref, in the same CPU. ``chgtol=1e-13`` cut the run to 8.8 CPU-minutes but moved
+   landings by up to 16 ps and residues by up to 0.013 Vref, and read 0.3090 Vref. The bench therefore
+   keeps gear at ``reltol=1e-3`` with neither option (``signoff sim signoff/adc.toml aperture --corner
+   tt --samples 0``, schematic, one run each).
+
    The rising and falling steps run as two transients side by side, each with its own start-up, which
    adds about 12 % of CPU (12.1 to 13.4 CPU-minutes a run in CI-6) but halves the time of a run when
    cores are free, as in the fault runs, where signoff gives each fault two of the eight cores. The two
@@ -338,11 +348,9 @@ Time step too small at a clock edge
    With KLU in the main bench as well, the record with the synchronisers ran through at tt (0.7139
    LSB, the figure without them) and stopped at ff_cold at 4.14 µs.
 
-   The aperture bench therefore reruns a transient that stops this way once with ``rshunt=1e12``
-   (1 pA a volt on every node), which moves the grid, and prints the number of reruns. With
-   trapezoidal integration, the falling half at ss_cold stops at 0.98 µs on ``refp`` and its rerun
-   goes on. The main
-   record cannot be rerun inside its hour.
+   The aperture bench first reran a transient that stopped this way once with ``rshunt=1e12`` (1 pA a
+   volt on every node), which moved the grid. It no longer does. Its transients have a maximum step of
+   0.5 ns like every other transient bench, and a transient that stops fails the bench.
 
 Stage 1's settling row judged on the schematic
    ``signoff/stage1.toml`` ran the converter's settling deck, which places the undrawn clock
