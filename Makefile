@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest signoff sine aperture-plot model-sweep en-drop crossed layout picture clean
+.PHONY: setup test pytest signoff sine aperture-plot aperture-erf aperture-bracket model-sweep en-drop crossed layout picture clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -51,6 +51,15 @@ APERTURE_RUNS ?= build/signoff/adc/spec/aperture
 APERTURE_LABEL ?= schematic
 aperture-plot:
 	$(PYTHON) -m akimbo_pipe.plot_aperture $(APERTURE_RUNS) doc/aperture_corners.png --label $(APERTURE_LABEL)
+
+# aperture runs outside CI: the edge shaped as an error function, and the landings around each
+# decision change rerun 5 ps apart, with both figures printed
+CORNER ?= ss_cold
+aperture-erf:
+	signoff sim sweeps/aperture_erf.toml aperture --corner $(CORNER) --samples 0 --out build/aperture_erf/$(CORNER)
+
+aperture-bracket:
+	signoff sim sweeps/aperture_bracket.toml aperture --corner $(CORNER) --samples 0 --out build/aperture_bracket/$(CORNER)
 
 # doc/model_sndr.png, committed, is written by this target
 model-sweep:

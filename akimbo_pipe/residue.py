@@ -1,6 +1,7 @@
 """Stage-1 residue extraction for the aperture bench."""
 
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -57,10 +58,9 @@ def extend_at_decision_changes(landings):
         by_polarity.setdefault(landing.polarity, []).append(landing)
     for group in by_polarity.values():
         group.sort(key=lambda landing: landing.landing_ns)
-        for left, right in zip(group, group[1:]):
+        for index, (left, right) in enumerate(zip(group, group[1:])):
             if left.decision == right.decision:
                 continue
-            index = group.index(left)
             before = group[max(index - 1, 0): index + 1]
             after = group[index + 1: index + 3]
             if len(before) == 2 and before[0].decision == left.decision:
@@ -80,3 +80,78 @@ def worst(landings):
     if not np.all(np.isfinite(values)):
         raise ValueError("a residue is not finite")
     return max(landings, key=lambda landing: landing.worst_vref)
+
+
+def _by_polarity(landings):
+    if not landings:
+        raise ValueError("no landings")
+    groups = {}
+    for landing in landings:
+        if landing.polarity not in (-1, 1) or landing.decision not in (-1, 0, 1):
+            raise ValueError(f"landing at {landing.landing_ns} ns: polarity {landing.polarity}, "
+                             f"decision {landing.decision}")
+        if not (math.isfinite(landing.landing_ns) and math.isfinite(landing.residue_vref)):
+            raise ValueError("a landing or residue is not finite")
+        groups.setdefault(landing.polarity, []).append(landing)
+    for group in groups.values():
+        group.sort(key=lambda landing: landing.landing_ns)
+    return groups
+
+
+def decision_changes(landings):
+    """Neighbouring landings of one polarity whose decisions differ, earlier one first."""
+    changes = []
+    for group in _by_polarity(landings).values():
+        changes += [(left, right) for left, right in zip(group, group[1:]) if left.decision != right.decision]
+    return changes
+
+
+def bracket_plan(changes, step_ns):
+    """Landings on a step_ns lattice from one step before each decision change to one step after it."""
+    if not changes:
+        raise ValueError("no decision change to bracket")
+    if step_ns <= 0:
+        raise ValueError("step must be positive")
+    # a measured landing lies within a ps or so of its planned lattice point, so it is snapped to that
+    # point first, or a change at 0.3500x ns would reach two steps past it
+    plan = {}
+    for left, right in changes:
+        first = math.floor(left.landing_ns / step_ns + 0.25) - 1
+        last = math.ceil(right.landing_ns / step_ns - 0.25) + 1
+        plan.setdefault(left.polarity, set()).update(range(first, last + 1))
+    return {polarity: [round(index * step_ns, 6) for index in sorted(indices)]
+            for polarity, indices in plan.items()}
+
+
+def _stretches(group, max_gap_ns):
+    """First and last landing of each run of landings no more than max_gap_ns apart."""
+    spans = []
+    for landing in group:
+        if spans and landing.landing_ns - spans[-1][1] <= max_gap_ns:
+            spans[-1][1] = landing.landing_ns
+        else:
+            spans.append([landing.landing_ns, landing.landing_ns])
+    return spans
+
+
+def bracketed(grid, bracket, max_gap_ns):
+    """The grid's landings with each bracketed stretch replaced by the bracket's own landings, and
+    each side's line carried across the decision changes, none of which may then span more than
+    max_gap_ns."""
+    bracket_groups = _by_polarity(bracket)
+    grid_groups = _by_polarity(grid)
+    if not set(bracket_groups) <= set(grid_groups):
+        raise ValueError("the bracket holds a polarity that the grid does not")
+
+    merged = []
+    for polarity, group in grid_groups.items():
+        own = bracket_groups.get(polarity, [])
+        spans = _stretches(own, max_gap_ns)
+        kept = [landing for landing in group if not any(start <= landing.landing_ns <= end for start, end in spans)]
+        merged += [replace(landing, extended_vref=0.0) for landing in kept + own]
+
+    for left, right in decision_changes(merged):
+        if right.landing_ns - left.landing_ns > max_gap_ns:
+            raise ValueError(f"decision change between {left.landing_ns:+.4f} and {right.landing_ns:+.4f} ns "
+                             f"(polarity {left.polarity:+d}) is not bracketed")
+    return extend_at_decision_changes(merged)

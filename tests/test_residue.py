@@ -4,13 +4,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from akimbo_pipe.residue import Landing, crossings, extend_at_decision_changes, residue_vref, worst
+from akimbo_pipe.residue import (Landing, bracket_plan, bracketed, crossings, decision_changes,
+                                 extend_at_decision_changes, residue_vref, worst)
 
 CASES = Path(__file__).parent / "cases"
 
 
-def load_grid():
-    with open(CASES / "aperture_grid.csv") as handle:
+def load_grid(name="aperture_grid.csv"):
+    with open(CASES / name) as handle:
         rows = [line for line in handle if not line.startswith("#")]
     return [Landing(int(r["polarity"]), float(r["landing_ns"]), float(r["residue_vref"]),
                     int(r["decision"])) for r in csv.DictReader(rows)]
@@ -68,3 +69,57 @@ def test_no_landings_fail():
 def test_value_that_is_not_finite_fails():
     with pytest.raises(ValueError):
         worst([Landing(1, 0.0, float("nan"), 0)])
+
+
+def test_changes_are_found_in_each_polarity():
+    changes = decision_changes(load_grid("aperture_bracket_grid.csv"))
+    pairs = sorted((left.polarity, left.landing_ns, right.landing_ns) for left, right in changes)
+    assert pairs == [(-1, -0.35, -0.3), (1, 0.3, 0.35)]
+
+
+def test_bracket_plan_reaches_one_step_past_each_change():
+    plan = bracket_plan(decision_changes(load_grid("aperture_bracket_grid.csv")), 0.005)
+    assert plan[1] == pytest.approx(np.arange(0.295, 0.3551, 0.005))
+    assert plan[-1] == pytest.approx(np.arange(-0.355, -0.2949, 0.005))
+
+
+
+@pytest.mark.parametrize("shift", [-0.0004, 0.0004])
+def test_bracket_plan_snaps_measured_landings(shift):
+    changes = [(Landing(1, 0.30 + shift, -0.25, 0), Landing(1, 0.35 + shift, 0.21, -1))]
+    assert bracket_plan(changes, 0.005)[1] == pytest.approx(np.arange(0.295, 0.3551, 0.005))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bracket_reads_below_the_grid(order):
+    grid = load_grid("aperture_bracket_grid.csv")[::order]
+    fine = load_grid("aperture_bracket_fine.csv")[::order]
+
+    # on the grid the rising line, carried 50 ps from 0.30 ns, is the worst
+    coarse = worst(extend_at_decision_changes(grid))
+    assert (coarse.polarity, coarse.landing_ns) == (1, pytest.approx(0.30))
+    assert coarse.worst_vref == pytest.approx(0.31875, abs=1e-6)
+
+    # carried 5 ps only, the rising line reads 0.30125 and the falling line takes the worst
+    merged = bracketed(grid, fine, 0.0075)
+    chosen = worst(merged)
+    assert (chosen.polarity, chosen.landing_ns) == (-1, pytest.approx(-0.315))
+    assert chosen.worst_vref == pytest.approx(0.310125, abs=1e-6)
+    rising = max((landing for landing in merged if landing.polarity == 1), key=lambda landing: landing.worst_vref)
+    assert rising.worst_vref == pytest.approx(0.30125, abs=1e-6)
+    assert len(merged) == 2 * (21 - 2 + 13)
+
+
+def test_unbracketed_change_fails():
+    fine = [landing for landing in load_grid("aperture_bracket_fine.csv") if landing.polarity == 1]
+    with pytest.raises(ValueError, match="not bracketed"):
+        bracketed(load_grid("aperture_bracket_grid.csv"), fine, 0.0075)
+
+
+def test_garbled_bracket_fails():
+    with pytest.raises(ValueError):
+        bracketed(load_grid("aperture_bracket_grid.csv"), load_grid("aperture_bracket_garbled.csv"), 0.0075)
+    with pytest.raises(ValueError):
+        bracketed(load_grid("aperture_bracket_grid.csv"), [], 0.0075)
+    with pytest.raises(ValueError):
+        bracket_plan([], 0.005)

@@ -44,6 +44,37 @@ def main():
         lines.append(f"1,{landing},{residue:.6f},{decision}")
     (HERE / "aperture_grid.csv").write_text("\n".join(lines) + "\n")
 
+    # both polarities with one decision change each, on the 50 ps grid and on the 5 ps bracket
+    grid = np.round(np.arange(-0.5, 0.5001, 0.05), 4) + 0.0
+    write_landings("aperture_bracket_grid.csv", bracket_record(grid, grid))
+    write_landings("aperture_bracket_fine.csv",
+                   bracket_record(np.round(np.arange(0.295, 0.3551, 0.005), 4),
+                                  np.round(np.arange(-0.355, -0.2949, 0.005), 4)))
+    # a decision that no comparator pair can give
+    garbled = bracket_record(np.round(np.arange(0.295, 0.3551, 0.005), 4), [])
+    garbled[3] = "1,0.31,0.298750,2\n"
+    write_landings("aperture_bracket_garbled.csv", garbled)
+
+
+def bracket_record(rising, falling):
+    """Residue lines either side of a change at +0.3125 ns (rising) and -0.3125 ns (falling)."""
+    rows = []
+    for landing in rising:
+        if landing < 0.3125:
+            rows.append(f"1,{landing},{0.30 + 0.5 * (landing - 0.3125):.6f},0\n")
+        else:
+            rows.append(f"1,{landing},{-0.20 + 0.5 * (landing - 0.3125):.6f},1\n")
+    for landing in falling:
+        if landing < -0.3125:
+            rows.append(f"-1,{landing},{-0.31 - 0.05 * (landing + 0.3125):.6f},0\n")
+        else:
+            rows.append(f"-1,{landing},{0.19 - 0.05 * (landing + 0.3125):.6f},-1\n")
+    return rows
+
+
+def write_landings(name, rows):
+    (HERE / name).write_text(HEADER + "polarity,landing_ns,residue_vref,decision\n" + "".join(rows))
+
 
 if __name__ == "__main__":
     main()

@@ -92,6 +92,8 @@ ngspice, Icarus Verilog and the IHP kit are part of the machine image).
 | `make en-drop` | the main record with `en` low for 30 ns during calibration, outside CI |
 | `make crossed` | each block's shortest bench at six crossed corners, outside CI |
 | `make model-sweep` | the model's SNDR and SFDR against input frequency at tt, writes `doc/model_sndr.png` |
+| `make aperture-bracket` | the aperture bench at ss_cold (another corner with `CORNER=tt`), then the landings around each decision change again 5 ps apart; prints the grid's figure and the bracketed one, outside CI |
+| `make aperture-erf` | the aperture bench at ss_cold (or `CORNER=...`) with an error-function edge of 2 ns from 10 to 90 % in place of the ramp, outside CI |
 | `make aperture-plot` | residue against landing at each corner from the aperture runs of `signoff run`, writes `doc/aperture_corners.png` |
 | `make layout picture` | draws stage 1 with op-amp A and writes `doc/stage1_layout.png` |
 | `make setup test` | the project's test command: pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
