@@ -290,6 +290,29 @@ Extracted stage 1 in the aperture bench
    st1 wires matched and trapezoidal integration, the extracted stage 1 reads 0.4571 Vref at ss_cold
    (``signoff sim sweeps/extracted.toml aperture --corner ss_cold``), still missed.
 
+Aperture between grid points
+   On the 50 ps grid each side's residue line is carried across a decision change to the
+   neighbouring landing, which can overstate the worst by up to 0.04 Vref. ``make aperture-bracket``
+   runs the bench and then, in a second pair of transients, the landings around each decision change
+   5 ps apart, from one step before it to one step after it. The lines are then carried across that
+   5 ps bracket only. The run prints the grid's figure (``residue_vref``) and the bracketed one
+   (``bracketed_vref``). At tt the grid reads 0.3117 Vref, a line carried 50 ps from -0.35 ns, and
+   the bracket reads 0.3080 Vref at -0.390 ns. In both polarities the decisions change between -0.395
+   and -0.390 ns and between +0.315 and +0.320 ns. Both pairs of transients took 24.1 CPU-minutes
+   (``make aperture-bracket CORNER=tt``, schematic, commit 6a89e30).
+
+Aperture with an error-function edge
+   The bench's edge is a linear ramp of 2.5 ns, 2 ns from 10 to 90 %. An error-function edge with the
+   same 10 to 90 % time is 28 % steeper at its middle (0.41 V/ns differential) and crosses ±Vref/4
+   at ±0.249 ns from its middle instead of ±0.313 ns. ``make aperture-erf`` runs the bench with such
+   an edge, cut at 4 sigma, and centres the fine landings on those crossings. The edge is a B source
+   that follows a PWL of the erf in 25 ps steps, because every corner of a voltage source's PWL is a
+   breakpoint, after which ngspice cuts the step to a tenth of the spacing. At ss_cold it reads
+   0.3857 Vref in 14.1 CPU-minutes, against 0.347 with the ramp in CI-6 (``make aperture-erf``,
+   schematic). The worst is the rising step's line carried 57 ps from +0.343 ns, where the residue is
+   -0.331 Vref and the decision still 0, to +0.400 ns, so up to 0.04 Vref of it may come from the
+   carried line.
+
 Calibration samples read from the output code
    The main bench first took each calibration level's samples from the output code less 64, and
    reported spreads of 128. The stage-1 preamps follow the live input during calibration (the short
