@@ -31,7 +31,8 @@ Aperture rerun reported as a failure
    The first aperture rerun printed ngspice's stop line on its way, and signoff read that line as the
    bench's failure although the rerun gave a figure. The bench now reports the rerun in its own words,
    and the stop line stays only in the first run's log. Before that, the rerun was never reached,
-   because the bench read ngspice's exit status ahead of the log's stop line.
+   because the bench read ngspice's exit status ahead of the log's stop line. The rerun was removed
+   once every transient had a maximum step of 0.5 ns, and a transient that stops now fails the bench.
 
 Op-amp
 ------
@@ -269,6 +270,15 @@ Simulation speed
    ``reltol=1e-4`` reads 0.4046. Trapezoidal integration moves tp1's edge against the latch strobe,
    which is the very timing that the bench measures, so the bench is back on gear at ``reltol=1e-3``.
 
+   The aperture transients have a maximum step of 0.5 ns, as every transient bench does (Time step too
+   small at a clock edge). A whole run at tt then took 13.2 CPU-minutes, edge run and both halves
+   included, and read 0.3117 Vref, against 12.1 to 13.4 CPU-minutes and 0.311 Vref with the 2 ns step
+   in CI-6. With the cap, ``rshunt=1e12`` moved no landing by more than 0.1 ps and no residue by more
+   than 0.0001 Vref, in the same CPU. ``chgtol=1e-13`` cut the run to 8.8 CPU-minutes but moved
+   landings by up to 16 ps and residues by up to 0.013 Vref, and read 0.3090 Vref. The bench therefore
+   keeps gear at ``reltol=1e-3`` with neither option (``signoff sim signoff/adc.toml aperture --corner
+   tt --samples 0``, schematic, one run each).
+
    The rising and falling steps run as two transients side by side, each with its own start-up, which
    adds about 12 % of CPU (12.1 to 13.4 CPU-minutes a run in CI-6) but halves the time of a run when
    cores are free, as in the fault runs, where signoff gives each fault two of the eight cores. The two
@@ -345,6 +355,29 @@ Extracted stage 1 in the aperture bench
    near -0.5 and +0.44 ns changed, so the row is missed on the extracted stage 1. With the tp1 and
    st1 wires matched and trapezoidal integration, the extracted stage 1 reads 0.4571 Vref at ss_cold
    (``signoff sim sweeps/extracted.toml aperture --corner ss_cold``), still missed.
+
+Aperture between grid points
+   On the 50 ps grid each side's residue line is carried across a decision change to the
+   neighbouring landing, which can overstate the worst by up to 0.04 Vref. ``make aperture-bracket``
+   runs the bench and then, in a second pair of transients, the landings around each decision change
+   5 ps apart, from one step before it to one step after it. The lines are then carried across that
+   5 ps bracket only. The run prints the grid's figure (``residue_vref``) and the bracketed one
+   (``bracketed_vref``). At tt the grid reads 0.3117 Vref, a line carried 50 ps from -0.35 ns, and
+   the bracket reads 0.3080 Vref at -0.390 ns. In both polarities the decisions change between -0.395
+   and -0.390 ns and between +0.315 and +0.320 ns. Both pairs of transients took 24.1 CPU-minutes
+   (``make aperture-bracket CORNER=tt``, schematic, commit 6a89e30).
+
+Aperture with an error-function edge
+   The bench's edge is a linear ramp of 2.5 ns, 2 ns from 10 to 90 %. An error-function edge with the
+   same 10 to 90 % time is 28 % steeper at its middle (0.41 V/ns differential) and crosses ±Vref/4
+   at ±0.249 ns from its middle instead of ±0.313 ns. ``make aperture-erf`` runs the bench with such
+   an edge, cut at 4 sigma, and centres the fine landings on those crossings. The edge is a B source
+   that follows a PWL of the erf in 25 ps steps, because every corner of a voltage source's PWL is a
+   breakpoint, after which ngspice cuts the step to a tenth of the spacing. At ss_cold it reads
+   0.3857 Vref in 14.1 CPU-minutes, against 0.347 with the ramp in CI-6 (``make aperture-erf``,
+   schematic). The worst is the rising step's line carried 57 ps from +0.343 ns, where the residue is
+   -0.331 Vref and the decision still 0, to +0.400 ns, so up to 0.04 Vref of it may come from the
+   carried line.
 
 Calibration samples read from the output code
    The main bench first took each calibration level's samples from the output code less 64, and
