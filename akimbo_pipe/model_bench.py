@@ -123,7 +123,7 @@ vthn_{name} thn_{name} 0 {thn}
 binp_{name} inp_{name} 0 v=0.6+v(ramp_{name})/2
 binn_{name} inn_{name} 0 v=0.6-v(ramp_{name})/2
 vramp_{name} ramp_{name} 0 pwl(0 {low} {top_ns}n {high} {stop}n {low})
-xlatch_{name} inp_{name} inn_{name} thp_{name} thn_{name} clk out_{name} outb_{name} avdd 0 latch
+xlatch_{name} inp_{name} inn_{name} thp_{name} thn_{name} clk out_{name} outb_{name} seta_{name} setb_{name} avdd 0 latch
 """
 
 # (name, parameter, threshold, thp, thn): the latch at +vref/4, at -vref/4, and the flash's lowest

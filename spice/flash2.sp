@@ -1,9 +1,9 @@
 .subckt flash2 inp inn vtp vtn vt3p vt3n refp refn fen dither0 dither1 clk f1 f2 f3 avdd avss
 
 * thresholds at -3vref/4, -vref/4 and +vref/4
-xlatch1 inp inn th1p th1n clk f1 f1b avdd avss latch
-xlatch2 inp inn th2p th2n clk f2 f2b avdd avss latch
-xlatch3 inp inn th3p th3n clk f3 f3b avdd avss latch
+xlatch1 inp inn th1p th1n clk f1 f1b set1_a set1_b avdd avss latch
+xlatch2 inp inn th2p th2n clk f2 f2b set2_a set2_b avdd avss latch
+xlatch3 inp inn th3p th3n clk f3 f3b set3_a set3_b avdd avss latch
 
 * dither decode
 xfen_inv fen_b fen avdd avss flash2_inverter

@@ -1,4 +1,4 @@
-.subckt latch inp inn thp thn clk outp outn avdd avss
+.subckt latch inp inn thp thn clk outp outn seta setb avdd avss
 
 * tail
 xtail tail clk avss avss sg13_lv_nmos w=2u l=0.13u  $ fast tail, sets decision current

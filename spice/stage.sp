@@ -66,7 +66,7 @@ xmip selmb selm avdd avdd sg13_lv_pmos w=0.5u l=0.13u  $ light switch gate load
 xmin selmb selm avss avss sg13_lv_nmos w=0.3u l=0.13u  $ light switch gate load
 
 * comparators at +vref/4 and -vref/4
-xlatchh vip vin vtp vtn stb dh dhb avdd avss latch
-xlatchl vip vin vtn vtp stb dl dlb avdd avss latch
+xlatchh vip vin vtp vtn stb dh dhb seth_a seth_b avdd avss latch
+xlatchl vip vin vtn vtp stb dl dlb setl_a setl_b avdd avss latch
 
 .ends

@@ -117,18 +117,20 @@ xstrobe4 strobe4 strobe3 avdd avss stage1_slow length=0.32u
 xstrobe5 st strobe4 avdd avss stage1_driver wn=1u
 
 * ready once both latches have resolved, so the dac drives no earlier decision
-xready1 ready1 st avdd avss stage1_slow length=0.36u
-xready2 ready2 ready1 avdd avss stage1_slow length=0.36u
-xready3 ready3 ready2 avdd avss stage1_slow length=0.36u
-xready4 ready4 ready3 avdd avss stage1_slow length=0.36u
-xready5 readyb ready4 avdd avss stage1_slow length=0.36u
-xready6 ready readyb avdd avss stage1_driver wn=1u
+* A latch has resolved once one of its set nodes is high. The two stages after the set nodes'
+* nor gates match the two from a set node to the latch's output, so the decision is in place
+* before the enables, and the enables add two more.
+xnorreadyh waitingh setha sethb avdd avss stage1_nor2
+xnorreadyl waitingl setla setlb avdd avss stage1_nor2
+xnorready resolved waitingh waitingl avdd avss stage1_nor2
+xinvready readyb resolved avdd avss stage1_inverter
+xdrvready ready readyb avdd avss stage1_driver wn=2u
 
 * comparators sampling on tpl
 xpreh inp inn refp refn refn vcm vtop preouthp preouthn trk trkb tpl thr thrb tp1 azb ib_p1 avdd avss preamp
 xprel inp inn refn refp refn vcm vtop preoutlp preoutln trk trkb tpl thr thrb tp1 azb ib_p2 avdd avss preamp
-xlatchh preouthp preouthn vcm vcm st dh dhb avdd avss latch
-xlatchl preoutlp preoutln vcm vcm st dl dlb avdd avss latch
+xlatchh preouthp preouthn vcm vcm st dh dhb setha sethb avdd avss latch
+xlatchl preoutlp preoutln vcm vcm st dl dlb setla setlb avdd avss latch
 
 * dac code
 xnandnormalplus normalplusb fenb dh dl avdd avss stage1_nand3
