@@ -78,24 +78,24 @@ bootstrap-stress:
 	  grep -E '^[a-z0-9_]+ = ' build/bootstrap_stress/spec/bootstrap_stress/$$corner/run.log || exit 1; \
 	done
 
+# the runs go side by side, CROSSED_JOBS at a time (an aperture run takes two cores)
+CROSSED_JOBS ?= 4
 crossed:
 	@corners="ss_cold_high ff_hot_low sf_cold_low fs_hot_low ss_hot_bcs ff_cold_wcs"; \
 	runs=""; \
-	for corner in $$corners; do runs="$$runs stability/$$corner startup/$$corner"; done; \
-	for corner in $$corners; do runs="$$runs settling/$$corner"; done; \
-	runs="$$runs noise/ff_hot_low noise/fs_hot_low noise/ss_hot_bcs aperture/ss_cold_high aperture/ff_hot_low"; \
-	mkdir -p build/crossed; failed=""; \
+	for corner in $$corners; do runs="$$runs aperture/$$corner"; done; \
+	for corner in $$corners; do runs="$$runs stability/$$corner startup/$$corner settling/$$corner"; done; \
+	runs="$$runs noise/ff_hot_low noise/fs_hot_low noise/ss_hot_bcs"; \
+	mkdir -p build/crossed; \
+	printf '%s\n' $$runs | xargs -P $(CROSSED_JOBS) -I RUN sh -c \
+	  'bench=$${1%/*}; corner=$${1#*/}; folder=build/crossed/$${bench}_$$corner; \
+	   signoff sim sweeps/crossed.toml $$bench --corner $$corner --samples 0 --out $$folder >$$folder.log 2>&1; \
+	   echo $$? >$$folder.status' sh RUN; \
+	echo "crossed corners:"; failed=""; \
 	for run in $$runs; do \
-	  bench=$${run%/*}; corner=$${run#*/}; folder=build/crossed/$${bench}_$$corner; \
-	  echo "$$bench at $$corner"; \
-	  signoff sim sweeps/crossed.toml $$bench --corner $$corner --samples 0 --out $$folder \
-	    >$$folder.log 2>&1 || failed="$$failed $${bench}_$$corner"; \
-	  grep '^row ' $$folder.log; \
-	done; \
-	echo "crossed corners:"; \
-	for run in $$runs; do \
-	  bench=$${run%/*}; corner=$${run#*/}; \
-	  grep -h '^row ' build/crossed/$${bench}_$$corner.log || echo "$$bench at $$corner: no row judged"; \
+	  bench=$${run%/*}; corner=$${run#*/}; name=$${bench}_$$corner; \
+	  grep -h '^row ' build/crossed/$$name.log || echo "$$bench at $$corner: no row judged"; \
+	  [ "$$(cat build/crossed/$$name.status 2>/dev/null)" = 0 ] || failed="$$failed $$name"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
