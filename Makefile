@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest signoff sine aperture-plot aperture-erf aperture-bracket model-sweep en-drop crossed bootstrap-stress layout picture clean
+.PHONY: setup test pytest signoff sine aperture-plot aperture-erf aperture-bracket model-sweep en-drop crossed bootstrap-stress comparator-timing layout picture clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -76,6 +76,14 @@ bootstrap-stress:
 	@for corner in ff_cold ss_hot; do \
 	  echo "== $$corner"; \
 	  grep -E '^[a-z0-9_]+ = ' build/bootstrap_stress/spec/bootstrap_stress/$$corner/run.log || exit 1; \
+	done
+
+comparator-timing:
+	signoff sim sweeps/comparator_timing.toml comparator --corner tt,ss_hot,ss_cold,ff_cold -j 4 --samples 0 \
+	  --out build/comparator_timing
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+	  echo "== $$corner"; \
+	  grep -E '^[a-z0-9_]+ = ' build/comparator_timing/spec/comparator/$$corner/command.log || exit 1; \
 	done
 
 # the runs go side by side, CROSSED_JOBS at a time (an aperture run takes two cores)
