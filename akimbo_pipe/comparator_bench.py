@@ -192,10 +192,34 @@ def analyse(record):
             spares += [instants["ready"] - decision for decision in instants["decisions"]]
     if not enables or not spares:
         raise ngspice.BenchError("no decided cycle switched the dac")
+    figures["held_change_mv"] = max(held_change(record, comparator) for comparator in (HIGH, LOW)) * 1e3
+    figures["reset_residue_mv"] = reset_residue(record) * 1e3
     figures["strobe_after_tpl_ps"] = np.mean(strobes) * 1e3
     figures["latest_enable_after_tpl_ps"] = max(enables) * 1e3
     figures["least_spare_ps"] = min(spares) * 1e3
     return figures
+
+
+def held_change(record, comparator):
+    """Change of the held difference over the 0.3 ns after the strobe, nearest the threshold."""
+    index = LEVELS.index(comparator["fit"][-1])
+    strobe = record.cycle(index)["strobe"]
+    name = f"{DECISION}.{comparator['name']}"
+    before, after = (record.difference(f"{name}.gatep", f"{name}.gaten", instant)
+                     for instant in (strobe - 0.005, strobe + 0.3))
+    return abs(after - before)
+
+
+def reset_residue(record):
+    """Largest preamp output left 0.3 ns before the reset lets go, after each held level."""
+    residues = []
+    for index, level in enumerate(LEVELS[:-1]):
+        if isinstance(level, str) or isinstance(LEVELS[index + 1], str):
+            continue
+        release = record.cycle(index + 1)["tp1"] - 0.3
+        for side in ("h", "l"):
+            residues.append(abs(record.difference(f"{DECISION}.preout{side}p", f"{DECISION}.preout{side}n", release)))
+    return max(residues)
 
 
 def measure(env):

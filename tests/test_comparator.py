@@ -71,6 +71,14 @@ class FakeRecord:
     def residue_input(self, index):
         return self.ramp_value(index, -0.10)
 
+    def difference(self, positive, negative, instant):
+        # held differences move by 1 mV after the strobe; the preamp outputs keep 0.01 mV of reset
+        if "gate" in positive:
+            index = int(round((instant - bench.edge_ns(0)) // bench.sources.PERIOD_NS))
+            strobe = self.cycle(index)["strobe"]
+            return self.held("xpreh" if "xpreh" in positive else "xprel", index) + (1e-3 if instant > strobe else 0.0)
+        return 1e-5
+
 
 def record(late_index):
     enables = [0.95] * len(bench.LEVELS)
@@ -91,6 +99,8 @@ def test_analyse_picks_the_latest_enable_and_least_spare(late_index):
     assert figures["xpreh_lag_ps"] == pytest.approx(120.0)
     assert figures["xprel_from_mdac_ps"] == pytest.approx(-20.0)
     assert figures["strobe_after_tpl_ps"] == pytest.approx(400.0)
+    assert figures["held_change_mv"] == pytest.approx(1.0)
+    assert figures["reset_residue_mv"] == pytest.approx(0.01)
 
 
 def test_analyse_refuses_a_record_without_decided_cycles():
