@@ -189,6 +189,111 @@ Bootstrap bottom plate below ground at turn-on
    signoff/adc.toml aperture --corner ss_cold --samples 0``, each on commit 005d335 and, for the
    figures before, with ``spice/bootstrap.sp`` of commit a506c96. A stress run takes about 32 s.
 
+Comparators deciding apart from the MDAC
+   The preamps tracked the input through bootstrapped switches until ``p1`` fell, and the latches
+   strobed on ``st1`` from the clock generator. A latch integrated for 70 to 170 ps after its strobe,
+   and the preamp's output pole delayed the threshold crossed second by up to 200 ps, so the two
+   comparators decided 110 to 173 ps apart, and at ss, 1.26 V, 0 °C the first decided 155 ps after
+   the MDAC sampled (0.4033 Vref). No matching of delays could put both on the MDAC's instant.
+
+   Each preamp now holds its input on capacitors of its own, as in the charge-distribution input of
+   Low Noise High Speed Analog Video Frontends (section 4.4). A side has a quarter unit (25 fF) and
+   three quarters (75 fF), whose bottom plates track the pin through bootstrapped switches of the
+   MDAC's width per capacitance, and whose top plates sit on the preamp's gate and are held at
+   ``vtop`` by switches on ``tpl``, of the MDAC's top-plate widths over five. The comparator's
+   network thus opens on the MDAC's own gate signal, from the same source level, with the same time
+   constant. One gate pair after ``tpl`` the bottom switches open, and the bottom plates move, the
+   quarter to ``refp`` or ``refn`` and the three quarters to ``refn``, so the held difference is the
+   input less (refp - refn)/4 whatever the parasitic capacitance at the gate. The pair is PMOS,
+   because the held gates sit at ``vtop``. The output reset (2/4 µm) runs through the tracking
+   phase and lets go with ``tp1``, one inverter ahead of the freeze, so nothing resets the preamp
+   while a latch reads it. The latch strobe is ``tpl`` through four long-channel inverters and a
+   driver, and the DAC enables wait for ``ready`` (next note).
+
+   ``make comparator-timing`` (``akimbo_pipe/comparator_bench.py``, schematic) runs a stage-1 record
+   with held inputs at ±0.06, ±0.14, 0.11, -0.09 and ±0.3 V and two 0.32 V/ns ramps through the
+   sampling edge. Each comparator is timed on the ramp that passes its own threshold, from its held
+   difference just before the strobe and the straight line fitted through the held inputs; the MDAC
+   from the residue. Lags run from the effective sampling instant to ``tpl``'s fall, which is the
+   freeze of both networks. Runs of commit 8938079:
+
+   ======================================  ======  ======  =======  =======
+   figure                                  tt      ss_hot  ss_cold  ff_cold
+   ======================================  ======  ======  =======  =======
+   ``tpl`` falls after ``clk``, ps          642     878     857      484
+   MDAC lag, ps                            118     140     144      101
+   high comparator lag, ps                 131     158     160      111
+   low comparator lag, ps                  131     158     161      111
+   high comparator after the MDAC, ps      -13.6   -17.9   -16.1    -9.8
+   low comparator after the MDAC, ps       -12.9   -17.6   -17.5    -9.5
+   thresholds, mV                          ±100.7  ±100.6  ±99.1    ±101.1
+   strobe after ``tpl``, ps                405     567     494      313
+   latest dac enable after ``tpl``, ps     1047    1443    1465     779
+   least spare, decision to ``ready``, ps  155     219     214      114
+   ======================================  ======  ======  =======  =======
+
+   Both comparators sample 9 to 18 ps ahead of the MDAC, never after it. Measured on the ramp
+   that passes the other comparator's threshold, far from its own, the same method reads 5 to 30 ps
+   after the MDAC, because the held difference is no longer linear in the input there, where the
+   decision does not depend on it. The aperture bench reads 0.3084 Vref at tt, 0.3109 at ss_hot,
+   0.3343 at ss_cold and 0.3084 at ff_cold (``signoff sim signoff/adc.toml aperture``, schematic,
+   commit da5026b), every decision change within 3 mV of ±0.25 Vref.
+
+   The enable and spare figures count inputs 40 mV or more from a threshold. Nearer one, a latch
+   resolves later (the enable came 1602 ps after ``tpl`` at 0.11 V and ss_cold), and either decision
+   lies within the redundancy. The held difference moves by 0.19 to 0.42 mV in the 0.3 ns
+   after the strobe, and by 1.30 mV at ss_cold, above the 1 mV aimed for (1.9 mV at the input,
+   inside the hold budget below). The preamp's output reset leaves under 0.0001 mV 0.3 ns before it
+   lets go, after every held level (``held_change_mv`` and ``reset_residue_mv``, ``make
+   comparator-timing`` on commit 8938079).
+
+   Against the comparator budget (45 mV against 60, differential, at the input):
+
+   =================================================  ======  ===========================================
+   term                                               budget  measured (schematic)
+   =================================================  ======  ===========================================
+   time-constant mismatch                             6 mV    9 to 18 ps at 0.32 V/ns, 2.9 to 5.8 mV
+   hold step and droop after auto-zero                4 mV    0.2 to 1.3 mV at the gates within 0.3 ns of
+                                                              the strobe, 0.3 to 1.9 mV at the input
+   preamp and latch offset after auto-zero, 3 sigma   10 mV   not measured apart; in the mismatch run
+   op-amp A offset, 3 sigma                           6 mV    not measured apart; in the mismatch run
+   clocks coupled in the drawn stage 1                4 mV    not measured; the layout is not redrawn
+   pin step when the MDAC's top plates float          4 mV    none caught: both networks open on ``tpl``
+   input moving on after the edge                     3 mV    inside the timing figures above
+   threshold error                                    8 mV    0.6 to 1.1 mV
+   =================================================  ======  ===========================================
+
+Threshold switches at mid-rail
+   The three-quarter capacitors first moved to ``vcm`` through a transmission gate. At ss_cold and
+   1.14 V both of its devices are weak at 0.6 V, so the n side settled with a time constant of about
+   300 ps while the p side, which started nearer, had settled, and the held difference at the strobe
+   moved by 25 to 40 mV. Their bottom plates now go to ``refn`` through a 12 µm NMOS, and the
+   quarter switches are 4/12 µm gates. The held difference settles well ahead of the strobe at every
+   corner, and the threshold is unchanged because both sides move alike.
+
+Strobe ahead of the held difference at ss_cold
+   With the comparators' bottom switches clocked by ``p1`` and the threshold switches three gates
+   later, the thresholds reached the bottom plates 260 ps after ``tpl`` at ss_cold, and the strobe,
+   135 ps after them, caught the preamp output still at 0 mV or of the wrong sign for inputs 40 mV
+   beyond a threshold. The bottom switches are now clocked from ``tpl`` through one gate pair, the
+   threshold switches close as they open, and the strobe's inverters are 0.32 µm long.
+
+Late decisions against a fixed ready delay
+   ``ready`` was first the strobe through five long-channel inverters. Their delay grows with
+   temperature while the latches are slowest cold, so the spare from a decision to ``ready`` ran
+   from -80 ps at ss_cold to +370 ps at ss_hot. The latch now brings out its set nodes. ``ready``
+   rises once a set node of each latch is high, through two NOR gates and two inverters, against the
+   two stages from a set node to the latch's output, and the enables add two more stages.
+
+Estimated wiring refused by lvs
+   Plain capacitors for the estimated wiring, placed in ``spice/stage1.sp``, made ``lvs`` fail on ideal
+   elements. They are now in ``spice/stage1_wiring.sp``, included beside the instance ``xstage1`` in
+   ``spice/adc.sp`` and ``bench/front_end.sp``, and reach its inner nets by their hierarchical names.
+   The figures are the first drawn stage 1's extracted wiring: 34 fF on ``tp1``, 12 fF on ``tpl``,
+   10 fF on the strobe, 45 fF on each summing node and 33 fF between them. With them the settling
+   bench reads 15.15 ns at ss_cold and 8.16 ns at ff_cold against 14.33 and 9.76 ns before (``signoff sim
+   signoff/adc.toml settling``, schematic, commit 4ad80af).
+
 Benches
 -------
 
