@@ -1,7 +1,8 @@
 * akimbo-pipe start-up: supply ramp, then en at 130 ns, with the inputs at common mode
 .include $ROOT/bench/supplies.sp
 .include $ROOT/spice/adc.sp
-.options reltol=1e-3 klu rshunt=1e12
+* klu saves about 15 % of the cpu; rshunt changed neither the figures nor the iterations
+.options reltol=1e-3 klu
 
 vdvdd dvdd 0 pwl(0 0 50n {vdd})
 ven en 0 pwl(0 0 130n 0 130.2n {vdd})

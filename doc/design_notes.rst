@@ -218,12 +218,12 @@ Simulation speed
 
    The settling deck runs gear at ``reltol=1e-4`` over 10 cycles and read 10.58 ns at tt, against
    10.71 ns with ``reltol=1e-5`` over 12 cycles. The start-up deck runs the whole converter for 18
-   cycles with trapezoidal integration and KLU. With ``chgtol=1e-13`` as well it read 6 cycles at every
-   locked corner until the flash dither was added, after which it stopped with a time step too small
-   at ss_hot (383 ns) and ss_cold (28 ns). With the default charge tolerance it runs through at all
-   four locked corners (saved decks, same circuit). It stopped again at ss_cold without KLU, and
-   with ``rshunt=1e12`` added to KLU it runs through at the four locked corners and six crossed ones.
-   Each accepted time point was capped at the print step until every transient bench set its own
+   cycles with trapezoidal integration and KLU. With a 2 ns maximum step it stopped with a time step
+   too small at one corner or another as ``chgtol=1e-13``, KLU and ``rshunt=1e12`` moved the time grid
+   (Time step too small at a clock edge). With the step capped at 0.5 ns it read 6 cycles at tt and ss_cold with
+   and without KLU and ``rshunt=1e12``, every common mode the same to 0.1 mV. KLU took 342 and 359 s
+   of CPU against 401 and 428 s with Sparse at the same iteration count, and ``rshunt`` changed
+   neither, so the deck holds KLU without ``rshunt``. Each accepted time point was capped at the print step until every transient bench set its own
    maximum step, because ngspice's default maximum step is the print step.
 
 CI time

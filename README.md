@@ -78,8 +78,9 @@ doc/design_notes.rst (CI time), and the time is listed in `signoff/pending`.
 Each block's shortest bench ran once at six crossings of the specification's ranges beyond the four
 locked corners (doc/crossed_corners.rst, `make crossed`). Every row is met except the aperture at
 ss, 1.26 V, 0 °C, which reads 0.4033 Vref (0.4046 with a tenfold tighter tolerance) and is listed in
-`signoff/pending`. The start-up bench, which stopped at two crossings with a time step too small,
-runs through at all six with `rshunt=1e12`.
+`signoff/pending`. The start-up bench stopped at two crossings with a time step too small under its
+former 2 ns maximum step, and the crossings have not been run again since the step was capped at
+0.5 ns.
 
 ## Commands
 
