@@ -4,9 +4,10 @@ akimbo-pipe datasheet
 akimbo-pipe is an 8-bit, 25 MS/s pipeline analog-to-digital converter for the IHP SG13G2 process
 (sg13_lv devices). It digitises supply-droop waveforms beside a processor's power grid. Six 1.5-bit
 stages and a 2-bit flash resolve a 0.8 Vpp differential input. The first stage samples the input
-directly, with no sample-and-hold. Auto-zeroed resistive-load preamplifiers ahead of the stage-1
-latches, and top-plate switches driven through local inverters, make the sub-ADC and the MDAC see
-the same input at the sampling edge, and the ±Vref/4 redundancy absorbs what remains. At start-up the
+directly, with no sample-and-hold. The stage-1 comparators hold the input on capacitors of their own,
+whose top plates the MDAC's top-plate drive opens, so the sub-ADC and the MDAC sample on the same edge.
+Auto-zeroed resistive-load preamplifiers then amplify the held difference for the latches, and the
+±Vref/4 redundancy absorbs what remains. At start-up the
 logic measures the stage-1 weight W1 against the back end, with the flash thresholds dithered, and
 uses it in the correction adder.
 
@@ -88,7 +89,7 @@ Operating conditions
    * - input source
      - 100 Ω a pin, edges of 2 ns (10 to 90 %)
    * - clock source
-     - 50 Ω, 0.2 ns edges
+     - 50 Ω, 0.2 ns edges, into the pin's pad, protection and wiring (about 200 fF, estimated)
 
 Timing
 ------
@@ -101,7 +102,12 @@ Timing
    * - sample rate
      - 25 MS/s, period 40 ns
    * - sampling edge
-     - the fall of ``clk``, delayed by the top-plate drive (0.48 ns at tt, 0.63 ns at ss_cold)
+     - the fall of ``clk``, delayed by the top-plate drive less the sampling network's lag: the MDAC
+       samples 0.52 ns after it at tt, 0.74 ns at ss_hot, 0.71 ns at ss_cold and 0.38 ns at
+       ff_cold, and the comparators 10 to 18 ps earlier (``make comparator-timing``, schematic)
+   * - stage-1 decision and DAC drive
+     - the DAC enables rise 0.78 ns (ff_cold) to 1.47 ns (ss_cold) after the top plates open, for
+       inputs 40 mV or more from a threshold; nearer one a latch may resolve later
    * - latency
      - 5 rises of ``clk`` from the sampling edge to ``code``
    * - start-up of the analog part

@@ -2,9 +2,10 @@
 
 akimbo-pipe is an 8-bit, 25 MS/s pipeline ADC for the IHP SG13G2 process (sg13_lv devices, 1.14 to
 1.26 V, 0 to 100 °C). It sits beside a processor's power grid and digitises supply-droop waveforms. The
-first stage samples the input directly, without a sample-and-hold: auto-zeroed resistive-load
-preamplifiers ahead of the stage-1 latches make the sub-ADC and the MDAC see the same input at the
-sampling edge, and the ±Vref/4 redundancy absorbs what remains. At start-up the logic measures the
+first stage samples the input directly, without a sample-and-hold: the stage-1 comparators hold the
+input on capacitors that the MDAC's own top-plate drive opens, auto-zeroed resistive-load
+preamplifiers amplify the held difference for the latches, and the ±Vref/4 redundancy absorbs what
+remains. At start-up the logic measures the
 stage-1 weight against the back end and uses it in the correction adder.
 
 ```
@@ -91,8 +92,9 @@ ngspice, Icarus Verilog and the IHP kit are part of the machine image).
 |---|---|
 | `make setup sine` | converts the 64-sample sine on transistors at tt through CI's main bench (about 30 to 45 minutes), prints the peak and rms code error and writes `doc/sine_tt.png` |
 | `make en-drop` | the main record with `en` low for 30 ns during calibration, outside CI |
-| `make crossed` | each block's shortest bench at six crossed corners, outside CI |
+| `make crossed` | each block's shortest bench and the aperture bench at six crossed corners, side by side, outside CI |
 | `make bootstrap-stress` | every device's largest terminal voltages, the lowest bottom plate and the gate timing of a stage-1 input bootstrap at ff_cold and ss_hot, outside CI |
+| `make comparator-timing` | the stage-1 comparators' freeze instants and lags against the MDAC's, their thresholds, the strobe and DAC enable after `tpl` and the decision's spare before the enables, at the four corners, outside CI |
 | `make model-sweep` | the model's SNDR and SFDR against input frequency at tt, writes `doc/model_sndr.png` |
 | `make aperture-bracket` | the aperture bench at ss_cold (another corner with `CORNER=tt`), then the landings around each decision change again 5 ps apart; prints the grid's figure and the bracketed one, outside CI |
 | `make aperture-erf` | the aperture bench at ss_cold (or `CORNER=...`) with an error-function edge of 2 ns from 10 to 90 % in place of the ramp, outside CI |
