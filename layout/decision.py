@@ -162,14 +162,16 @@ def resistor_pair(near, far, w=1.0, l=19.0):
     return Item(length + GATE_STEP + 0.3, 2 * w + spacing + 0.5, draw)
 
 
-def input_pair(drain_a, drain_b, gate_a, gate_b, tail, dummy, w=16.0, ng=4):
+def input_pair(kind, drain_a, drain_b, gate_a, gate_b, tail, dummy, w=16.0, ng=4):
     # fingers a b b a a b b a share the tail diffusion, a's gates are joined above, b's below
     finger = w / ng
-    device = pcell("nmos", w=f"{2 * w}u", l="0.13u", ng=2 * ng)
-    spare = pcell("nmos", w=f"{finger}u", l="0.13u", ng=1)
+    name = "nmos" if kind == "n" else "pmos"
+    device = pcell(name, w=f"{2 * w}u", l="0.13u", ng=2 * ng)
+    spare = pcell(name, w=f"{finger}u", l="0.13u", ng=1)
     strips = boxes(device, "metal1")
     strips = [b for i, b in enumerate(strips) if i == 0 or b != strips[i - 1]]
     gates = boxes(device, "poly")
+    gates = [b for i, b in enumerate(gates) if i == 0 or b != gates[i - 1]]
     pattern = "abbaabba"
     left_dummy, pair_x, right_dummy = 0.66, 0.66 + 1.02, 0.66 + 1.02 + 4.38 + 0.21
     width = right_dummy + 0.81 + 0.66 + 0.36
@@ -208,7 +210,7 @@ def input_pair(drain_a, drain_b, gate_a, gate_b, tail, dummy, w=16.0, ng=4):
             place.rect(cell, "metal1", x0 + 0.07, y, x0 + 0.23, -finger)
         return pins
 
-    return Item(width, finger + 0.18 + 0.5, draw)
+    return Item(width, finger + 0.18 + 0.5, draw, None if kind == "n" else dummy)
 
 
 class Place:
@@ -504,7 +506,14 @@ def capacitor(cell, size, minus, plus, upward):
     d = 1 if x_plus > x_minus else -1
     near = x_minus + d * (0.35 - 0.6)
     left = near - size if d > 0 else near
-    bottom = min(y_minus, y_plus) - 1.4 if upward else max(y_minus, y_plus) + 1.4 - size
+    # A small plate may not reach a minus hole on a far lane of its channel, so it moves
+    # along y until it covers the hole with the rim.
+    if upward:
+        bottom = max(min(y_minus, y_plus) - 1.4, y_minus - size - 0.2)
+    else:
+        bottom = min(max(y_minus, y_plus) + 1.4 - size, y_minus + 0.2)
+    if not bottom + 0.45 - 0.82 <= y_plus <= bottom + size - 0.45 + 0.82:
+        raise RuntimeError(f"capacitor of {size} um misses its plus hole")
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(snap(left), snap(bottom)))))
     square(cell, "metal5", x_plus, y_plus, 0.7)
     square(cell, "topvia1", x_plus, y_plus, 0.42)
@@ -516,7 +525,7 @@ def capacitor(cell, size, minus, plus, upward):
 part = globals().get("part", "stage1_decision")
 
 
-def preamp_bands(n, flip_holes=False):
+def preamp_bands(n):
     def net(name):
         return n.get(name, n["prefix"] + name)
 
@@ -531,40 +540,53 @@ def preamp_bands(n, flip_holes=False):
         gate, top, x = net("boot" + side), net("top_" + side), net("x_" + side)
         return [tap("p", top), mos("p", top, gate, "avdd", 2, bulk=top), mos("p", gate, x, top, 4, ng=2, bulk=top)]
 
-    resistors = Row("n", [resistor_pair(("avdd", net("drainp")), ("avdd", net("drainn")))])
-    stores = Row("p", [gap(9.0), hole(net("drainp")), hole(net("outp")), gap(8.2),
-                       hole(net("drainn")), hole(net("outn"))])
-    pairs = Row("n", [tap("n", "avss"),
-                      input_pair(net("drainn"), net("drainp"), net("gatep"), net("gaten"), net("tail"), "avss"),
-                      *bootstrap_low("p"), tap("n", "avss"), *bootstrap_low("n")])
+    # bands from the bottom: loads under the storage and base capacitors, bootstraps and input
+    # switches under the boost and quarter capacitors, then bias, pair, top-plate and threshold switches
+    resistors = Row("n", [resistor_pair(("avss", net("drainp")), ("avss", net("drainn")))])
+    plates = Row("p", [gap(8.3), hole(net("gatep")), hole(net("outer_bp")), gap(8.2),
+                       hole(net("drainp")), hole(net("outp")), gap(8.3),
+                       hole(net("gaten")), hole(net("outer_bn")), gap(8.2), hole(net("drainn")), hole(net("outn"))])
+    inputs = Row("n", [tap("n", "avss"), *bootstrap_low("p"), tap("n", "avss"), *bootstrap_low("n"),
+                       tap("n", "avss"),
+                       mos("n", net("inp"), net("bootp"), net("outer_ap"), 2.4),
+                       mos("n", net("inp"), net("bootp"), net("outer_bp"), 7.2, ng=3),
+                       mos("n", net("inn"), net("bootn"), net("outer_bn"), 7.2, ng=3),
+                       mos("n", net("inn"), net("bootn"), net("outer_an"), 2.4)])
     boosts = Row("p", [tap("p", "avdd"), mos("p", net("x_p"), net("pt"), "avdd", 1),
                        mos("p", net("x_n"), net("pt"), "avdd", 1), gap(2.0), *bootstrap_high("p"),
                        gap(1.0), hole(net("bottom_p")), hole(net("top_p")), gap(5.0), *bootstrap_high("n"),
-                       gap(1.0), hole(net("bottom_n")), hole(net("top_n"))])
-    switches = Row("n", [tap("n", "avss"), mos("n", net("tail"), net("ib"), "avss", 30, 0.3, 15),
-                         mos("n", net("ib"), net("ib"), "avss", 2, 0.3),
-                         mos("n", net("azb"), net("pa"), "avss", 0.3), mos("n", net("az"), net("azb"), "avss", 0.3),
-                         mos("n", net("outp"), net("pa"), net("vcm"), 0.5),
-                         mos("n", net("outn"), net("pa"), net("vcm"), 0.5),
-                         mos("n", net("thp"), net("az"), net("gatep"), 1),
-                         mos("n", net("thn"), net("az"), net("gaten"), 1),
-                         mos("n", net("inp"), net("bootp"), net("gatep"), 2),
-                         mos("n", net("inn"), net("bootn"), net("gaten"), 2)])
-    loads = Row("p", [tap("p", "avdd"), mos("p", net("azb"), net("pa"), "avdd", 0.6),
-                      mos("p", net("az"), net("azb"), "avdd", 0.6),
-                      mos("p", net("outp"), net("pab"), net("vcm"), 1),
-                      mos("p", net("outn"), net("pab"), net("vcm"), 1),
-                      mos("p", net("thp"), net("azb"), net("gatep"), 2),
-                      mos("p", net("thn"), net("azb"), net("gaten"), 2)])
-    return [Band(resistors, stores), Band(pairs, boosts), Band(switches, loads)]
+                       gap(1.0), hole(net("bottom_n")), hole(net("top_n")), gap(5.6),
+                       hole(net("gatep")), hole(net("outer_ap")), gap(5.6), hole(net("gaten")), hole(net("outer_an"))])
+    switches = Row("n", [tap("n", "avss"), mos("n", net("ib"), net("ib"), "avss", 2, 0.3),
+                         mos("n", net("pdiode"), net("ib"), "avss", 2, 0.3),
+                         mos("n", net("outp"), net("az"), net("vcm"), 2),
+                         mos("n", net("outn"), net("az"), net("vcm"), 2),
+                         mos("n", net("gatep"), net("tpl"), net("vtop"), 1.6),
+                         mos("n", net("gatep"), net("tpl"), net("gaten"), 8, ng=4),
+                         mos("n", net("gaten"), net("tpl"), net("vtop"), 1.6),
+                         mos("n", net("outer_ap"), net("thr"), net("refhi"), 4, ng=2),
+                         mos("n", net("outer_bp"), net("thr"), net("base"), 12, ng=6),
+                         mos("n", net("outer_bn"), net("thr"), net("base"), 12, ng=6),
+                         mos("n", net("outer_an"), net("thr"), net("reflo"), 4, ng=2)])
+    pair = Row("p", [tap("p", "avdd"), mos("p", net("pdiode"), net("pdiode"), "avdd", 2, 0.3),
+                     mos("p", net("tail"), net("pdiode"), "avdd", 24, 0.3, 6),
+                     input_pair("p", net("drainp"), net("drainn"), net("gatep"), net("gaten"), net("tail"), "avdd"),
+                     mos("p", net("outp"), net("azb"), net("vcm"), 4, ng=2),
+                     mos("p", net("outn"), net("azb"), net("vcm"), 4, ng=2),
+                     mos("p", net("outer_ap"), net("thrb"), net("refhi"), 12, ng=6),
+                     mos("p", net("outer_an"), net("thrb"), net("reflo"), 12, ng=6)])
+    return [Band(resistors, plates), Band(inputs, boosts), Band(switches, pair)]
 
 
 def draw_preamp_caps(block, n):
-    def hole_of(name):
-        return block.holes[n.get(name, n["prefix"] + name)][0]
+    def hole_of(name, index=0):
+        return block.holes[n.get(name, n["prefix"] + name)][index]
 
+    # the gate holes are listed from the bottom band up, so index 0 is the base capacitor's
     for side in ("p", "n"):
         capacitor(block.cell, 9.0, hole_of("bottom_" + side), hole_of("top_" + side), True)
+        capacitor(block.cell, 4.08, hole_of("gate" + side, 1), hole_of("outer_a" + side), True)
+        capacitor(block.cell, 7.07, hole_of("gate" + side, 0), hole_of("outer_b" + side), False)
     for minus, plus in (("drainp", "outp"), ("drainn", "outn")):
         capacitor(block.cell, 7.0, hole_of(minus), hole_of(plus), False)
 
@@ -598,6 +620,16 @@ def inverter(y, a):
     return [mos("n", y, a, "avss", 0.5)], [mos("p", y, a, "avdd", 1)]
 
 
+def driver(y, a, wn):
+    # fingers of at most 2 um keep the timing row as low as the gates beside it
+    return ([mos("n", y, a, "avss", wn, ng=-(-wn // 2))],
+            [mos("p", y, a, "avdd", 2 * wn, ng=wn)])
+
+
+def slow(y, a):
+    return [mos("n", y, a, "avss", 0.3, 0.32)], [mos("p", y, a, "avdd", 0.6, 0.32)]
+
+
 def nand2(y, a, b):
     mid = y + "_stack"
     return ([mos("n", y, a, mid, 1), mos("n", mid, b, "avss", 1)],
@@ -616,8 +648,8 @@ def nor2(y, a, b):
             [mos("p", mid, a, "avdd", 2), mos("p", y, b, mid, 2)])
 
 
-def enable(clock, select, en, enb):
-    low, high = nand2(enb, clock, select)
+def enable(clock, ready, select, en, enb):
+    low, high = nand3(enb, clock, ready, select)
     return low + [mos("n", en, enb, "avss", 1)], high + [mos("p", en, enb, "avdd", 2)]
 
 
@@ -637,20 +669,29 @@ def logic_bands():
             nand2("aplus", "normalplusb", "forceaplusb"), nand2("aminus", "normalminusb", "forceaminusb"),
             nand2("bplus", "normalplusb", "forcebplusb"), nand2("bminus", "normalminusb", "forcebminusb"),
             nor2("azero", "aplus", "aminus"), nor2("bzero", "bplus", "bminus")]
-    enables = [enable("p2", select, en, en + "b") for select, en in
+    enables = [enable("p2", "ready", select, en, en + "b") for select, en in
                (("aplus", "enap"), ("aminus", "enam"), ("azero", "enaz"),
                 ("bplus", "enbp"), ("bminus", "enbm"), ("bzero", "enbz"))]
+    timing = [driver("azb", "tp1", 2), driver("trkb", "tpl", 3), driver("trk", "trkb", 2),
+              driver("thrb", "trkb", 4), driver("thr", "thrb", 8),
+              slow("strobe1", "tpl"), slow("strobe2", "strobe1"), slow("strobe3", "strobe2"),
+              slow("strobe4", "strobe3"), driver("st", "strobe4", 1)]
+    ready = [nor2("waitingh", "setha", "sethb"), nor2("waitingl", "setla", "setlb"),
+             nor2("resolved", "waitingh", "waitingl"), inverter("readyb", "resolved"), driver("ready", "readyb", 2)]
     code_left, code_right = gates_row(code[:9]), gates_row(code[9:])
     enable_left, enable_right = gates_row(enables[:3]), gates_row(enables[3:])
+    timing_left, timing_right = gates_row(timing), gates_row(ready)
     return [Band(Row("n", enable_left[0], enable_right[0]), Row("p", enable_left[1], enable_right[1])),
-            Band(Row("n", code_left[0], code_right[0]), Row("p", code_left[1], code_right[1]))]
+            Band(Row("n", code_left[0], code_right[0]), Row("p", code_left[1], code_right[1])),
+            Band(Row("n", timing_left[0], timing_right[0]), Row("p", timing_left[1], timing_right[1]))]
 
 
 ENABLES = ["enap", "enapb", "enam", "enamb", "enaz", "enazb", "enbp", "enbpb", "enbm", "enbmb", "enbz", "enbzb"]
 
 
 def build_preamp():
-    ports = ["inp", "inn", "thp", "thn", "outp", "outn", "pt", "ptb", "pa", "pab", "vcm", "ib"]
+    ports = ["inp", "inn", "refhi", "reflo", "base", "vcm", "vtop", "outp", "outn", "pt", "ptb", "tpl", "thr",
+             "thrb", "az", "azb", "ib"]
     n = {name: name for name in ports}
     n["prefix"] = ""
     block = Block("preamp", preamp_bands(n), top_ports=ports).build()
@@ -659,7 +700,7 @@ def build_preamp():
 
 
 def build_latch():
-    ports = ["inp", "inn", "thp", "thn", "clk", "outp", "outn"]
+    ports = ["inp", "inn", "thp", "thn", "clk", "outp", "outn", "seta", "setb"]
     n = {name: name for name in ports}
     n["prefix"] = ""
     low, high = latch_rows(n)
@@ -668,34 +709,35 @@ def build_latch():
 
 
 def build_logic():
-    ports = ["fen", "fsel", "fpol", "dh", "dl", "dhb", "dlb", "p2"]
+    ports = ["fen", "fsel", "fpol", "dh", "dl", "dhb", "dlb", "p2", "tp1", "tpl", "setha", "sethb", "setla", "setlb"]
     return Block("stage1_logic", logic_bands(), center=8.0, top_ports=ports,
                  edge_ports={net: ("right", 0) for net in ENABLES}).build()
 
 
 def build_decision():
-    def preamp_nets(prefix, threshold_p, threshold_n, bias, out_p, out_n):
-        return {"prefix": prefix, "inp": "inp", "inn": "inn", "thp": threshold_p, "thn": threshold_n,
-                "outp": out_p, "outn": out_n, "pt": "p1", "ptb": "p1b", "pa": "p2", "pab": "p2b",
-                "vcm": "vcm", "ib": bias}
+    def preamp_nets(prefix, threshold_high, threshold_low, bias, out_p, out_n):
+        return {"prefix": prefix, "inp": "inp", "inn": "inn", "refhi": threshold_high, "reflo": threshold_low,
+                "base": "refn", "vcm": "vcm", "vtop": "vtop", "outp": out_p, "outn": out_n, "pt": "trk",
+                "ptb": "trkb", "tpl": "tpl", "thr": "thr", "thrb": "thrb", "az": "tp1", "azb": "azb", "ib": bias}
 
-    nets_high = preamp_nets("h_", "vtp", "vtn", "ib_p1", "preouthp", "preouthn")
-    nets_low = preamp_nets("l_", "vtn", "vtp", "ib_p2", "preoutlp", "preoutln")
+    nets_high = preamp_nets("h_", "refp", "refn", "ib_p1", "preouthp", "preouthn")
+    nets_low = preamp_nets("l_", "refn", "refp", "ib_p2", "preoutlp", "preoutln")
     high, low = preamp_bands(nets_high), preamp_bands(nets_low)
     latch_high = latch_rows({"prefix": "lh_", "inp": "preouthp", "inn": "preouthn", "thp": "vcm", "thn": "vcm",
-                             "clk": "st1", "outp": "dh", "outn": "dhb"})
+                             "clk": "st", "outp": "dh", "outn": "dhb", "seta": "setha", "setb": "sethb"})
     latch_low = latch_rows({"prefix": "ll_", "inp": "preoutlp", "inn": "preoutln", "thp": "vcm", "thn": "vcm",
-                            "clk": "st1", "outp": "dl", "outn": "dlb"})
+                            "clk": "st", "outp": "dl", "outn": "dlb", "seta": "setla", "setb": "setlb"})
     bands = logic_bands()
     bands.append(Band(Row("n", latch_high[0], mirror=latch_low[0]), Row("p", latch_high[1], mirror=latch_low[1])))
     for band_high, band_low in zip(high, low):
         bands.append(Band(Row(band_high.lower.kind, band_high.lower.left, mirror=band_low.lower.left),
                           Row(band_high.upper.kind, band_high.upper.left, mirror=band_low.upper.left)))
-    ports = ["inp", "inn", "vcm", "vtp", "vtn", "p1", "p1b", "p2", "p2b", "fen", "fsel", "fpol", "ib_p1", "ib_p2"]
+    ports = ["inp", "inn", "vcm", "refp", "refn", "vtop", "tp1", "tpl", "p2", "fen", "fsel", "fpol",
+             "ib_p1", "ib_p2"]
     edges = {net: ("right", 0) for net in ENABLES}
-    edges.update({"dh": ("left", 2), "dl": ("left", 2)})
+    edges.update({"dh": ("left", 3), "dl": ("left", 3)})
     block = Block("stage1_decision", bands, center=8.0, top_ports=ports, edge_ports=edges,
-                  center_first=["st1"], entry="st1").build()
+                  center_first=["st"]).build()
     draw_preamp_caps(block, nets_high)
     draw_preamp_caps(block, nets_low)
     return block

@@ -250,7 +250,7 @@ def double_row(kit, nmos, pmos, keys, x, y, x2, pitch=None):
 # stage1_sampler
 
 CELL = "stage1_sampler"
-WIDTH = 69.5
+WIDTH = 70.5
 STRAP = 1.2
 
 PITCH = 11.0
@@ -276,14 +276,14 @@ PLATES = {"bap": 14.165, "bfn": 17.165, "bbp": 20.165, "bbn": 25.165, "bfp": 28.
 SPINES = {
     "avdd": 2.0, "avss": 2.8, "inp": 3.6, "inn": 4.4, "vcm": 5.2, "refp": 6.0, "refn": 6.8,
     "p2": 7.6, "p2b": 8.4, "gatep": 9.2, "gaten": 22.6, "p1": 47.2, "cal_short": 48.0,
-    "short": 48.8, "shortb": 49.6, "vtop": 53.0, "tp1": 55.0,
+    "short": 48.8, "shortb": 49.6, "vtop": 53.0, "tp1": 55.0, "tpl": 56.0,
 }
 RIGHT_AVSS = 66.2
 RIGHT_AVDD = 67.0
 LOGIC_X = 47.0
 TOP_PORTS = ["inp", "inn", "vcm", "refp", "refn", "vtop", "p1", "p2", "p2b", "cal_short"]
-TP1_X = 0.5
-TP1_Y = HEIGHT - 2.0
+# tp1 enters at the left corner, and tpl leaves beside it for the decision part
+CORNER = {"tp1": (0.5, HEIGHT - 2.0), "tpl": (1.1, HEIGHT - 2.6)}
 # as high as the strap allows, to keep tp1 short
 TOP_PLATE_Y = 66.0
 
@@ -475,10 +475,10 @@ def draw_switches(kit, y):
 
 
 def draw_top_plate(kit, y):
-    nmos = [(6, 2, "tpb", "tp1", "avss", "avss"), (16, 4, "tpl", "tpb", "avss", "avss"),
+    nmos = [(8, 2, "tpb", "tp1", "avss", "avss"), (22, 5, "tpl", "tpb", "avss", "avss"),
             (8, 2, "sum1p", "tpl", "vtop", "avss"), (20, 5, "sum1p", "tpl", "sum1n", "avss"),
             (20, 5, "sum1n", "tpl", "sum1p", "avss"), (8, 2, "sum1n", "tpl", "vtop", "avss")]
-    pmos = [(12, 4, "tpb", "tp1", "avdd", "avdd"), (32, 8, "tpl", "tpb", "avdd", "avdd")]
+    pmos = [(16, 4, "tpb", "tp1", "avdd", "avdd"), (44, 11, "tpl", "tpb", "avdd", "avdd")]
     # the summing tracks see the same neighbours, with a spare avss copy as the upper one
     keys = ["tp1", "tpb", "tpl", "avss", "sum1p", "vtop", "sum1n", "avss'", "tp1'", "tpb'", "tpl'", "avdd'"]
     channel, top = double_row(kit, nmos, pmos, keys, 47.0, y, WIDTH - 0.5)
@@ -539,17 +539,19 @@ def main():
         spine(kit, net, x, HEIGHT, low, targets)
         kit.pin("Metal4", net, x - 0.15, HEIGHT - 1.0, x + 0.15, HEIGHT)
 
-    # tp1 from the left corner to its inverters
-    kit.pin("Metal4", "tp1", TP1_X - 0.15, HEIGHT - 1.0, TP1_X + 0.15, HEIGHT)
-    kit.box("Metal4", TP1_X - 0.15, TP1_Y, TP1_X + 0.15, HEIGHT)
-    kit.via(TP1_X, TP1_Y, "Metal3", "Metal4")
-    kit.box("Metal3", TP1_X - 0.15, TP1_Y - 0.15, SPINES["tp1"] + 0.15, TP1_Y + 0.15)
-    kit.via(SPINES["tp1"], TP1_Y, "Metal3", "Metal4")
-    spine(kit, "tp1", SPINES["tp1"], TP1_Y, top_plate.y["tp1"], [top_plate])
+    # tp1 and tpl at the left corner
+    for net, (x_corner, y_run) in CORNER.items():
+        kit.pin("Metal4", net, x_corner - 0.15, HEIGHT - 1.0, x_corner + 0.15, HEIGHT)
+        kit.box("Metal4", x_corner - 0.15, y_run, x_corner + 0.15, HEIGHT)
+        kit.via(x_corner, y_run, "Metal3", "Metal4")
+        kit.box("Metal3", x_corner - 0.15, y_run - 0.15, SPINES[net] + 0.15, y_run + 0.15)
+        kit.via(SPINES[net], y_run, "Metal3", "Metal4")
+        spine(kit, net, SPINES[net], y_run, top_plate.y[net], [top_plate])
+    x_corner, y_run = CORNER["tp1"]
     x = SPINES["tp1"]
-    reach = max(TP1_Y - track + abs(x - gate_x) + abs(track - gate_y)
+    reach = max(y_run - track + abs(x - gate_x) + abs(track - gate_y)
                 for gate_x, gate_y, track in top_plate.gates["tp1"])
-    PATHS["tp1"] = HEIGHT - TP1_Y + x - TP1_X + reach
+    PATHS["tp1"] = HEIGHT - y_run + x - x_corner + reach
 
     # nets between channels
     for net in ("gatep", "gaten"):

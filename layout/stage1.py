@@ -34,7 +34,6 @@ GRID = 0.005
 
 ENABLE_CHANNEL = 8.8
 OUTPUT_GAP = 12.0
-FEED_OFFSET = 0.5
 
 ENABLES = ["enap", "enapb", "enbp", "enam", "enamb", "enbm", "enaz", "enazb", "enbpb", "enbmb", "enbz", "enbzb"]
 
@@ -44,7 +43,9 @@ OPAMP_NETS = {"ina_p": "sum1p", "ina_n": "sum1n", "inb_p": "sum2p", "inb_n": "su
               "avdd": "avdd", "avss": "avss"}
 
 # nets joined on the tracks above the parts
-SHARED = ["p2", "p2b", "p1", "p1b", "inp", "inn", "vcm"]
+SHARED = ["p2", "p2b", "p1", "p1b", "inp", "inn", "vcm", "refp", "refn", "vtop", "tp1", "tpl"]
+# shared nets that are no ports of stage 1
+INTERNAL = ["tpl"]
 
 
 def snap(value):
@@ -171,15 +172,8 @@ def main():
     draw = Drawing(layout, top)
 
     # placement
-    # The gap between decision and sampler is chosen so that tp1's run across it is as long as st1's
-    # drop over the sampler's extra height.
     decision = Part(layout, top, "stage1_decision", 0.0, 0.0)
-    sampler_local = read_pins(*read_part("stage1_sampler"))
-    sampler_top = max(box.top for _, box in sampler_local["avdd"])
-    sampler_x = snap(decision.pin("st1").center().x + FEED_OFFSET - sampler_local["tp1"][0][1].center().x
-                     + sampler_top - decision.height)
-    if sampler_x - decision.width < ENABLE_CHANNEL:
-        raise RuntimeError("no room for the enable columns between decision and sampler")
+    sampler_x = snap(decision.width + ENABLE_CHANNEL)
     sampler = Part(layout, top, "stage1_sampler", sampler_x, 0.0)
     sampler_right = sampler_x + sampler.width
     opamp_x = snap(sampler_right + OUTPUT_GAP)
@@ -232,19 +226,19 @@ def main():
                 if metal in ("Metal3", "Metal4") and abs(box.top - (part.y + part.height)) < 1e-3:
                     columns.setdefault(net, []).append((part, rise(box, metal)))
 
+    # the first part that a shared net reaches carries its port to the top edge
+    lengths, totals = {}, {}
     for net, found in columns.items():
-        if net in ("st1", "tp1"):
-            continue
         xs = []
         for part, (x, y) in found:
             if net in levels:
                 y_track = levels[net]
-                # the decision's column carries the port to the top edge
-                y_end = height - 0.1 if part is decision else y_track
+                carrier = part is found[0][0] and net not in INTERNAL
+                y_end = height - 0.1 if carrier else y_track
                 draw.wire("Metal4", x, y, x, y_end)
                 draw.via(x, y_track, "Metal3", "Metal4", "h", "v")
                 xs.append(x)
-                if part is decision:
+                if carrier:
                     port("Metal4", net, db.DBox(x - 0.1, height - 0.5, x + 0.1, height))
             else:
                 draw.wire("Metal4", x, y, x, height - 0.1)
@@ -252,35 +246,10 @@ def main():
         if net in levels:
             draw.wire("Metal3", min(xs), levels[net], max(xs), levels[net])
 
-    # tp1 and st1 from one point
-    # st1 reaches its farthest latch over more wire than tp1 reaches its inverters, so tp1 drops
-    # into the gap beside the decision part and comes back up, deep enough to make up the difference.
-    st1_x, st1_y = columns["st1"][0][1]
-    tp1_x, tp1_y = columns["tp1"][0][1]
-    feed_x = st1_x + FEED_OFFSET
-    back_x = feed_x + TRACK_PITCH
-    st1_total = height - decision.pin("st1").top + paths["st1"]
-    direct = (height - base) + TRACK_PITCH + (tp1_x - back_x) + (base - sampler.pin("tp1").top) + paths["tp1"]
-    depth = snap((st1_total - direct) / 2)
-    turn = base - depth
-    # the return leg shares its x with the first enable column
-    clear = max((sampler.pin(net, "Metal3").top for net, x in enable_x.items() if x < back_x + TRACK_PITCH),
-                default=0.0)
-    if depth < 0 or turn < clear + TRACK_PITCH:
-        raise RuntimeError(f"no room for a tp1 detour of {2 * depth:.2f} um")
-    draw.wire("Metal4", st1_x, st1_y, st1_x, height - 0.1)
-    port("Metal4", "st1", db.DBox(st1_x - 0.1, height - 0.5, st1_x + 0.1, height))
-    draw.wire("Metal4", feed_x, turn, feed_x, height - 0.1)
-    draw.wire("Metal4", feed_x, turn, back_x, turn)
-    draw.wire("Metal4", back_x, turn, back_x, base)
-    draw.via(back_x, base, "Metal3", "Metal4", "h", "v")
-    draw.wire("Metal3", back_x, base, tp1_x, base)
-    draw.via(tp1_x, base, "Metal3", "Metal4", "h", "v")
-    draw.wire("Metal4", tp1_x, tp1_y, tp1_x, base)
-    port("Metal4", "tp1", db.DBox(feed_x - 0.1, height - 0.5, feed_x + 0.1, height))
-    lengths = {"st1": height - st1_y,
-               "tp1": (height - turn) + TRACK_PITCH + (base - turn) + (tp1_x - back_x) + (base - tp1_y)}
-    totals = {"st1": st1_total, "tp1": direct + 2 * depth}
+    # tp1 from its port to the sampler's inverters
+    (_, (port_x, port_y)), (_, (corner_x, corner_y)) = columns["tp1"]
+    lengths["tp1"] = (height - port_y) + abs(corner_x - port_x) + (levels["tp1"] - corner_y)
+    totals["tp1"] = (height - levels["tp1"]) + abs(corner_x - port_x) + (levels["tp1"] - corner_y) + paths["tp1"]
 
     # summing nodes
     # Each side leaves the array on TopMetal2, runs an equal riser and drops to the op-amp pin on
@@ -356,7 +325,7 @@ def main():
     print(f"stage1: {width:.2f} x {height:.2f} um, {width * height * 1e-6:.4f} mm2")
     print(f"sampler at x {sampler_x:.3f}, op-amp A at ({opamp_x:.3f}, {opamp_y:.3f})")
     for net, length in lengths.items():
-        total = f", {totals[net]:.2f} um from the feed to the farthest gate" if net in totals else ""
+        total = f", {totals[net]:.2f} um from the port to the sampler's farthest gate" if net in totals else ""
         print(f"  {net} top-level wire {length:.2f} um{total}")
 
 
