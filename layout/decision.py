@@ -195,7 +195,7 @@ def input_pair(kind, drain_a, drain_b, gate_a, gate_b, tail, dummy, w=16.0, ng=4
         place.rect(cell, "metal1", gate_x[1] - 0.15, -finger - 0.46, gate_x[-2] + 0.13, -finger - 0.2)
         place.via(cell, gate_x[1], -finger - 0.33, "metal1", "metal2", pads=False)
         place.rect(cell, "metal2", 0.05, -finger - 0.43, gate_x[1] + 0.15, -finger - 0.23)
-        place.rect(cell, "metal2", 0.05, -finger - 0.43, 0.25, -0.8)
+        place.rect(cell, "metal2", 0.05, -finger - 0.43, 0.25, -0.6)
         pins.append((0.15, -0.8, gate_b, "metal2"))
         for x0 in (left_dummy, right_dummy):
             place.instance(cell, spare, x0, -finger)
@@ -509,15 +509,24 @@ def capacitor(cell, size, minus, plus, upward):
     # A small plate may not reach a minus hole on a far lane of its channel, so it moves
     # along y until it covers the hole with the rim.
     if upward:
-        bottom = max(min(y_minus, y_plus) - 1.4, y_minus - size - 0.2)
+        bottom = snap(max(min(y_minus, y_plus) - 1.4, y_minus - size - 0.2))
     else:
-        bottom = min(max(y_minus, y_plus) + 1.4 - size, y_minus + 0.2)
-    if not bottom + 0.45 - 0.82 <= y_plus <= bottom + size - 0.45 + 0.82:
-        raise RuntimeError(f"capacitor of {size} um misses its plus hole")
+        bottom = snap(min(max(y_minus, y_plus) + 1.4 - size, y_minus + 0.2))
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(snap(left), snap(bottom)))))
     square(cell, "metal5", x_plus, y_plus, 0.7)
     square(cell, "topvia1", x_plus, y_plus, 0.42)
-    rect(cell, "topmetal1", near - d * 1.35, y_plus - 0.82, x_plus + d * 0.63, y_plus + 0.82)
+
+    # the tab stays within the plate's top metal where the two overlap, and is stretched to
+    # overlap it by a full width, so the joint leaves no narrow step
+    plate = device.dbbox_per_layer(layer("topmetal1")).moved(db.DVector(snap(left), snap(bottom)))
+    low, high = y_plus - 0.82, y_plus + 0.82
+    high = max(high, plate.bottom + 1.64)
+    low = min(low, plate.top - 1.64)
+    if high - low > 9.0:
+        raise RuntimeError(f"capacitor of {size} um misses its plus hole")
+    edge = plate.right if d > 0 else plate.left
+    rect(cell, "topmetal1", edge, low, x_plus + d * 0.63, high)
+    rect(cell, "topmetal1", near - d * 1.35, max(low, plate.bottom), edge, min(high, plate.top))
 
 
 # stage-1 decision
@@ -552,11 +561,19 @@ def preamp_bands(n):
                        mos("n", net("inp"), net("bootp"), net("outer_bp"), 7.2, ng=3),
                        mos("n", net("inn"), net("bootn"), net("outer_bn"), 7.2, ng=3),
                        mos("n", net("inn"), net("bootn"), net("outer_an"), 2.4)])
+    # The reset and threshold pmos fill the room that the capacitors above need between their
+    # holes. Their wells keep clear of the boosted wells, and each tie sits inside its well so
+    # that the tie's buried layer stays far from them too.
     boosts = Row("p", [tap("p", "avdd"), mos("p", net("x_p"), net("pt"), "avdd", 1),
                        mos("p", net("x_n"), net("pt"), "avdd", 1), gap(2.0), *bootstrap_high("p"),
-                       gap(1.0), hole(net("bottom_p")), hole(net("top_p")), gap(5.0), *bootstrap_high("n"),
-                       gap(1.0), hole(net("bottom_n")), hole(net("top_n")), gap(5.6),
-                       hole(net("gatep")), hole(net("outer_ap")), gap(5.6), hole(net("gaten")), hole(net("outer_an"))])
+                       gap(1.0), hole(net("bottom_p")), hole(net("top_p")),
+                       mos("p", net("outp"), net("azb"), net("vcm"), 4, ng=2), tap("p", "avdd"),
+                       mos("p", net("outn"), net("azb"), net("vcm"), 4, ng=2), gap(1.8), *bootstrap_high("n"),
+                       gap(1.0), hole(net("bottom_n")), hole(net("top_n")),
+                       mos("p", net("outer_ap"), net("thrb"), net("refhi"), 12, ng=6), tap("p", "avdd"),
+                       hole(net("gatep")), hole(net("outer_ap")),
+                       mos("p", net("outer_an"), net("thrb"), net("reflo"), 12, ng=6), tap("p", "avdd"),
+                       hole(net("gaten")), hole(net("outer_an"))])
     switches = Row("n", [tap("n", "avss"), mos("n", net("ib"), net("ib"), "avss", 2, 0.3),
                          mos("n", net("pdiode"), net("ib"), "avss", 2, 0.3),
                          mos("n", net("outp"), net("az"), net("vcm"), 2),
@@ -568,13 +585,12 @@ def preamp_bands(n):
                          mos("n", net("outer_bp"), net("thr"), net("base"), 12, ng=6),
                          mos("n", net("outer_bn"), net("thr"), net("base"), 12, ng=6),
                          mos("n", net("outer_an"), net("thr"), net("reflo"), 4, ng=2)])
+    # Each pair device is drawn as two halves of 2 um fingers, like the tail, so that the well
+    # stays under 3 um and grows no buried layer that would pinch against the ties' own.
+    halves = [input_pair("p", net("drainp"), net("drainn"), net("gatep"), net("gaten"), net("tail"), "avdd", w=8.0)
+              for _ in range(2)]
     pair = Row("p", [tap("p", "avdd"), mos("p", net("pdiode"), net("pdiode"), "avdd", 2, 0.3),
-                     mos("p", net("tail"), net("pdiode"), "avdd", 24, 0.3, 6),
-                     input_pair("p", net("drainp"), net("drainn"), net("gatep"), net("gaten"), net("tail"), "avdd"),
-                     mos("p", net("outp"), net("azb"), net("vcm"), 4, ng=2),
-                     mos("p", net("outn"), net("azb"), net("vcm"), 4, ng=2),
-                     mos("p", net("outer_ap"), net("thrb"), net("refhi"), 12, ng=6),
-                     mos("p", net("outer_an"), net("thrb"), net("reflo"), 12, ng=6)])
+                     mos("p", net("tail"), net("pdiode"), "avdd", 24, 0.3, 12), *halves, tap("p", "avdd")])
     return [Band(resistors, plates), Band(inputs, boosts), Band(switches, pair)]
 
 
@@ -736,7 +752,7 @@ def build_decision():
              "ib_p1", "ib_p2"]
     edges = {net: ("right", 0) for net in ENABLES}
     edges.update({"dh": ("left", 3), "dl": ("left", 3)})
-    block = Block("stage1_decision", bands, center=8.0, top_ports=ports, edge_ports=edges,
+    block = Block("stage1_decision", bands, center=16.0, top_ports=ports, edge_ports=edges,
                   center_first=["st"]).build()
     draw_preamp_caps(block, nets_high)
     draw_preamp_caps(block, nets_low)

@@ -231,7 +231,7 @@ def main():
     for net, found in columns.items():
         xs = []
         for part, (x, y) in found:
-            if net in levels:
+            if net in levels and len(found) > 1:
                 y_track = levels[net]
                 carrier = part is found[0][0] and net not in INTERNAL
                 y_end = height - 0.1 if carrier else y_track
@@ -243,7 +243,7 @@ def main():
             else:
                 draw.wire("Metal4", x, y, x, height - 0.1)
                 port("Metal4", net, db.DBox(x - 0.1, height - 0.5, x + 0.1, height))
-        if net in levels:
+        if xs:
             draw.wire("Metal3", min(xs), levels[net], max(xs), levels[net])
 
     # tp1 from its port to the sampler's inverters
