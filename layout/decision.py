@@ -561,14 +561,11 @@ def preamp_bands(n):
                        mos("n", net("inp"), net("bootp"), net("outer_bp"), 7.2, ng=3),
                        mos("n", net("inn"), net("bootn"), net("outer_bn"), 7.2, ng=3),
                        mos("n", net("inn"), net("bootn"), net("outer_an"), 2.4)])
-    # The reset and threshold pmos fill the room that the capacitors above need between their
-    # holes. Their wells keep clear of the boosted wells, and each tie sits inside its well so
-    # that the tie's buried layer stays far from them too.
+    # The threshold pmos fill the room that the capacitors above need between their holes.
+    # Their wells keep clear of the boosted wells, and so do their ties' buried layers.
     boosts = Row("p", [tap("p", "avdd"), mos("p", net("x_p"), net("pt"), "avdd", 1),
                        mos("p", net("x_n"), net("pt"), "avdd", 1), gap(2.0), *bootstrap_high("p"),
-                       gap(1.0), hole(net("bottom_p")), hole(net("top_p")),
-                       mos("p", net("outp"), net("azb"), net("vcm"), 4, ng=2), tap("p", "avdd"),
-                       mos("p", net("outn"), net("azb"), net("vcm"), 4, ng=2), gap(1.8), *bootstrap_high("n"),
+                       gap(1.0), hole(net("bottom_p")), hole(net("top_p")), gap(4.2), *bootstrap_high("n"),
                        gap(1.0), hole(net("bottom_n")), hole(net("top_n")),
                        mos("p", net("outer_ap"), net("thrb"), net("refhi"), 12, ng=6), tap("p", "avdd"),
                        hole(net("gatep")), hole(net("outer_ap")),
@@ -590,7 +587,9 @@ def preamp_bands(n):
     halves = [input_pair("p", net("drainp"), net("drainn"), net("gatep"), net("gaten"), net("tail"), "avdd", w=8.0)
               for _ in range(2)]
     pair = Row("p", [tap("p", "avdd"), mos("p", net("pdiode"), net("pdiode"), "avdd", 2, 0.3),
-                     mos("p", net("tail"), net("pdiode"), "avdd", 24, 0.3, 12), *halves, tap("p", "avdd")])
+                     mos("p", net("tail"), net("pdiode"), "avdd", 24, 0.3, 12), *halves, tap("p", "avdd"),
+                     mos("p", net("outp"), net("azb"), net("vcm"), 4, ng=2),
+                     mos("p", net("outn"), net("azb"), net("vcm"), 4, ng=2)])
     return [Band(resistors, plates), Band(inputs, boosts), Band(switches, pair)]
 
 
