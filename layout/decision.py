@@ -21,9 +21,6 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 pcell_cache = {}
 
-# wire from a top-edge port to its farthest gate, by net, read by stage1.py
-PATHS = {}
-
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -286,9 +283,8 @@ class Band:
 
 
 class Block:
-    def __init__(self, name, bands, center=0.0, edge_ports=(), top_ports=(), labels=True, center_first=(),
-                 entry=None):
-        self.name, self.bands, self.center, self.entry = name, bands, center, entry
+    def __init__(self, name, bands, center=0.0, edge_ports=(), top_ports=(), labels=True, center_first=()):
+        self.name, self.bands, self.center = name, bands, center
         self.edge_ports = dict(edge_ports)
         self.top_ports, self.labels, self.center_first = list(top_ports), labels, list(center_first)
         self.cell = layout.create_cell(name)
@@ -313,7 +309,7 @@ class Block:
         spans = {}
         for net, bands in channels.items():
             low, high = min(bands), max(bands)
-            if net in self.top_ports or net in ("avdd", self.entry):
+            if net in self.top_ports or net == "avdd":
                 high = top
             if net == "avss":
                 low = -1
@@ -400,14 +396,10 @@ class Block:
             face_high = channel + count * TRACK_PITCH + GATE_ZONE[-1]
             faces.append((face_low, face_high))
             y = face_high + high_depth + BAND_GAP
-        entry_y = y + 0.3
-        if self.entry:
-            y += 1.2
         height = y + 1.0
         self.height = height
 
         # devices, stubs and wells
-        entry_gates = []
         for b, side, row in rows:
             face = faces[b][0 if side > 0 else 1]
             wells = []
@@ -424,8 +416,6 @@ class Block:
                         self.holes.setdefault(net, []).append((x, y_track))
                         continue
                     y_pin = place.y(y_local)
-                    if net == self.entry:
-                        entry_gates.append((x, y_pin, y_track))
                     top_metal = "metal2" if side > 0 else "metal4"
                     via(cell, x, y_pin, metal, top_metal)
                     # short stubs run on past their track for the minimum metal area
@@ -461,16 +451,6 @@ class Block:
                 via(cell, x, high, "metal2", "metal4")
             if net in self.top_ports:
                 high = height
-            if net == self.entry:
-                # the entry runs along the top to the right edge, so both branches below start at the axis
-                high = entry_y
-                square(cell, "via3", x, entry_y, VIA_SIZE)
-                square(cell, "via3", width - 0.3, entry_y, VIA_SIZE)
-                rect(cell, "metal3", x - 0.15, entry_y - 0.1, width - 0.15, entry_y + 0.1)
-                rect(cell, "metal4", width - 0.4, entry_y - 0.15, width - 0.2, height)
-                reach = max(entry_y - y_track + abs(x - x_pin) + abs(y_track - y_pin)
-                            for x_pin, y_pin, y_track in entry_gates)
-                PATHS[net] = height - entry_y + width - 0.3 - x + reach
             rect(cell, "metal4", x - 0.1, low - 0.15, x + 0.1, high + (0 if net in self.top_ports else 0.15))
 
         # supply straps
@@ -491,8 +471,6 @@ class Block:
                 y_track = track_y[(b, net)]
                 x1, x2 = (0.0, 0.4) if edge == "left" else (width - 0.4, width)
                 pin(cell, "metal3", net, x1, y_track - 0.1, x2, y_track + 0.1)
-            if self.entry:
-                pin(cell, "metal4", self.entry, width - 0.4, height - 0.4, width - 0.2, height)
             pin(cell, "metal2", "avss", 0, 0.2, 1.0, 0.8)
             pin(cell, "metal2", "avdd", 0, height - 0.8, 1.0, height - 0.2)
         layout.delete_cell(self.scratch.cell_index())
@@ -523,7 +501,7 @@ def capacitor(cell, size, minus, plus, upward):
     high = max(high, plate.bottom + 1.64)
     low = min(low, plate.top - 1.64)
     if high - low > 9.0:
-        raise RuntimeError(f"capacitor of {size} um misses its plus hole")
+        raise RuntimeError(f"capacitor of {size} um needs a tab of {high - low:.2f} um")
     edge = plate.right if d > 0 else plate.left
     rect(cell, "topmetal1", edge, low, x_plus + d * 0.63, high)
     rect(cell, "topmetal1", near - d * 1.35, max(low, plate.bottom), edge, min(high, plate.top))
@@ -549,8 +527,9 @@ def preamp_bands(n):
         gate, top, x = net("boot" + side), net("top_" + side), net("x_" + side)
         return [tap("p", top), mos("p", top, gate, "avdd", 2, bulk=top), mos("p", gate, x, top, 4, ng=2, bulk=top)]
 
-    # bands from the bottom: loads under the storage and base capacitors, bootstraps and input
-    # switches under the boost and quarter capacitors, then bias, pair, top-plate and threshold switches
+    # bands from the bottom: loads under the storage and base capacitors, then bootstraps, input
+    # switches and threshold pmos under the boost and quarter capacitors, then bias, top-plate and
+    # threshold nmos under the pair and the reset pmos
     resistors = Row("n", [resistor_pair(("avss", net("drainp")), ("avss", net("drainn")))])
     plates = Row("p", [gap(8.3), hole(net("gatep")), hole(net("outer_bp")), gap(8.2),
                        hole(net("drainp")), hole(net("outp")), gap(8.3),
@@ -637,7 +616,7 @@ def inverter(y, a):
 
 def driver(y, a, wn):
     # fingers of at most 2 um keep the timing row as low as the gates beside it
-    return ([mos("n", y, a, "avss", wn, ng=-(-wn // 2))],
+    return ([mos("n", y, a, "avss", wn, ng=(wn + 1) // 2)],
             [mos("p", y, a, "avdd", 2 * wn, ng=wn)])
 
 
@@ -709,7 +688,7 @@ def build_preamp():
              "thrb", "az", "azb", "ib"]
     n = {name: name for name in ports}
     n["prefix"] = ""
-    block = Block("preamp", preamp_bands(n), top_ports=ports).build()
+    block = Block("preamp", preamp_bands(n), center=8.0, top_ports=ports).build()
     draw_preamp_caps(block, n)
     return block
 
