@@ -40,11 +40,11 @@ transistors, and from the extracted layout for stage 1 and op-amp A in their own
 | flow | flow_routing, flow_setup, flow_hold | 0 violations, 8.21 ns setup and 0.117 ns hold slack (extracted routing), 0.52 mW | met |
 | `opamp_a.toml` | opamp_phase_margin on the extracted op-amp A alone | 69.5 to 82.2° | met |
 
-Stage 1 with op-amp A is drawn (232.4 × 94.9 µm, 0.0221 mm²), DRC clean and LVS matched. What is
+Stage 1 with op-amp A is drawn (248.6 × 104.1 µm, 0.0259 mm²), DRC clean and LVS matched. What is
 not met or not built is listed in `signoff/pending`, which CI prints: the converter's rows on the
 extracted stage 1, the aperture at one crossed corner, the pad synchronisers of the logic and the
-CI time. The
-top-plate drive and the latch strobe reach their farthest gates over equal wires of 148.37 µm.
+CI time. tp1
+reaches the farthest gate of the top-plate drive over 160.7 µm of wire.
 
 ### Time
 
