@@ -275,11 +275,11 @@ Layout
 ------
 
 Stage 1 with op-amp A is drawn with the kit's PCells in KLayout (``layout/``, ``make layout``):
-232.4 × 94.9 µm, 0.0221 mm², DRC clean and LVS matched. The sampling capacitors form a common-centroid
+248.6 × 104.1 µm, 0.0259 mm², DRC clean and LVS matched. The sampling capacitors form a common-centroid
 array with a ring of dummies, and the preamp input pairs and op-amp A's input pair are
-common-centroid. The top-plate drive and the latch strobe come from one buffered edge and one feed
-point at the top edge of stage 1, and each reaches its farthest gate over 148.37 µm of wire (tp1 runs a
-Metal4 hairpin beside the decision part to match st1). The rest of the converter is not drawn yet.
+common-centroid. tp1 enters at the top edge of stage 1 and reaches the farthest gate of the top-plate
+drive over 160.7 µm of wire. The drive sits in the sampler, and the comparators take tpl from it.
+The rest of the converter is not drawn yet.
 
 .. image:: stage1_layout.png
    :alt: stage 1 layout
