@@ -255,7 +255,7 @@ main record at tt recalibrates to W1 = 64.00 and reads 0.704 LSB peak and 0.243 
 Plots
 -----
 
-The sine below is the main bench's 64-sample record at -1 dBFS after calibration at tt (schematic),
+The sine below is the main bench's 64-sample record at -1 dBFS after calibration at tt (schematic, S2),
 folded onto one period with its best-fit sine, and its code error at each sample against the
 ±1.5 LSB limit.
 
@@ -263,8 +263,11 @@ folded onto one period with its best-fit sine, and its code error at each sample
    :alt: sine and code error at tt
 
 The stage-1 residue at the sampling edge against the landing time of a 2 ns full-scale step, rising
-and falling, is shown at each corner (schematic, CI-6). Open markers show each residue line carried to
-the next landing where the stage-1 decision changes. Every point stays below the 0.4 Vref limit.
+and falling, is shown at each corner (schematic, S1). Open markers show each residue line carried to
+the next landing where the stage-1 decision changes. Every point stays below the 0.4 Vref limit. The bench's
+edge is a 2.5 ns linear ramp. An error-function edge of the same 2 ns from 10 to 90 %, which crosses
+the thresholds about 25 % faster, gives 0.312 Vref at ss_cold against 0.314 with the ramp (``make
+aperture-erf``, schematic, commit d186379).
 
 .. image:: aperture_corners.png
    :alt: residue against landing at each corner

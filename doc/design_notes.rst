@@ -294,6 +294,19 @@ Estimated wiring refused by lvs
    bench reads 15.15 ns at ss_cold and 8.16 ns at ff_cold against 14.33 and 9.76 ns before (``signoff sim
    signoff/adc.toml settling``, schematic, commit 4ad80af).
 
+Stage-1 layout carried to the new comparators
+   The layout scripts draw the new preamps (input capacitors, bootstraps, top-plate and threshold
+   switches, PMOS pair as two interleaved 8 µm halves per side, PMOS tail), the ``tpl`` drivers, the
+   strobe and ready chains and the nand3 enables, in the rows and channels of the first drawn stage 1.
+   With 8 to 14 µm between the mirrored halves of the decision part the channel router found no free
+   column for the extra vertical connections, so the gap is 16 µm and stage 1 grew from 232.4 × 94.9
+   µm to 248.62 × 104.13 µm. DRC is clean and LVS matches (``signoff run signoff/stage1.toml --only
+   drc,lvs``), and the planted layout fault is caught again. The held gates sit on the input
+   capacitors' bottom plates, because the script's capacitor drawing ties each hole to a plate, and
+   exchanging them shorted nets in LVS. The bottom plate's capacitance to the substrate therefore
+   loads the held node on the extraction. This layout is not yet the one on named, shielded,
+   mirrored tracks, and ``spice/stage1_wiring.sp`` still holds the first layout's wiring figures.
+
 Benches
 -------
 
@@ -489,6 +502,11 @@ Aperture with an error-function edge
    schematic). The worst is the rising step's line carried 57 ps from +0.343 ns, where the residue is
    -0.331 Vref and the decision still 0, to +0.400 ns, so up to 0.04 Vref of it may come from the
    carried line.
+
+   Both figures above are from the comparators that tracked until ``p1`` fell. With the comparators
+   that sample on ``tpl`` the error-function edge reads 0.3115 Vref at ss_cold, worst at -0.248 ns,
+   against 0.3144 with the ramp (``make aperture-erf`` and ``signoff sim ... aperture``, schematic,
+   commits d186379 and 4ad80af, 12.5 and 13.5 CPU-minutes). The bracket has not been rerun on them.
 
 Calibration samples read from the output code
    The main bench first took each calibration level's samples from the output code less 64, and
