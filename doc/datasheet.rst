@@ -119,8 +119,9 @@ Results
 -------
 
 The rows below are the specification's, with the figure at each corner, its label and the run
-that made it. Transistor figures come from the schematic unless labelled extracted. Model figures take
-their block parameters from schematic simulations at the same corner.
+that made it. A figure marked not run has no run on the present circuit outside CI. Transistor
+figures come from the schematic unless labelled extracted. Model figures take their block
+parameters from schematic simulations at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -134,34 +135,34 @@ their block parameters from schematic simulations at the same corner.
      - status
    * - main_typical: peak code error of the 64-sample sine at -1 dBFS after calibration, tt
      - ≤ 1.5 LSB
-     - 0.714 (rms 0.270, W1 = 64.00)
+     - 0.712 (rms 0.345, W1 = 64.00)
      - schematic
-     - CI-6
+     - S2
      - met
    * - main: the same at every corner
      - ≤ 1.5 LSB
-     - 0.714, 0.561, 0.727, 0.768 (W1 = 64.00 at each)
+     - 0.712, not run, 0.607, 0.621 (W1 = 64.00 at each)
      - schematic
-     - CI-6
-     - met
+     - S2, S1
+     - met where run
    * - power: converting, tt, every supply and reference
      - ≤ 6.5 mW
-     - 1.760 (1.474 at ss_cold, 1.910 at ff_cold)
+     - 1.838 (1.542 at ss_cold, 2.015 at ff_cold)
      - schematic
-     - CI-6
+     - S2, S1
      - met
    * - aperture: stage-1 residue for a 2 ns edge landing within 1 ns
      - ≤ 0.4 Vref
-     - 0.311, 0.323, 0.347, 0.345
-     - schematic
-     - CI-6
-     - met
+     - 0.298, 0.310, 0.314, 0.308 (schematic); 0.475 (missed) at ss_cold and 0.592 (missed) at ff_cold (extracted stage 1, ``sweeps/extracted.toml``)
+     - schematic, extracted
+     - S1, S3
+     - met on the schematic
    * - aperture_mismatch: the same over 20 fixed-seed samples at tt
      - ≤ 0.4 Vref
-     - 0.312 to 0.365; samples 8 and 14 after one rerun each
+     - 0.304 and 0.319 over samples 1 and 2; samples 3 to 20 not run outside CI
      - schematic
-     - CI-6
-     - met
+     - S1
+     - met where run
    * - noise: input-referred, 100 °C, estimate from ``.noise``
      - ≤ 0.4 mV rms
      - 0.301, 0.294, 0.294, 0.313
@@ -188,15 +189,15 @@ their block parameters from schematic simulations at the same corner.
      - met
    * - settling: -Vref then +Vref on successive samples, to 0.25 LSB
      - ≤ 17 ns
-     - 10.76, 13.70, 14.33, 9.76 (schematic); 12.61, 15.69, 15.52, 11.28 (extracted stage 1, ``stage1.toml``)
+     - not run, not run, 15.15, 8.16 (schematic); 12.63, 15.67, 15.51, 11.30 (extracted stage 1, ``stage1.toml``)
      - schematic, extracted
-     - CI-6
+     - S1, S4
      - met
    * - startup: cycles from ``en`` until every op-amp and bias has settled
      - ≤ 16 cycles
      - 6 at each corner
      - schematic
-     - CI-6
+     - S1
      - met
    * - model_sndr: 11.9 MHz at -1 dBFS after calibration, 4096 samples
      - ≥ 47 dB
@@ -212,10 +213,10 @@ their block parameters from schematic simulations at the same corner.
      - met
    * - agreement: model against transistors, rms of the difference of their code errors
      - ≤ 0.5 LSB rms
-     - 0.277, 0.365, 0.400, 0.453
+     - 0.419, not run, 0.342, 0.332
      - model, schematic
-     - CI-6
-     - met
+     - S2, S1
+     - met where run
    * - logic_bench: failures of the self-checking bench around the model
      - 0
      - 0 of 23,323 checks
@@ -247,10 +248,23 @@ main record at tt recalibrates to W1 = 64.00 and reads 0.704 LSB peak and 0.243 
 
    * - run
      - what
+   * - S1
+     - ``signoff sim signoff/adc.toml BENCH --corner NAME --samples 0`` on commits 4ad80af and d186379,
+       whose stage-1 schematic is the one described here (comparators sampling on ``tpl``, the DAC
+       waiting on the latches' set nodes); mismatch samples as ``--samples N`` at tt
+   * - S2
+     - the main bench at tt on commit 185f852, the same comparators with the DAC enables waiting on a
+       fixed delay after the strobe instead of the set nodes
+   * - S3
+     - ``signoff sim sweeps/extracted.toml aperture`` on commit 5e5d855, stage 1 drawn and extracted,
+       with the schematic's estimated wiring of ``tp1``, ``tpl`` and the summing nodes still added
+   * - S4
+     - ``signoff run signoff/stage1.toml`` on commit 5e5d855: SIGNOFF PASS
    * - CI-6
-     - ``.ci/run`` on a clean clone of commit cb82d8b: ``signoff/adc.toml``, ``signoff/stage1.toml`` and
-       ``signoff/opamp_a.toml`` each SIGNOFF PASS in 83 minutes, every row of the table met and every
-       planted fault caught
+     - ``.ci/run`` on a clean clone of commit cb82d8b, on the comparators that tracked until ``p1`` fell:
+       ``signoff/adc.toml``, ``signoff/stage1.toml`` and ``signoff/opamp_a.toml`` each SIGNOFF PASS in
+       83 minutes. Its figures stand here only for benches whose circuits did not change since (noise,
+       stability, model, logic, flow, ``opamp_a.toml``).
 
 Plots
 -----

@@ -307,6 +307,21 @@ Stage-1 layout carried to the new comparators
    loads the held node on the extraction. This layout is not yet the one on named, shielded,
    mirrored tracks, and ``spice/stage1_wiring.sp`` still holds the first layout's wiring figures.
 
+Aperture on the carried layout, extracted
+   With the layout carried to the new comparators, the aperture bench on the extracted stage 1 reads
+   0.4749 Vref at ss_cold and 0.5921 Vref at ff_cold, both missed, in 26 to 27 CPU-minutes a run
+   (``signoff sim sweeps/extracted.toml aperture``, commit 5e5d855; signoff prints the row as
+   schematic because the rest of the converter is not drawn). The estimated wiring of
+   ``spice/stage1_wiring.sp`` is still added there, so ``tp1``, ``tpl`` and the summing nodes carry
+   their wiring twice. At ff_cold the falling step's residue crosses zero near -0.15 ns, while the
+   high comparator changes its decision only between +0.50 and +0.60 ns, where the residue has reached
+   0.51 Vref. The low comparator changes near -0.42 ns, at a residue of 0.25 Vref, as on the
+   schematic. The high comparator thus decides as if its threshold lay about 0.1 V above +Vref/4 on
+   this layout. The one-sided couplings of the first layout's routing (design review, G2 and G3) and
+   the held gates on the bottom plates are the suspects; neither has been traced on this extraction.
+   The redraw on named, shielded, mirrored tracks is the fix planned, and the converter's rows stay on
+   the schematic until then (``extracted_rows`` in ``signoff/pending``).
+
 Benches
 -------
 

@@ -30,58 +30,59 @@ transistors, and from the extracted layout for stage 1 and op-amp A in their own
 
 | bench | rows | figures (schematic unless said) | status |
 |---|---|---|---|
-| main | main_typical, main, power, agreement | 0.714 LSB at tt, 0.561 to 0.768 at the corners, 1.760 mW at tt, agreement 0.277 to 0.453 LSB rms | met |
-| aperture | aperture, aperture_mismatch | 0.311 to 0.347 Vref at the corners, 0.312 to 0.365 over 20 samples | met |
+| main | main_typical, main, power, agreement | 0.712 LSB at tt, 0.607 at ss_cold, 0.621 at ff_cold, 1.838 mW at tt, agreement 0.332 to 0.419 LSB rms | met where run |
+| aperture | aperture, aperture_mismatch | 0.298 to 0.314 Vref at the corners, 0.304 and 0.319 over mismatch samples 1 and 2; 0.475 (ss_cold) and 0.592 (ff_cold) on the extracted stage 1 (missed, outside CI) | met where run on the schematic |
 | noise | noise (stretch 0.3) | 0.294 to 0.313 mV rms at 100 °C | met |
 | stability | opamp_gain, opamp_phase_margin, backend_phase_margin | 67.7 dB, 73.1° and 63.4° at worst | met |
-| settling | settling | 9.76 to 14.33 ns; 11.28 to 15.69 ns extracted in `stage1.toml` | met |
+| settling | settling | 15.15 ns at ss_cold, 8.16 at ff_cold; 11.30 to 15.67 ns extracted in `stage1.toml` | met |
 | startup | startup | 6 cycles at every corner | met |
 | model | model_sndr, model_calibration | 48.13 to 48.17 dB (model), 561 cycles | met |
 | logic | logic_bench, logic_reset | 0 failures, 0 unknown outputs | met |
 | flow | flow_routing, flow_setup, flow_hold | 0 violations, 8.21 ns setup and 0.117 ns hold slack (extracted routing), 0.52 mW | met |
 | `opamp_a.toml` | opamp_phase_margin on the extracted op-amp A alone | 69.5 to 82.2° | met |
 
-Stage 1 with op-amp A is drawn (248.6 × 104.1 µm, 0.0259 mm²), DRC clean and LVS matched. What is
-not met or not built is listed in `signoff/pending`, which CI prints: the converter's rows on the
-extracted stage 1, the aperture at one crossed corner, the pad synchronisers of the logic and the
-CI time. tp1
-reaches the farthest gate of the top-plate drive over 160.7 µm of wire.
+The converter's figures come from `signoff sim` runs on the circuit as it stands (the stage-1
+comparators sampling on `tpl`), listed with their commits in the datasheet, and from CI-6 (the last
+whole CI, on the earlier comparators) for the benches whose circuits have not changed since: noise,
+stability, model, logic, flow and `opamp_a.toml`. The main record at ss_hot and mismatch samples 3 to
+20 were not run outside CI. Stage 1 with op-amp A is drawn (248.62 × 104.13 µm, 0.0259 mm²), DRC clean
+and LVS matched, and `signoff run signoff/stage1.toml` ends SIGNOFF PASS. What is not met or not built
+is listed in `signoff/pending`, which CI prints: the converter's rows on the extracted stage 1, the pad
+synchronisers of the logic and the CI time.
 
 ### Time
 
-CPU minutes of one run of each bench, each ngspice a single-threaded process, printed by the command
-benches as `cpu_s`, with eight or more processes on the eight cores. The deck benches (settling,
-start-up) print no CPU time, so their wall minutes from the run folders' times are given. The figures
-come from CI-6, `.ci/run` on a clean clone of commit cb82d8b, in which `signoff/adc.toml`,
-`signoff/stage1.toml` and `signoff/opamp_a.toml` ran side by side.
+CPU minutes of one run of each bench with every transient's step capped at 0.5 ns, each ngspice a
+single-threaded process, printed by the command benches as `cpu_s`. They come from the `signoff sim`
+runs of the present circuit, made with 10 to 18 processes on the eight cores, except where CI-6 is
+named. The deck benches (settling, start-up) print no CPU time, so their wall minutes are given.
 
 | bench | CPU minutes a run | runs in CI |
 |---|---|---|
-| main | 33.9 to 35.8 | 4 corners |
-| aperture (two transients side by side) | 12.1 to 13.4; 18.0 for sample 14, which was rerun | 4 corners, 20 samples, 4 for the preamp fault |
-| settling (`adc.toml`) | 4.5 to 5.0 (wall) | 4 corners |
-| settling (`stage1.toml`, extracted) | 6.2 to 6.7 (wall) | 4 corners |
-| startup | 5.0 to 5.6 (wall) | 4 corners |
-| noise, stability | under 0.3 | 4 corners each |
-| model | 0.9 to 1.2 | 4 corners, 4 for the feedback-capacitor fault |
-| logic | 0.1 | one, and one for the divider fault |
-| flow | 5.5 | one |
+| main | 38.9 (tt), 41.4 (ss_cold), 39.4 (ff_cold), against a budget of 40 | 4 corners |
+| aperture (two transients side by side) | 11.2 to 15.1 | 4 corners, 20 samples, 4 for the preamp fault |
+| settling (`adc.toml`) | about 5 (wall, tt) | 4 corners |
+| settling (`stage1.toml`, extracted) | about 8 (wall, four at once) | 4 corners |
+| startup | 5.6 to 6.1 (wall) | 4 corners |
+| noise, stability | under 0.3 (CI-6) | 4 corners each |
+| model | 0.7 (tt) | 4 corners, 4 for the feedback-capacitor fault |
+| logic | 0.1 (CI-6) | one, and one for the divider fault |
+| flow | 5.5 (CI-6) | one |
 
-CI-6 passed in 83 minutes of wall time against a budget of 60 and an aim of 30: the rows of
-`signoff/adc.toml` took 69 minutes and its three planted faults 15, with `signoff/stage1.toml` and
-`signoff/opamp_a.toml` (both SIGNOFF PASS) done alongside within the first 10. signoff starts the runs
-in the order of the locked rows and gives each fault two cores, so the main records and the aperture
-runs fill the first 38 minutes and the flow comes last. What was tried to shorten it is in
-doc/design_notes.rst (CI time), and the time is listed in `signoff/pending`.
+CI-6, the last whole CI timed (`.ci/run` on a clean clone of commit cb82d8b, before the step cap and
+the new comparators), passed in 83 minutes of wall time against a budget of 60 and an aim of 30: the
+rows of `signoff/adc.toml` took 69 minutes and its three planted faults 15, with
+`signoff/stage1.toml` and `signoff/opamp_a.toml` (both SIGNOFF PASS) done alongside within the first
+10. signoff starts the runs in the order of the locked rows and gives each fault two cores, so the
+main records and the aperture runs fill the first 38 minutes and the flow comes last. What was tried
+to shorten it is in doc/design_notes.rst (CI time), and the time is listed in `signoff/pending`.
 
 ### Crossed corners
 
-Each block's shortest bench ran once at six crossings of the specification's ranges beyond the four
-locked corners (doc/crossed_corners.rst, `make crossed`). Every row is met except the aperture at
-ss, 1.26 V, 0 °C, which reads 0.4033 Vref (0.4046 with a tenfold tighter tolerance) and is listed in
-`signoff/pending`. The start-up bench stopped at two crossings with a time step too small under its
-former 2 ns maximum step, and the crossings have not been run again since the step was capped at
-0.5 ns.
+Each block's shortest bench and the aperture bench ran once at six crossings of the specification's
+ranges beyond the four locked corners (doc/crossed_corners.rst, `make crossed`, on the present
+circuit). Every row is met, the aperture at 0.296 to 0.324 Vref, and only the noise stretch row is
+missed, at the three hot crossings.
 
 ## Commands
 
