@@ -15,10 +15,6 @@ class BenchError(RuntimeError):
     pass
 
 
-class TimestepStop(BenchError):
-    """ngspice gave up with a time step too small."""
-
-
 def bench_environment():
     """The corner and files that signoff hands a command bench."""
     missing = [key for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
@@ -89,8 +85,7 @@ def run(deck: Path, log: Path, expect=(), niceness=0):
     for marker in FATAL:
         if marker in text:
             line = next(l for l in text.splitlines() if marker in l)
-            error = TimestepStop if "imestep too small" in line else BenchError
-            raise error(f"ngspice: {line.strip()} ({log})")
+            raise BenchError(f"ngspice: {line.strip()} ({log})")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode}; see {log}")
     values = measures(text)
