@@ -159,7 +159,7 @@ parameters from schematic simulations at the same corner.
      - met on the schematic
    * - aperture_mismatch: the same over 20 fixed-seed samples at tt
      - ≤ 0.4 Vref
-     - 0.304 and 0.319 over samples 1 and 2; samples 3 to 20 not run outside CI
+     - 0.304 to 0.332 over samples 1 to 6; samples 7 to 20 not run outside CI
      - schematic
      - S1
      - met where run

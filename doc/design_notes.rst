@@ -237,7 +237,10 @@ Comparators deciding apart from the MDAC
    after the MDAC, because the held difference is no longer linear in the input there, where the
    decision does not depend on it. The aperture bench reads 0.3084 Vref at tt, 0.3109 at ss_hot,
    0.3343 at ss_cold and 0.3084 at ff_cold (``signoff sim signoff/adc.toml aperture``, schematic,
-   commit da5026b), every decision change within 3 mV of ±0.25 Vref.
+   commit da5026b), every decision change within 3 mV of ±0.25 Vref. With the bootstrap's turn-on devices and the DAC
+   waiting on the set nodes, the same bench reads 0.298, 0.310, 0.314 and 0.308 Vref (commits
+   d186379 and 4ad80af), and 0.304 to 0.332 Vref over mismatch samples 1 to 6 at tt (``--samples
+   6``, commit d186379).
 
    The enable and spare figures count inputs 40 mV or more from a threshold. Nearer one, a latch
    resolves later (the enable came 1602 ps after ``tpl`` at 0.11 V and ss_cold), and either decision

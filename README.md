@@ -31,7 +31,7 @@ transistors, and from the extracted layout for stage 1 and op-amp A in their own
 | bench | rows | figures (schematic unless said) | status |
 |---|---|---|---|
 | main | main_typical, main, power, agreement | 0.712 LSB at tt, 0.607 at ss_cold, 0.621 at ff_cold, 1.838 mW at tt, agreement 0.332 to 0.419 LSB rms | met where run |
-| aperture | aperture, aperture_mismatch | 0.298 to 0.314 Vref at the corners, 0.304 and 0.319 over mismatch samples 1 and 2; 0.475 (ss_cold) and 0.592 (ff_cold) on the extracted stage 1 (missed, outside CI) | met where run on the schematic |
+| aperture | aperture, aperture_mismatch | 0.298 to 0.314 Vref at the corners, 0.304 to 0.332 over mismatch samples 1 to 6; 0.475 (ss_cold) and 0.592 (ff_cold) on the extracted stage 1 (missed, outside CI) | met where run on the schematic |
 | noise | noise (stretch 0.3) | 0.294 to 0.313 mV rms at 100 °C | met |
 | stability | opamp_gain, opamp_phase_margin, backend_phase_margin | 67.7 dB, 73.1° and 63.4° at worst | met |
 | settling | settling | 15.15 ns at ss_cold, 8.16 at ff_cold; 11.30 to 15.67 ns extracted in `stage1.toml` | met |
@@ -44,7 +44,7 @@ transistors, and from the extracted layout for stage 1 and op-amp A in their own
 The converter's figures come from `signoff sim` runs on the circuit as it stands (the stage-1
 comparators sampling on `tpl`), listed with their commits in the datasheet, and from CI-6 (the last
 whole CI, on the earlier comparators) for the benches whose circuits have not changed since: noise,
-stability, model, logic, flow and `opamp_a.toml`. The main record at ss_hot and mismatch samples 3 to
+stability, model, logic, flow and `opamp_a.toml`. The main record at ss_hot and mismatch samples 7 to
 20 were not run outside CI. Stage 1 with op-amp A is drawn (248.62 × 104.13 µm, 0.0259 mm²), DRC clean
 and LVS matched, and `signoff run signoff/stage1.toml` ends SIGNOFF PASS. What is not met or not built
 is listed in `signoff/pending`, which CI prints: the converter's rows on the extracted stage 1, the pad
