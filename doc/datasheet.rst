@@ -141,13 +141,13 @@ parameters from schematic simulations at the same corner.
      - met
    * - main: the same at every corner
      - ≤ 1.5 LSB
-     - 0.712, not run, 0.607, 0.621 (W1 = 64.00 at each)
+     - 0.712, 0.523, 0.607, 0.621 (W1 = 64.00 at each)
      - schematic
      - S2, S1
-     - met where run
+     - met
    * - power: converting, tt, every supply and reference
      - ≤ 6.5 mW
-     - 1.838 (1.542 at ss_cold, 2.015 at ff_cold)
+     - 1.838 (1.782 at ss_hot, 1.542 at ss_cold, 2.015 at ff_cold)
      - schematic
      - S2, S1
      - met
@@ -213,10 +213,10 @@ parameters from schematic simulations at the same corner.
      - met
    * - agreement: model against transistors, rms of the difference of their code errors
      - ≤ 0.5 LSB rms
-     - 0.419, not run, 0.342, 0.332
+     - 0.419, 0.236, 0.342, 0.332
      - model, schematic
      - S2, S1
-     - met where run
+     - met
    * - logic_bench: failures of the self-checking bench around the model
      - 0
      - 0 of 23,323 checks

@@ -458,9 +458,9 @@ CI time
    the main records done at 38 and the last aperture sample at 53, and 15 for the faults, against 20
    in CI-3 with the aperture bench in one transient.
 
-   With every transient capped at 0.5 ns, the main record at tt took 43.0 CPU-minutes (``signoff sim
-   ... main``, a machine shared with other runs), against the 40 a corner budgeted, and an aperture
-   run 12.9 to 13.6 (``chgtol=1e-13`` would save a third of it but moves the landings, Simulation
+   With every transient capped at 0.5 ns, the main record took 38.9 to 49.3 CPU-minutes a corner
+   (``signoff sim ... main`` on the present circuit, ss_hot the longest, with 10 to 18 processes on the
+   eight cores), against the 40 a corner budgeted, and an aperture run 11.2 to 15.1 (``chgtol=1e-13`` would save a third of it but moves the landings, Simulation
    speed). The comparators that sample on ``tpl`` add about 200 devices to stage 1. No whole CI of the
    capped benches has been timed yet.
 

@@ -30,7 +30,7 @@ transistors, and from the extracted layout for stage 1 and op-amp A in their own
 
 | bench | rows | figures (schematic unless said) | status |
 |---|---|---|---|
-| main | main_typical, main, power, agreement | 0.712 LSB at tt, 0.607 at ss_cold, 0.621 at ff_cold, 1.838 mW at tt, agreement 0.332 to 0.419 LSB rms | met where run |
+| main | main_typical, main, power, agreement | 0.712 LSB at tt, 0.523 at ss_hot, 0.607 at ss_cold, 0.621 at ff_cold, 1.838 mW at tt, agreement 0.236 to 0.419 LSB rms | met |
 | aperture | aperture, aperture_mismatch | 0.298 to 0.314 Vref at the corners, 0.304 to 0.332 over mismatch samples 1 to 6; 0.475 (ss_cold) and 0.592 (ff_cold) on the extracted stage 1 (missed, outside CI) | met where run on the schematic |
 | noise | noise (stretch 0.3) | 0.294 to 0.313 mV rms at 100 °C | met |
 | stability | opamp_gain, opamp_phase_margin, backend_phase_margin | 67.7 dB, 73.1° and 63.4° at worst | met |
@@ -44,8 +44,7 @@ transistors, and from the extracted layout for stage 1 and op-amp A in their own
 The converter's figures come from `signoff sim` runs on the circuit as it stands (the stage-1
 comparators sampling on `tpl`), listed with their commits in the datasheet, and from CI-6 (the last
 whole CI, on the earlier comparators) for the benches whose circuits have not changed since: noise,
-stability, model, logic, flow and `opamp_a.toml`. The main record at ss_hot and mismatch samples 7 to
-20 were not run outside CI. Stage 1 with op-amp A is drawn (248.62 × 104.13 µm, 0.0259 mm²), DRC clean
+stability, model, logic, flow and `opamp_a.toml`. Mismatch samples 7 to 20 were not run outside CI. Stage 1 with op-amp A is drawn (248.62 × 104.13 µm, 0.0259 mm²), DRC clean
 and LVS matched, and `signoff run signoff/stage1.toml` ends SIGNOFF PASS. What is not met or not built
 is listed in `signoff/pending`, which CI prints: the converter's rows on the extracted stage 1, the pad
 synchronisers of the logic and the CI time.
@@ -59,7 +58,7 @@ named. The deck benches (settling, start-up) print no CPU time, so their wall mi
 
 | bench | CPU minutes a run | runs in CI |
 |---|---|---|
-| main | 38.9 (tt), 41.4 (ss_cold), 39.4 (ff_cold), against a budget of 40 | 4 corners |
+| main | 38.9 (tt), 49.3 (ss_hot), 41.4 (ss_cold), 39.4 (ff_cold), against a budget of 40 | 4 corners |
 | aperture (two transients side by side) | 11.2 to 15.1 | 4 corners, 20 samples, 4 for the preamp fault |
 | settling (`adc.toml`) | about 5 (wall, tt) | 4 corners |
 | settling (`stage1.toml`, extracted) | about 8 (wall, four at once) | 4 corners |
