@@ -462,7 +462,13 @@ CI time
    (``signoff sim ... main`` on the present circuit, ss_hot the longest, with 10 to 18 processes on the
    eight cores), against the 40 a corner budgeted, and an aperture run 11.2 to 15.1 (``chgtol=1e-13`` would save a third of it but moves the landings, Simulation
    speed). The comparators that sample on ``tpl`` add about 200 devices to stage 1. No whole CI of the
-   capped benches has been timed yet.
+   capped benches had been timed before this change.
+
+   The main bench's time-out was raised from 60 to 90 minutes of wall time. In the whole CI run on
+   commit 2165b77 the four records ran beside the aperture runs at about 80 % of a core each, so the
+   ss_hot record, about 47 CPU-minutes, would end within a minute or two of 60, and a record at tt
+   started beside that CI run was stopped by the 60-minute time-out. The records themselves are
+   unchanged.
 
 Subcircuits shared between blocks
    The bootstrap sat inside ``preamp.sp`` and was used by ``stage1.sp`` too, and signoff refused stage
