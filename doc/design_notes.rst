@@ -460,9 +460,9 @@ CI time
 
    With every transient capped at 0.5 ns, the main record took 38.9 to 49.3 CPU-minutes a corner
    (``signoff sim ... main`` on the present circuit, ss_hot the longest, with 10 to 18 processes on the
-   eight cores), against the 40 a corner budgeted, and an aperture run 11.2 to 15.1 (``chgtol=1e-13`` would save a third of it but moves the landings, Simulation
-   speed). The comparators that sample on ``tpl`` add about 200 devices to stage 1. No whole CI of the
-   capped benches had been timed before this change.
+   eight cores), against the 40 a corner budgeted, and an aperture run 11.2 to 15.1
+   (``chgtol=1e-13`` would save a third of it but moves the landings, Simulation speed). The
+   comparators that sample on ``tpl`` add about 200 devices to stage 1.
 
    The main bench's time-out was raised from 60 to 90 minutes of wall time. In the whole CI run on
    commit 2165b77 the four records ran beside the aperture runs at about 80 % of a core each, so the
