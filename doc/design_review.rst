@@ -179,7 +179,8 @@ Review after the first landing
    * - F7
      - The plan kept the main bench's 30-minute limit with a 36-minute record.
      - Blocks the main rows
-     - ``minutes = 60`` for main.
+     - ``minutes = 60`` for main, raised to 90 once the capped records ran at about 80 % of a core
+       in CI (design notes, CI time).
      - CI run
    * - F8
      - Reversed plates on one unit leave the same capacitor between the same nets, so an LVS that
