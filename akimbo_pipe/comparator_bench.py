@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice, sources
+from .aperture_bench import ordered
 from .residue import crossings
 from .waveform import read_wrdata, value_at
 
@@ -68,12 +69,7 @@ def schedule():
 
 
 def pwl(points, sign):
-    ordered, last = [], -1.0
-    for time, level in points:
-        time = max(time, last + 0.001)
-        ordered.append(f"{time:.4f}n {0.6 + sign * level / 2:.5f}")
-        last = time
-    return " ".join(ordered)
+    return " ".join(f"{time:.4f}n {0.6 + sign * level / 2:.5f}" for time, level in ordered(points))
 
 
 def threshold_fit(inputs, held):
