@@ -3,7 +3,7 @@
 xdrive tp1 tpl avdd avss stage1_topdrive
 xsampler inp inn vcm refp refn vtop sum1p sum1n outp outn p1 p2 p2b tpl cal_short
 + enap enapb enam enamb enaz enazb enbp enbpb enbm enbmb enbz enbzb avdd avss stage1_sampler
-xdecision inp inn vcm refp refn vtop p1 p1b p2 p2b tp1 tpl fen fsel fpol ib_p1 ib_p2 dh dl
+xdecision inp inn vcm refp refn vtop p2 tp1 tpl fen fsel fpol ib_p1 ib_p2 dh dl
 + enap enapb enam enamb enaz enazb enbp enbpb enbm enbmb enbz enbzb avdd avss stage1_decision
 xopa sum1p sum1n sum2p sum2n outp outn p2 p2b p1 p1b vcm ib_a avdd avss opamp_a
 
@@ -90,7 +90,7 @@ xdacbnz bbn enbz enbzb vcm avdd avss stage1_gate
 .ends
 
 * comparators and dac logic
-.subckt stage1_decision inp inn vcm refp refn vtop p1 p1b p2 p2b tp1 tpl fen fsel fpol ib_p1 ib_p2 dh dl
+.subckt stage1_decision inp inn vcm refp refn vtop p2 tp1 tpl fen fsel fpol ib_p1 ib_p2 dh dl
 + enap enapb enam enamb enaz enazb enbp enbpb enbm enbmb enbz enbzb avdd avss
 
 * control complements
