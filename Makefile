@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest signoff sine aperture-plot aperture-erf aperture-bracket model-sweep en-drop crossed bootstrap-stress comparator-timing layout picture clean
+.PHONY: setup test pytest parts signoff sine aperture-plot aperture-erf aperture-bracket model-sweep en-drop crossed bootstrap-stress comparator-timing layout picture clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -14,6 +14,11 @@ layout: build/layout/stage1.gds
 build/layout/stage1.gds: $(wildcard layout/*.py)
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/stage1.py
+
+# each drawn part of stage 1 against its own subcircuit (layout/parts.toml); signoff extract
+# exits non-zero on a mismatch
+parts: build/layout/stage1.gds
+	signoff extract layout/parts.toml stage1_sampler stage1_decision
 
 # doc/stage1_layout.png, committed, is written by this target
 picture: build/layout/stage1.gds
@@ -38,7 +43,7 @@ signoff: layout
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: pytest signoff
+test: pytest parts signoff
 
 # doc/sine_tt.png, committed, is written by this target
 sine:
