@@ -65,7 +65,7 @@ vsum1 sum1 0 0.3
 vsum1n sum1n 0 0.3
 vout1 out1 0 0.6
 vout1n out1n 0 0.6
-xsampler1 in_cm in_cm in_cm refp1 refn1 vtop sum1 sum1n out1 out1n 0 high 0 0 0
+xsampler1 in_cm in_cm in_cm refp1 refn1 vtop sum1 sum1n out1 out1n 0 high 0 0 tpl1 0
 + high 0 0 high 0 high 0 high high 0 0 high avdd 0 stage1_sampler
 {stages}
 .control

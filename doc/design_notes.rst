@@ -325,6 +325,20 @@ Aperture on the carried layout, extracted
    The redraw on named, shielded, mirrored tracks is the fix planned, and the converter's rows stay on
    the schematic until then (``extracted_rows`` in ``signoff/pending``).
 
+Top-plate drive drawn in the sampler part but placed beside it
+   The sampler layout script draws both inverters of ``stage1_topdrive`` beside the top-plate
+   switches, while ``spice/stage1.sp`` placed the drive in ``stage1`` beside a ``stage1_sampler``
+   subcircuit with no ``tp1`` port. Stage 1 matched as a whole, because lvs compares it flat, but an
+   extraction of the sampler part held an inverter pair whose input nothing drove and whose output
+   drove ``tpl``. ``make parts`` (``layout/parts.toml``) now matches each drawn part against its own
+   subcircuit; before the fix it reported 54 NMOS and 35 PMOS in the sampler's layout against 52 and
+   33 in its subcircuit (parallel ones as one), with the extra source/drain on ``tpl``. The fix puts
+   the drive inside ``stage1_sampler``, which takes ``tp1`` as a port; the layout did not change and
+   stage 1's flattened devices are the same. Both parts now match. ``signoff run
+   signoff/stage1.toml`` ends SIGNOFF PASS with the extracted settling unchanged (12.63, 15.67, 15.51
+   and 11.30 ns), and the model bench, whose capacitor deck instantiates the sampler, reads 48.158 dB
+   at tt as before (``signoff sim signoff/adc.toml model --corner tt``, schematic).
+
 Benches
 -------
 

@@ -356,3 +356,21 @@ Review after the fourth landing
      - Blocks CI's aim
      - A ceiling of 100 minutes; CI's time stays pending.
      - CI wall time and each bench's CPU in the README (pending ``ci_time``)
+
+Found since the fourth landing
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The sampler part's layout held the top-plate drive, which its subcircuit lacked.
+     - Part boundary only
+     - The drive moved into ``stage1_sampler``.
+     - ``make parts``

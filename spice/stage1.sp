@@ -1,7 +1,6 @@
 .subckt stage1 inp inn vcm refp refn vtop sum2p sum2n outp outn p1 p1b p1e p1eb tp1 p2 p2b
 + cal_short fen fsel fpol ib_a ib_p1 ib_p2 dh dl avdd avss
-xdrive tp1 tpl avdd avss stage1_topdrive
-xsampler inp inn vcm refp refn vtop sum1p sum1n outp outn p1 p2 p2b tpl cal_short
+xsampler inp inn vcm refp refn vtop sum1p sum1n outp outn p1 p2 p2b tp1 tpl cal_short
 + enap enapb enam enamb enaz enazb enbp enbpb enbm enbmb enbz enbzb avdd avss stage1_sampler
 xdecision inp inn vcm refp refn vtop p2 tp1 tpl fen fsel fpol ib_p1 ib_p2 dh dl
 + enap enapb enam enamb enaz enazb enbp enbpb enbm enbmb enbz enbzb avdd avss stage1_decision
@@ -11,7 +10,8 @@ xopa sum1p sum1n sum2p sum2n outp outn p2 p2b p1 p1b vcm ib_a avdd avss opamp_a
 
 * top-plate drive
 * Two local inverters drive every top-plate switch of stage 1, the mdac's and the comparators',
-* so the switches open one inverter pair after tp1, about the lag of the sampling network.
+* so the switches open one inverter pair after tp1, about the lag of the sampling network. They sit
+* in the sampler, beside its top-plate switches, and tpl leaves it for the comparators.
 .subckt stage1_topdrive tp1 tpl avdd avss
 xtpdn1 tpb tp1 avss avss sg13_lv_nmos w=8u l=0.13u  $ light load on the shared tp1 driver
 xtpdp1 tpb tp1 avdd avdd sg13_lv_pmos w=16u l=0.13u  $ twice nmos, even edges
@@ -19,9 +19,12 @@ xtpdn2 tpl tpb avss avss sg13_lv_nmos w=22u l=0.13u  $ opens 78 um of switch gat
 xtpdp2 tpl tpb avdd avdd sg13_lv_pmos w=44u l=0.13u  $ twice nmos, even edges
 .ends
 
-* capacitor array with its input, top-plate, feedback and dac switches
-.subckt stage1_sampler inp inn vcm refp refn vtop sum1p sum1n outp outn p1 p2 p2b tpl cal_short
+* capacitor array with its input, top-plate, feedback and dac switches, and the top-plate drive
+.subckt stage1_sampler inp inn vcm refp refn vtop sum1p sum1n outp outn p1 p2 p2b tp1 tpl cal_short
 + enap enapb enam enamb enaz enazb enbp enbpb enbm enbmb enbz enbzb avdd avss
+
+* top-plate drive
+xdrive tp1 tpl avdd avss stage1_topdrive
 
 * calibration complement
 xinvcal calb cal_short avdd avss stage1_inverter

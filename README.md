@@ -100,7 +100,8 @@ ngspice, Icarus Verilog and the IHP kit are part of the machine image).
 | `make aperture-erf` | the aperture bench at ss_cold (or `CORNER=...`) with an error-function edge of 2 ns from 10 to 90 % in place of the ramp, outside CI |
 | `make aperture-plot` | residue against landing at each corner from the aperture runs of `signoff run`, writes `doc/aperture_corners.png` |
 | `make layout picture` | draws stage 1 with op-amp A and writes `doc/stage1_layout.png` |
-| `make setup test` | the project's test command: pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make setup test` | the project's test command: pytest, then `make parts`, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make parts` | matches each drawn part of stage 1 (sampler, decision) against its own subcircuit with `signoff extract` (`layout/parts.toml`) |
 
 `signoff` is the project's sign-off tool and must be installed on the machine. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in
@@ -116,7 +117,7 @@ ngspice, Icarus Verilog and the IHP kit are part of the machine image).
 | `flow/` | the OpenROAD flow script, configuration and constraints of the logic |
 | `akimbo_pipe/` | measurements (sine fit, residue extraction), the command benches and the decks' post scripts |
 | `bench/` | plain decks (settling, start-up), the supplies and front end that benches include, the co-simulation wrapper of the logic, and the testbenches around the model |
-| `layout/` | the stage-1 layout: one script a part (`opamp_a.py`, `sampler.py`, `decision.py`), joined by `stage1.py` (`make layout`), and `picture.py` for the PNG (`make picture`) |
+| `layout/` | the stage-1 layout: one script a part (`opamp_a.py`, `sampler.py`, `decision.py`), joined by `stage1.py` (`make layout`), `parts.toml` for `make parts`, and `picture.py` for the PNG (`make picture`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs and the planted faults |
 | `sweeps/` | configurations for runs too long for CI, used by make targets |
