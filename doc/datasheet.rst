@@ -144,7 +144,7 @@ parameters from schematic simulations at the same corner.
      - 0.712, 0.523, 0.607, 0.621 (W1 = 64.00 at each)
      - schematic
      - S2, S1
-     - met
+     - met on the schematic, failing at ff_cold on the extracted stage 1
    * - power: converting, tt, every supply and reference
      - ≤ 6.5 mW
      - 1.838 (1.782 at ss_hot, 1.542 at ss_cold, 2.015 at ff_cold)
@@ -187,7 +187,7 @@ parameters from schematic simulations at the same corner.
      - schematic
      - CI-6
      - met
-   * - settling: -Vref then +Vref on successive samples, to 0.25 LSB
+   * - settling: -Vref then +Vref on successive samples, to 0.25 LSB, timed from the rise of φ2
      - ≤ 17 ns
      - not run, not run, 15.15, 8.16 (schematic); 12.63, 15.67, 15.51, 11.30 (extracted stage 1, ``stage1.toml``)
      - schematic, extracted

@@ -30,7 +30,7 @@ transistors, and from the extracted layout for stage 1 and op-amp A in their own
 
 | bench | rows | figures (schematic unless said) | status |
 |---|---|---|---|
-| main | main_typical, main, power, agreement | 0.712 LSB at tt, 0.523 at ss_hot, 0.607 at ss_cold, 0.621 at ff_cold, 1.838 mW at tt, agreement 0.236 to 0.419 LSB rms | met |
+| main | main_typical, main, power, agreement | 0.712 LSB at tt, 0.523 at ss_hot, 0.607 at ss_cold, 0.621 at ff_cold, 1.838 mW at tt, agreement 0.236 to 0.419 LSB rms | met on the schematic, failing at ff_cold on the extracted stage 1 |
 | aperture | aperture, aperture_mismatch | 0.298 to 0.314 Vref at the corners, 0.304 to 0.332 over mismatch samples 1 to 6; 0.475 (ss_cold) and 0.592 (ff_cold) on the extracted stage 1 (missed, outside CI) | met where run on the schematic |
 | noise | noise (stretch 0.3) | 0.294 to 0.313 mV rms at 100 °C | met |
 | stability | opamp_gain, opamp_phase_margin, backend_phase_margin | 67.7 dB, 73.1° and 63.4° at worst | met |
