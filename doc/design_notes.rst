@@ -484,6 +484,10 @@ CI time
    started beside that CI run was stopped by the 60-minute time-out. The records themselves are
    unchanged.
 
+   The landing of commit 22a040b, the first whole CI with the 90-minute time-out, passed in 6592 s
+   (110 minutes): over the 100-minute ceiling and under the landing's 120. Its log was not kept, so
+   its split between the rows and the faults is not known.
+
 Subcircuits shared between blocks
    The bootstrap sat inside ``preamp.sp`` and was used by ``stage1.sp`` too, and signoff refused stage
    1 because its subcircuits must come from a listed cell. The bootstrap is now its own leaf cell.

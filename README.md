@@ -75,6 +75,9 @@ rows of `signoff/adc.toml` took 69 minutes and its three planted faults 15, with
 10. signoff starts the runs in the order of the locked rows and gives each fault two cores, so the
 main records and the aperture runs fill the first 38 minutes and the flow comes last. What was tried
 to shorten it is in doc/design_notes.rst (CI time), and the time is listed in `signoff/pending`.
+The landing of commit 22a040b, with the step cap and the new comparators, passed in 110 minutes
+(6592 s), over the 100-minute ceiling and under the landing's 120; its split between rows and faults
+was not kept.
 
 ### Crossed corners
 
