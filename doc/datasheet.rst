@@ -119,9 +119,8 @@ Results
 -------
 
 The rows below are the specification's, with the figure at each corner, its label and the run
-that made it. A figure marked not run has no run on the present circuit outside CI. Transistor
-figures come from the schematic unless labelled extracted. Model figures take their block
-parameters from schematic simulations at the same corner.
+that made it. Transistor figures come from the schematic unless labelled extracted. Model figures
+take their block parameters from schematic simulations at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -137,110 +136,110 @@ parameters from schematic simulations at the same corner.
      - ≤ 1.5 LSB
      - 0.712 (rms 0.345, W1 = 64.00)
      - schematic
-     - S2
+     - CI-8
      - met
    * - main: the same at every corner
      - ≤ 1.5 LSB
      - 0.712, 0.523, 0.607, 0.621 (W1 = 64.00 at each)
      - schematic
-     - S2, S1
+     - CI-8
      - met on the schematic, failing at ff_cold on the extracted stage 1
    * - power: converting, tt, every supply and reference
      - ≤ 6.5 mW
-     - 1.838 (1.782 at ss_hot, 1.542 at ss_cold, 2.015 at ff_cold)
+     - 1.842 (1.782 at ss_hot, 1.542 at ss_cold, 2.015 at ff_cold)
      - schematic
-     - S2, S1
+     - CI-8
      - met
    * - aperture: stage-1 residue for a 2 ns edge landing within 1 ns
      - ≤ 0.4 Vref
      - 0.298, 0.310, 0.314, 0.308 (schematic); 0.475 (missed) at ss_cold and 0.592 (missed) at ff_cold (extracted stage 1, ``sweeps/extracted.toml``)
      - schematic, extracted
-     - S1, S3
+     - CI-8, S3
      - met on the schematic
    * - aperture_mismatch: the same over 20 fixed-seed samples at tt
      - ≤ 0.4 Vref
-     - 0.304 to 0.332 over samples 1 to 6; samples 7 to 20 not run outside CI
+     - 0.298 to 0.332 (sample 4 the worst)
      - schematic
-     - S1
-     - met where run
+     - CI-8
+     - met
    * - noise: input-referred, 100 °C, estimate from ``.noise``
      - ≤ 0.4 mV rms
      - 0.301, 0.294, 0.294, 0.313
      - schematic
-     - CI-6
+     - CI-8
      - met (stretch 0.3 missed at tt and ff_cold)
    * - opamp_gain: op-amp A DC gain at a feedback factor of 0.5
      - ≥ 50 dB
      - 70.9, 67.7, 70.8, 73.0
      - schematic
-     - CI-6
+     - CI-8
      - met
    * - opamp_phase_margin: op-amp A, worse of its two uses
      - ≥ 60°
      - 78.3, 82.1, 83.3, 73.1 (schematic); 76.1, 80.7, 82.2, 69.5 (extracted, ``opamp_a.toml``)
      - schematic, extracted
-     - CI-6
+     - CI-8
      - met
    * - backend_phase_margin: op-amps B and C in their four uses
      - ≥ 60°
      - 69.9, 76.5, 73.3, 63.4
      - schematic
-     - CI-6
+     - CI-8
      - met
    * - settling: -Vref then +Vref on successive samples, to 0.25 LSB, timed from the rise of φ2
      - ≤ 17 ns
-     - not run, not run, 15.15, 8.16 (schematic); 12.63, 15.67, 15.51, 11.30 (extracted stage 1, ``stage1.toml``)
+     - 8.96, 13.95, 15.15, 8.16 (schematic); 12.63, 15.67, 15.51, 11.30 (extracted stage 1, ``stage1.toml``)
      - schematic, extracted
-     - S1, S4
+     - CI-8
      - met
    * - startup: cycles from ``en`` until every op-amp and bias has settled
      - ≤ 16 cycles
      - 6 at each corner
      - schematic
-     - S1
+     - CI-8
      - met
    * - model_sndr: 11.9 MHz at -1 dBFS after calibration, 4096 samples
      - ≥ 47 dB
      - 48.16, 48.13, 48.17, 48.16
      - model
-     - CI-6
+     - CI-8
      - met (stretch 48 met)
    * - model_calibration: cycles from the rise of ``en`` to ``cal_done``
      - ≤ 1024 cycles
      - 561 at each corner
      - model
-     - CI-6
+     - CI-8
      - met
    * - agreement: model against transistors, rms of the difference of their code errors
      - ≤ 0.5 LSB rms
      - 0.419, 0.236, 0.342, 0.332
      - model, schematic
-     - S2, S1
+     - CI-8
      - met
    * - logic_bench: failures of the self-checking bench around the model
      - 0
      - 0 of 23,323 checks
      - model
-     - CI-6
+     - CI-8
      - met
    * - logic_reset: unknown outputs after reset in Icarus
      - 0
      - 0 of 1,405 checks
      - model
-     - CI-6
+     - CI-8
      - met
    * - flow_routing, flow_setup, flow_hold: the logic through the stock OpenROAD flow, slow and fast, 5 % derate
      - 0, ≥ 0 ns, ≥ 0 ns
      - 0 violations, 8.21 ns setup, 0.117 ns hold
      - extracted (routed logic)
-     - CI-6
+     - CI-8
      - met
 
-Other figures of the same runs: the logic's power from the flow is 0.52 mW (typical Liberty,
-vectorless). In the model bench a stage 1 whose true W1 is 63.30 stores 63.25 with the dither and
-63.00 without it, at every corner. With ``en`` held low from 1480 to 1510 ns during calibration, the
-main record at tt recalibrates to W1 = 64.00 and reads 0.704 LSB peak and 0.243 LSB rms agreement
-(``make en-drop``).
+Other figures of CI-8: the logic's power from the flow is 0.52 mW (typical Liberty, vectorless).
+In the model bench a stage 1 whose true W1 is 63.30 stores 63.25 with the dither and 63.00 without
+it, at every corner. With ``en`` held low from 1480 to 1510 ns during calibration, the main record
+at tt recalibrated to W1 = 64.00 and read 0.704 LSB peak and 0.243 LSB rms agreement (``make
+en-drop``, recorded in commit 64edbf0 on the earlier comparators; not rerun since).
 
 .. list-table::
    :header-rows: 1
@@ -248,28 +247,18 @@ main record at tt recalibrates to W1 = 64.00 and reads 0.704 LSB peak and 0.243 
 
    * - run
      - what
-   * - S1
-     - ``signoff sim signoff/adc.toml BENCH --corner NAME --samples 0`` on commits 4ad80af and d186379,
-       whose stage-1 schematic is the one described here (comparators sampling on ``tpl``, the DAC
-       waiting on the latches' set nodes); mismatch samples as ``--samples N`` at tt
-   * - S2
-     - the main bench at tt on commit 185f852, the same comparators with the DAC enables waiting on a
-       fixed delay after the strobe instead of the set nodes
    * - S3
      - ``signoff sim sweeps/extracted.toml aperture`` on commit 5e5d855, stage 1 drawn and extracted,
        with the schematic's estimated wiring of ``tp1``, ``tpl`` and the summing nodes still added
-   * - S4
-     - ``signoff run signoff/stage1.toml`` on commit 5e5d855: SIGNOFF PASS
-   * - CI-6
-     - ``.ci/run`` on a clean clone of commit cb82d8b, on the comparators that tracked until ``p1`` fell:
-       ``signoff/adc.toml``, ``signoff/stage1.toml`` and ``signoff/opamp_a.toml`` each SIGNOFF PASS in
-       83 minutes. Its figures stand here only for benches whose circuits did not change since (noise,
-       stability, model, logic, flow, ``opamp_a.toml``).
+   * - CI-8
+     - ``.ci/run`` on a clean clone of commit 2b1e76b with an empty HOME: pytest, ``make parts``, and
+       ``signoff/adc.toml``, ``signoff/stage1.toml`` and ``signoff/opamp_a.toml`` each SIGNOFF PASS, in
+       102 minutes
 
 Plots
 -----
 
-The sine below is the main bench's 64-sample record at -1 dBFS after calibration at tt (schematic, S2),
+The sine below is the main bench's 64-sample record at -1 dBFS after calibration at tt (schematic, CI-8),
 folded onto one period with its best-fit sine, and its code error at each sample against the
 ±1.5 LSB limit.
 
@@ -277,7 +266,7 @@ folded onto one period with its best-fit sine, and its code error at each sample
    :alt: sine and code error at tt
 
 The stage-1 residue at the sampling edge against the landing time of a 2 ns full-scale step, rising
-and falling, is shown at each corner (schematic, S1). Open markers show each residue line carried to
+and falling, is shown at each corner (schematic, CI-8). Open markers show each residue line carried to
 the next landing where the stage-1 decision changes. Every point stays below the 0.4 Vref limit. The bench's
 edge is a 2.5 ns linear ramp. An error-function edge of the same 2 ns from 10 to 90 %, which crosses
 the thresholds about 25 % faster, gives 0.312 Vref at ss_cold against 0.314 with the ramp (``make

@@ -240,7 +240,8 @@ Comparators deciding apart from the MDAC
    commit da5026b), every decision change within 3 mV of ±0.25 Vref. With the bootstrap's turn-on devices and the DAC
    waiting on the set nodes, the same bench reads 0.298, 0.310, 0.314 and 0.308 Vref (commits
    d186379 and 4ad80af), and 0.304 to 0.332 Vref over mismatch samples 1 to 6 at tt (``--samples
-   6``, commit d186379).
+   6``, commit d186379). CI-8 (commit 2b1e76b) gives the same corner figures and 0.298 to 0.332 Vref
+   over all 20 samples.
 
    The enable and spare figures count inputs 40 mV or more from a threshold. Nearer one, a latch
    resolves later (the enable came 1602 ps after ``tpl`` at 0.11 V and ss_cold), and either decision
@@ -487,6 +488,14 @@ CI time
    The landing of commit 22a040b, the first whole CI with the 90-minute time-out, passed in 6592 s
    (110 minutes): over the 100-minute ceiling and under the landing's 120. Its log was not kept, so
    its split between the rows and the faults is not known.
+
+   CI-8 (``.ci/run`` on a clean clone of commit 2b1e76b) passed in 102 minutes: 83 for the rows
+   (4996 s), with the main records done 44 to 47 minutes after the start, and 19 for the faults (1116 s). The main
+   records took 42.1 to 44.1 CPU-minutes and the aperture runs 14.1 to 16.0. Through the faults'
+   19 minutes the load stood near 4: the preamp fault's four aperture runs went two at a time, each
+   as two transients, and the other two faults were done within minutes. Splitting each polarity's
+   landings over two transients would halve those rounds for about a tenth more aperture CPU (three
+   more settling cycles a transient); it was not tried.
 
 Subcircuits shared between blocks
    The bootstrap sat inside ``preamp.sp`` and was used by ``stage1.sp`` too, and signoff refused stage

@@ -369,7 +369,7 @@ Found since the fourth landing
      - Severity
      - Fix
      - Test or run
-   * - S1
+   * - P1
      - The sampler part's layout held the top-plate drive, which its subcircuit lacked.
      - Part boundary only
      - The drive moved into ``stage1_sampler``.

@@ -30,54 +30,50 @@ transistors, and from the extracted layout for stage 1 and op-amp A in their own
 
 | bench | rows | figures (schematic unless said) | status |
 |---|---|---|---|
-| main | main_typical, main, power, agreement | 0.712 LSB at tt, 0.523 at ss_hot, 0.607 at ss_cold, 0.621 at ff_cold, 1.838 mW at tt, agreement 0.236 to 0.419 LSB rms | met on the schematic, failing at ff_cold on the extracted stage 1 |
-| aperture | aperture, aperture_mismatch | 0.298 to 0.314 Vref at the corners, 0.304 to 0.332 over mismatch samples 1 to 6; 0.475 (ss_cold) and 0.592 (ff_cold) on the extracted stage 1 (missed, outside CI) | met where run on the schematic |
+| main | main_typical, main, power, agreement | 0.712 LSB at tt, 0.523 at ss_hot, 0.607 at ss_cold, 0.621 at ff_cold, 1.842 mW at tt, agreement 0.236 to 0.419 LSB rms | met on the schematic, failing at ff_cold on the extracted stage 1 |
+| aperture | aperture, aperture_mismatch | 0.298 to 0.314 Vref at the corners, 0.298 to 0.332 over the 20 mismatch samples; 0.475 (ss_cold) and 0.592 (ff_cold) on the extracted stage 1 (missed, outside CI) | met on the schematic |
 | noise | noise (stretch 0.3) | 0.294 to 0.313 mV rms at 100 °C | met |
 | stability | opamp_gain, opamp_phase_margin, backend_phase_margin | 67.7 dB, 73.1° and 63.4° at worst | met |
-| settling | settling | 15.15 ns at ss_cold, 8.16 at ff_cold; 11.30 to 15.67 ns extracted in `stage1.toml` | met |
+| settling | settling | 8.16 to 15.15 ns; 11.30 to 15.67 ns extracted in `stage1.toml` | met |
 | startup | startup | 6 cycles at every corner | met |
 | model | model_sndr, model_calibration | 48.13 to 48.17 dB (model), 561 cycles | met |
 | logic | logic_bench, logic_reset | 0 failures, 0 unknown outputs | met |
 | flow | flow_routing, flow_setup, flow_hold | 0 violations, 8.21 ns setup and 0.117 ns hold slack (extracted routing), 0.52 mW | met |
 | `opamp_a.toml` | opamp_phase_margin on the extracted op-amp A alone | 69.5 to 82.2° | met |
 
-The converter's figures come from `signoff sim` runs on the circuit as it stands (the stage-1
-comparators sampling on `tpl`), listed with their commits in the datasheet, and from CI-6 (the last
-whole CI, on the earlier comparators) for the benches whose circuits have not changed since: noise,
-stability, model, logic, flow and `opamp_a.toml`. Mismatch samples 7 to 20 were not run outside CI. Stage 1 with op-amp A is drawn (248.62 × 104.13 µm, 0.0259 mm²), DRC clean
-and LVS matched, and `signoff run signoff/stage1.toml` ends SIGNOFF PASS. What is not met or not built
-is listed in `signoff/pending`, which CI prints: the converter's rows on the extracted stage 1, the pad
-synchronisers of the logic and the CI time.
+The figures come from CI-8, `.ci/run` on a clean clone of commit 2b1e76b, where
+`signoff/adc.toml`, `signoff/stage1.toml` and `signoff/opamp_a.toml` each ended SIGNOFF PASS; the
+extracted aperture comes from `signoff sim sweeps/extracted.toml aperture` on commit 5e5d855 (the
+datasheet lists both runs). Stage 1 with op-amp A is drawn (248.62 × 104.13 µm, 0.0259 mm²), DRC
+clean and LVS matched, and each of its drawn parts matches its own subcircuit (`make parts`). What is
+not met or not built is listed in `signoff/pending`, which CI prints: the converter's rows on the
+extracted stage 1, the pad synchronisers of the logic and the CI time.
 
 ### Time
 
-CPU minutes of one run of each bench with every transient's step capped at 0.5 ns, each ngspice a
-single-threaded process, printed by the command benches as `cpu_s`. They come from the `signoff sim`
-runs of the present circuit, made with 10 to 18 processes on the eight cores, except where CI-6 is
-named. The deck benches (settling, start-up) print no CPU time, so their wall minutes are given.
+CPU minutes of one run of each bench in CI-8, with every transient's step capped at 0.5 ns, each
+ngspice a single-threaded process, printed by the command benches as `cpu_s`. The deck benches
+(settling, start-up) print no CPU time, so their wall minutes in CI-8 are given.
 
 | bench | CPU minutes a run | runs in CI |
 |---|---|---|
-| main | 38.9 (tt), 49.3 (ss_hot), 41.4 (ss_cold), 39.4 (ff_cold), against a budget of 40 | 4 corners |
-| aperture (two transients side by side) | 11.2 to 15.1 | 4 corners, 20 samples, 4 for the preamp fault |
-| settling (`adc.toml`) | about 5 (wall, tt) | 4 corners |
-| settling (`stage1.toml`, extracted) | about 8 (wall, four at once) | 4 corners |
-| startup | 5.6 to 6.1 (wall) | 4 corners |
-| noise, stability | under 0.3 (CI-6) | 4 corners each |
-| model | 0.7 (tt) | 4 corners, 4 for the feedback-capacitor fault |
-| logic | 0.1 (CI-6) | one, and one for the divider fault |
-| flow | 5.5 (CI-6) | one |
+| main | 42.1 (tt), 43.2 (ss_hot), 44.1 (ss_cold), 42.5 (ff_cold), against a budget of 40 | 4 corners |
+| aperture (two transients side by side) | 14.1 to 14.7 at the corners, 14.7 to 16.0 over the samples | 4 corners, 20 samples, 4 for the preamp fault |
+| settling (`adc.toml`) | 5.8 to 6.0 (wall) | 4 corners |
+| settling (`stage1.toml`, extracted) | 7.8 to 8.6 (wall) | 4 corners |
+| startup | 6.4 to 6.8 (wall) | 4 corners |
+| noise, stability | under 0.1 and 0.2 to 0.3 | 4 corners each |
+| model | 0.7 to 0.9 | 4 corners, 4 for the feedback-capacitor fault |
+| logic | 0.1 | one, and one for the divider fault |
+| flow | 5.6 | one |
 
-CI-6, the last whole CI timed (`.ci/run` on a clean clone of commit cb82d8b, before the step cap and
-the new comparators), passed in 83 minutes of wall time against a budget of 60 and an aim of 30: the
-rows of `signoff/adc.toml` took 69 minutes and its three planted faults 15, with
-`signoff/stage1.toml` and `signoff/opamp_a.toml` (both SIGNOFF PASS) done alongside within the first
-10. signoff starts the runs in the order of the locked rows and gives each fault two cores, so the
-main records and the aperture runs fill the first 38 minutes and the flow comes last. What was tried
-to shorten it is in doc/design_notes.rst (CI time), and the time is listed in `signoff/pending`.
-The landing of commit 22a040b, with the step cap and the new comparators, passed in 110 minutes
-(6592 s), over the 100-minute ceiling and under the landing's 120; its split between rows and faults
-was not kept.
+CI-8 passed in 102 minutes of wall time, against a budget of 60, a ceiling of 100 and an aim of 30:
+the rows of `signoff/adc.toml` took 83 minutes (4996 s) and its three planted faults 19 (1116 s),
+with `signoff/stage1.toml` and `signoff/opamp_a.toml` done alongside. signoff starts the runs in
+the order of the locked rows and gives each fault two cores, so the main records and the aperture
+runs come first, and the preamp fault's four aperture runs take two rounds at the end while the other
+cores stand idle. What was tried to shorten it is in doc/design_notes.rst (CI time), and the time is
+listed in `signoff/pending`.
 
 ### Crossed corners
 
