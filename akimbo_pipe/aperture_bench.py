@@ -47,9 +47,11 @@ BRACKET_GAP_NS = 1.5 * BRACKET_NS
 # With the 0.5 ns step cap, chgtol=1e-13 moved landings by up to 16 ps at tt and rshunt=1e12 changed
 # nothing, so neither is set.
 OPTIONS = "method=gear reltol=1e-3"
-# The rising and falling steps run as two transients side by side. They run at a lower priority, so
-# that a longer record sharing a CPU with one of them keeps most of it (75 to 80 % in CI).
+# Each polarity's landings run as two transients, four side by side, at a lower priority, so that a
+# longer record sharing a CPU with one of them keeps most of it (75 to 80 % in CI). A planted fault
+# gets two cores a run, and four transients keep those busy for half as long as two did.
 POLARITIES = {"rise": +1, "fall": -1}
+PARTS = 2
 NICENESS = 5
 
 DECK = """\
@@ -191,17 +193,20 @@ def measure_landings(env, record, plan, offset):
     return landings
 
 
-def run_halves(env, folder, prefix, offset, landings, shape):
-    """The rising and falling steps side by side, each with the landings given for its polarity."""
+def run_transients(env, folder, prefix, offset, landings, shape):
+    """Both polarities side by side, each polarity's landings split in order over PARTS transients."""
     plans, jobs = {}, []
-    with ThreadPoolExecutor(max_workers=len(POLARITIES)) as pool:
+    with ThreadPoolExecutor(max_workers=len(POLARITIES) * PARTS) as pool:
         for half, polarity in POLARITIES.items():
             if polarity not in landings:
                 continue
-            name = f"{prefix}_{half}"
-            plans[name], inp, inn, stop_ns = schedule(offset, polarity, landings[polarity], shape)
-            jobs.append(pool.submit(transient, env, folder, name, input_source(shape, inp, inn), stop_ns,
-                                    NICENESS))
+            for part, share in enumerate(np.array_split(np.asarray(landings[polarity]), PARTS), start=1):
+                if share.size == 0:
+                    continue
+                name = f"{prefix}_{half}{part}"
+                plans[name], inp, inn, stop_ns = schedule(offset, polarity, list(share), shape)
+                jobs.append(pool.submit(transient, env, folder, name, input_source(shape, inp, inn), stop_ns,
+                                        NICENESS))
         for job in jobs:
             job.result()
 
@@ -224,7 +229,7 @@ def measure(env, shape="linear", bracket=False):
     offset = edge_offset(env, folder)
 
     grid = landing_grid(EDGE_CROSSING_NS[shape])
-    landings = run_halves(env, folder, "aperture", offset, {polarity: grid for polarity in POLARITIES.values()},
+    landings = run_transients(env, folder, "aperture", offset, {polarity: grid for polarity in POLARITIES.values()},
                           shape)
     extend_at_decision_changes(landings)
     chosen = worst(landings)
@@ -239,7 +244,7 @@ def measure(env, shape="linear", bracket=False):
 
     # the landings around each decision change again, 5 ps apart, in a run of their own
     plan = bracket_plan(decision_changes(landings), BRACKET_NS)
-    fine = run_halves(env, folder, "bracket", offset, plan, shape)
+    fine = run_transients(env, folder, "bracket", offset, plan, shape)
     merged = bracketed(landings, fine, BRACKET_GAP_NS)
     chosen = worst(merged)
     carry = max(right.landing_ns - left.landing_ns for left, right in decision_changes(merged))
