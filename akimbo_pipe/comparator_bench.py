@@ -218,14 +218,23 @@ def reset_residue(record):
     return max(residues)
 
 
+def spice_name(node, flat):
+    """A node inside the decision part as the flat extraction names it (xdecision_xpreh_gatep)."""
+    if flat and node.startswith(DECISION + "."):
+        return DECISION + "_" + node[len(DECISION) + 1:].replace(".", "_")
+    return node
+
+
 def measure(env):
     folder = env["dir"]
     points = schedule()
     stop = edge_ns(len(LEVELS)) + 25.0
+    # an extracted stage 1 is one flat subcircuit
+    flat = ".subckt stage1_decision" not in Path(env["netlist"]).read_text().lower()
     deck = folder / "comparator.sp"
     deck.write_text(DECK.format(header=env["header"], netlist=env["netlist"], root=ROOT,
                                 input=sources.differential_input(pwl(points, 1), pwl(points, -1)),
-                                vectors=" ".join(f"v({node})" for node in NODES), stop=stop))
+                                vectors=" ".join(f"v({spice_name(node, flat)})" for node in NODES), stop=stop))
     ngspice.run(deck, folder / "comparator.log")
     figures = analyse(Record(folder / "comparator.txt", env["vdd"]))
     for name, value in figures.items():
