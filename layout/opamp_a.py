@@ -156,7 +156,7 @@ def devices():
         "switches": [
             Resistor("zero_p", 1, 5.5, "comp_p", "first_p"),
             Device("switch_ap", "nmos", 2, 0.13, 1, "ina_p", "pa", "gate_p"),
-            Device("switch_bp", "nmos", 2, 0.13, 1, "inb_p", "pb", "gate_p"),
+            Device("switch_an", "nmos", 2, 0.13, 1, "ina_n", "pa", "gate_n"),
             Device("refresh_a1", "nmos", 0.5, 0.13, 1, "top_ap", "pa", "cm_ctrl"),
             Device("refresh_a3", "nmos", 0.5, 0.13, 1, "top_ap", "pb", "ib"),
             Device("refresh_b1", "nmos", 0.5, 0.13, 1, "top_bp", "pb", "cm_ctrl"),
@@ -174,7 +174,7 @@ def devices():
             Device("refresh_a4", "nmos", 0.5, 0.13, 1, "top_an", "pb", "ib"),
             Device("refresh_a2", "nmos", 0.5, 0.13, 1, "top_an", "pa", "cm_ctrl"),
             Device("switch_bn", "nmos", 2, 0.13, 1, "inb_n", "pb", "gate_n"),
-            Device("switch_an", "nmos", 2, 0.13, 1, "ina_n", "pa", "gate_n"),
+            Device("switch_bp", "nmos", 2, 0.13, 1, "inb_p", "pb", "gate_p"),
             Resistor("zero_n", 1, 5.5, "first_n", "comp_n"),
         ],
         "cascodes": [
@@ -210,7 +210,7 @@ def devices():
 ROWS = [
     ("sinks", "top", 2, 0),
     ("pulls", "top", 2, 2),
-    ("switches", "top", 4, 6),
+    ("switches", "top", 4, 11),
     ("cascodes", "top", 5, 2),
     ("drivers", "bottom", 3, 2),
 ]
@@ -303,18 +303,30 @@ def row_pins(name, row, side):
 
 
 # vertical metal3 tracks, as offsets from the axis of symmetry
+# The clock spines stand beside avss, avdd or a bias line, never beside a bank plate's spine.
 SPINES = {
-    "avss": [-24.0, 24.0], "ib": [-22.9], "pa": [-21.9], "top_ap": [-20.9], "comp_p": [-20.1],
-    "bottom_ap": [-19.0], "pb": [-17.8], "avdd": [-16.6, 16.6], "vbp": [-15.6], "bottom_bp": [-14.6],
+    "avss": [-24.0, 24.0], "pa": [-22.9], "ib": [-21.9], "top_ap": [-20.9], "comp_p": [-20.1],
+    "bottom_ap": [-19.0], "avdd": [-17.8, 17.8], "pb": [-16.6], "vbp": [-15.6], "bottom_bp": [-14.6],
     "upper_p": [-12.7], "first_p": [-11.1], "top_bp": [-10.2], "outp": [-6.0], "cm_ctrl": [-4.0, 4.0],
     "fold_p": [-2.2], "gate_p": [-1.0], "tail": [0.0], "gate_n": [1.0], "fold_n": [2.2],
     "outn": [6.0], "top_bn": [10.2], "first_n": [11.1], "upper_n": [12.7], "vcn": [13.6],
-    "bottom_bn": [14.6], "vcp": [15.6], "pab": [17.8], "bottom_an": [19.0], "comp_n": [20.1],
-    "top_an": [20.9], "pbb": [21.9], "vcm": [22.9],
+    "bottom_bn": [14.6], "vcp": [15.6], "pab": [16.6], "bottom_an": [19.0], "comp_n": [20.1],
+    "top_an": [20.9], "vcm": [21.9], "pbb": [22.9],
 }
 TOP_PORTS = ["ib", "pa", "pb", "pab", "pbb", "vcm"]
 EDGE_PORTS = {"ina_p": ("switches", "left"), "ina_n": ("switches", "left"), "outp": ("pulls", "left"),
               "outn": ("pulls", "left"), "inb_p": ("switches", "right"), "inb_n": ("switches", "right")}
+
+# named source-drain tracks, counted from the gate side
+# Each stage's inputs enter at the edge where its switches sit, and avss lines keep them and the
+# pair's gates clear of the clock gate tracks and of each other. The other nets take free tracks.
+NAMED = {
+    "pulls": [(0, "avss"), (1, "outn"), (2, "outp"), (3, "avss")],
+    "switches": [(0, "avss"), (1, "ina_n"), (1, "inb_n"), (2, "ina_p"), (2, "inb_p"), (3, "avss"),
+                 (4, "gate_p"), (5, "avss"), (6, "gate_n"), (7, "avss")],
+}
+# both halves of a pair run the same length, the shorter one carried on as a stub
+MATCHED = [("ina_p", "ina_n"), ("inb_p", "inb_n"), ("gate_p", "gate_n"), ("outp", "outn")]
 
 # capacitors over the devices: name, top net, bottom net, side, left edge from the axis, bottom, top-plate tab
 COMPENSATION = 18.0
@@ -375,6 +387,26 @@ def route_row(name, row, side, gate_tracks, side_tracks, axis, width):
 
     def free(y, low, high):
         return all(abs(y - other) > 0.41 or high + 0.25 < a or low - 0.25 > b for other, a, b in used)
+
+    # named tracks first
+    spans = {net: span(net, members) for (net, kind), members in groups.items() if kind == "column"}
+    for pair_nets in MATCHED:
+        if all(net in spans for net in pair_nets):
+            low = min(spans[net][0] for net in pair_nets)
+            high = max(spans[net][1] for net in pair_nets)
+            for net in pair_nets:
+                spans[net] = (low, high)
+    shield = (axis + SPINES["avss"][0], axis + SPINES["avss"][-1])
+    for index, net in NAMED.get(name, []):
+        y = source_drain[index]
+        members = groups.pop((net, "column"), [])
+        low, high = spans.get(net, shield) if members else shield
+        if not free(y, low, high):
+            raise RuntimeError(f"row {name}: named track {index} taken for {net}")
+        used.append((y, low, high))
+        segments.append((net, "column" if members else "shield", y, low, high, members))
+    for index in {index for index, net in NAMED.get(name, [])}:
+        used.append((source_drain[index], 0.0, width))
 
     # fixed bars first, then the longest wires
     def priority(item):
@@ -587,6 +619,12 @@ def build(path):
                 edge_pins.append((net, port[1], y))
     for net, found in draw_caps(kit, axis).items():
         points.setdefault(net, []).extend(found)
+
+    # gate_n climbs to the pair's top bars, so gate_p's spine is carried on to the same height
+    ys = [y for net in ("gate_p", "gate_n") for x, y in points[net]]
+    for net in ("gate_p", "gate_n"):
+        x = axis + SPINES[net][0]
+        points[net] += [(x, min(ys)), (x, max(ys))]
     check_spines(points, axis, height)
     draw_spines(kit, points, axis, height)
     draw_taps(kit, width, height, pair)
