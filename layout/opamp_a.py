@@ -400,6 +400,8 @@ def route_row(name, row, side, gate_tracks, side_tracks, axis, width):
     for index, net in NAMED.get(name, []):
         y = source_drain[index]
         members = groups.pop((net, "column"), [])
+        if not members and net != "avss":
+            raise RuntimeError(f"row {name}: named track {index} for {net}, which has no pins here")
         low, high = spans.get(net, shield) if members else shield
         if not free(y, low, high):
             raise RuntimeError(f"row {name}: named track {index} taken for {net}")
