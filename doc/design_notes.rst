@@ -340,6 +340,55 @@ Top-plate drive drawn in the sampler part but placed beside it
    and 11.30 ns), and the model bench, whose capacitor deck instantiates the sampler, reads 48.158 dB
    at tt as before (``signoff sim signoff/adc.toml model --corner tt``, schematic).
 
+One-sided coupling on op-amp A's inputs
+   On the extracted stage 1 ``sum1n`` carried 86.92 fF against 77.54 fF on ``sum1p``, with 5.45 fF
+   from ``p2`` and 6.34 fF from ``sum2p`` on ``sum1n`` alone. ``sum2p`` carried 16.91 fF against
+   5.42 fF on ``sum2n``, and ``outn`` 95.44 fF against 84.19 fF on ``outp``. Op-amp A's script had
+   placed both switches of ``gate_p`` at the left of the switch row and both of ``gate_n`` at the
+   right, so ``ina_n`` and ``inb_p`` crossed the whole row to their edges on adjacent searched
+   tracks, ``ina_n`` beside the ``pa`` gate track. In the pull-down row ``outn`` crossed to the left
+   edge beside the ``avss`` track.
+
+   Stage 1's switches now sit at the left edge of the row and stage 2's at the right. Each input pair
+   enters at its own edge on two named tracks (``NAMED`` in ``layout/opamp_a.py``), the same two for
+   both stages, and ``avss`` lines part the inputs from the clock gate tracks and from the gate lines,
+   and the gate lines from each other. The gate lines and the outputs run matched lengths on named
+   tracks between ``avss`` lines, the shorter of each pair carried on as a stub. The clock spines no
+   longer stand beside the bank plates' spines, which had put 0.65 fF of ``p2`` on ``top_ap`` alone.
+
+   Each net's capacitance is the sum of its coupling capacitors in the extracted netlist
+   (``signoff extract sweeps/extracted.toml stage1``), in fF, for commit a1e0ad1 and the fix:
+
+   ===============================  ===============  ===============  ================================
+   pair                             before           after            largest clock difference, after
+   ===============================  ===============  ===============  ================================
+   ``sum1p``, ``sum1n``             77.54, 86.92     78.48, 76.73     ``p1`` 0.99, 0.16
+   ``sum2p``, ``sum2n``             16.91, 5.42      5.63, 5.65       ``p1`` 0.02, 0.02
+   ``outp``, ``outn``               84.19, 95.44     98.20, 98.58     ``p2b`` 0.21, 0.41
+   ``gate_p``, ``gate_n``           11.58, 13.29     20.26, 21.47     ``p1`` 0.14, 0.04
+   ``first_p``, ``first_n``         33.87, 34.02     34.60, 34.07     ``p2b`` 0.05, 0.24
+   ``top_ap``, ``top_an``           8.05, 7.60       9.05, 9.81       ``p1b`` 0.02, 0.06
+   ``bottom_ap``, ``bottom_an``     13.01, 12.55     13.77, 13.43     ``p2`` 0.31, 0.01
+   ``upper_p``, ``upper_n``         6.80, 8.30       6.74, 8.23       ``p2b`` 0.02, 0.09
+   ``bap``, ``ban`` (sampler)       71.17, 69.12     71.17, 69.12     ``p2`` 9.17, 0.24
+   ``bbp``, ``bbn`` (sampler)       70.03, 64.77     70.03, 64.77     ``p2b`` 0.26, 0.10
+   ``bfp``, ``bfn`` (sampler)       90.25, 85.27     90.25, 85.27     ``p2`` 0.74, 0.70
+   ===============================  ===============  ===============  ================================
+
+   Op-amp A's other pairs (``comp``, ``fold``, ``top_b`` and ``bottom_b``) differ by 0.6 fF or less.
+   The pairs outside 2 fF of each other or 0.5 fF of clock coupling are all drawn by the sampler part,
+   whose own extraction (``signoff extract layout/parts.toml stage1_sampler``) gives the same
+   figures, 0.99 fF of ``p1`` on ``sum1p`` included. Its bottom-plate tracks on Metal4 are not
+   mirrored (``bap``, ``bfn``, ``bbp``, ``bbn``, ``bfp``, ``ban`` from left to right), and where
+   ``p2`` meets ``bap`` has not been traced. They are left to the sampler's redraw.
+
+   With the gate lines across the row and the outputs' stubs and shields, the extracted op-amp A's
+   phase margin is 68.11 to 81.22 degrees against 69.49 to 82.24 before (``signoff run
+   signoff/opamp_a.toml``), and stage 1's extracted settling reads 12.78, 15.75, 15.49 and 11.48 ns
+   at tt, ss_hot, ss_cold and ff_cold against 12.63, 15.67, 15.51 and 11.30 ns (``signoff run
+   signoff/stage1.toml``, which ends SIGNOFF PASS with the planted layout fault still caught by lvs).
+   Op-amp A grew from 52.00 × 39.91 µm to 52.00 × 42.01 µm, and stage 1 keeps its size.
+
 Benches
 -------
 
