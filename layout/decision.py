@@ -138,76 +138,16 @@ def gap(width):
     return Item(width, 0.0, lambda cell, place: [])
 
 
-def resistor_pair(near, far, w=1.0, l=19.0):
-    # the far resistor is shifted by one column so that its stubs pass beside the near one's pads
+def resistor(net, w=1.0, l=19.0):
+    # R90 turns the body along x, the avss end at local x = 0.15 and the net's end at l + 0.71
     device = pcell("rppd", w=f"{w}u", l=f"{l}u", b="0")
-    pads = [b for b in boxes(device, "metal1")]
-    pads = sorted({(b.left, b.bottom, b.right, b.top) for b in pads})
-    length = l + 0.86
-    spacing = 0.9
 
     def draw(cell, place):
-        pins = []
-        for row, (nets, shift) in enumerate([(near, 0.0), (far, GATE_STEP)]):
-            top = -0.2 - row * (w + spacing)
-            # R90 turns the body along x, its far end at local x = 0.43
-            place.instance(cell, device, shift + l + 0.43, top - w, rotation=1)
-            for end, net in zip((shift + 0.15, shift + l + 0.71), nets):
-                pins.append((end, top - w / 2, net))
-        return pins
+        top = -0.2
+        place.instance(cell, device, l + 0.43, top - w, rotation=1)
+        return [(0.15, top - w / 2, "avss"), (l + 0.71, top - w / 2, net)]
 
-    return Item(length + GATE_STEP + 0.3, 2 * w + spacing + 0.5, draw)
-
-
-def input_pair(kind, drain_a, drain_b, gate_a, gate_b, tail, dummy, w=16.0, ng=4):
-    # fingers a b b a a b b a share the tail diffusion, a's gates are joined above, b's below
-    finger = w / ng
-    name = "nmos" if kind == "n" else "pmos"
-    device = pcell(name, w=f"{2 * w}u", l="0.13u", ng=2 * ng)
-    spare = pcell(name, w=f"{finger}u", l="0.13u", ng=1)
-    strips = boxes(device, "metal1")
-    strips = [b for i, b in enumerate(strips) if i == 0 or b != strips[i - 1]]
-    gates = boxes(device, "poly")
-    gates = [b for i, b in enumerate(gates) if i == 0 or b != gates[i - 1]]
-    pattern = "abbaabba"
-    left_dummy, pair_x, right_dummy = 0.66, 0.66 + 1.02, 0.66 + 1.02 + 4.38 + 0.21
-    width = right_dummy + 0.81 + 0.66 + 0.36
-
-    def draw(cell, place):
-        pins = []
-        place.instance(cell, device, pair_x, -finger)
-        for i, strip in enumerate(strips):
-            x = pair_x + strip.center().x
-            place.rect(cell, "metal1", x - STRIP_PAD[0] / 2, -STRIP_PAD[1], x + STRIP_PAD[0] / 2, 0)
-            pins.append((x, -0.145, tail if i % 2 else (drain_a if i % 4 == 0 else drain_b)))
-        for i, g in enumerate(gates):
-            x = pair_x + g.center().x
-            y = 0.33 if pattern[i] == "a" else -finger - 0.33
-            place.rect(cell, "poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-            place.rect(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-        gate_x = [pair_x + g.center().x for g in gates]
-        a_end = right_dummy + 0.81 + 0.51
-        place.rect(cell, "metal1", gate_x[0] - 0.13, 0.2, a_end + 0.15, 0.46)
-        pins.append((a_end, 0.33, gate_a))
-        place.rect(cell, "metal1", gate_x[1] - 0.15, -finger - 0.46, gate_x[-2] + 0.13, -finger - 0.2)
-        place.via(cell, gate_x[1], -finger - 0.33, "metal1", "metal2", pads=False)
-        place.rect(cell, "metal2", 0.05, -finger - 0.43, gate_x[1] + 0.15, -finger - 0.23)
-        place.rect(cell, "metal2", 0.05, -finger - 0.43, 0.25, -0.6)
-        pins.append((0.15, -0.8, gate_b, "metal2"))
-        for x0 in (left_dummy, right_dummy):
-            place.instance(cell, spare, x0, -finger)
-            for sx in (0.15, 0.66):
-                place.rect(cell, "metal1", x0 + sx - STRIP_PAD[0] / 2, -STRIP_PAD[1], x0 + sx + STRIP_PAD[0] / 2, 0)
-                pins.append((x0 + sx, -0.145, dummy))
-            gx = x0 + 0.405
-            y = -finger - 0.33
-            place.rect(cell, "poly", gx - 0.15, y - 0.15, gx + 0.15, y + 0.15)
-            place.rect(cell, "cont", gx - 0.08, y - 0.08, gx + 0.08, y + 0.08)
-            place.rect(cell, "metal1", x0 + 0.07, y - 0.13, gx + 0.13, y + 0.13)
-            place.rect(cell, "metal1", x0 + 0.07, y, x0 + 0.23, -finger)
-        return pins
-
-    return Item(width, finger + 0.18 + 0.5, draw, None if kind == "n" else dummy)
+    return Item(l + 1.16, w + 0.7, draw)
 
 
 class Place:
@@ -241,29 +181,53 @@ class Place:
 
 
 class Row:
-    def __init__(self, kind, left=(), right=(), mirror=None):
-        self.kind, self.left, self.right, self.mirror = kind, list(left), list(right), mirror
+    # halves: one (p items, n items) per comparator, each list from the outer edge to the axis
+    def __init__(self, kind, left=(), right=(), halves=None):
+        self.kind, self.left, self.right, self.halves = kind, list(left), list(right), halves
+
+    def items(self):
+        found = self.left + self.right
+        for p_items, n_items in self.halves or []:
+            found += p_items + n_items
+        return found
 
 
-def place_row(row, x_start, x_axis, zone):
+AXIS_GAP = 1.2
+
+
+def place_row(row, x_start, x_axis, zone, axes):
     placed = []
+    if row.halves is not None:
+        # the second comparator is the first one's mirror image about the block's axis
+        for (p_items, n_items), axis, mirrored in zip(row.halves, axes, (False, True)):
+            offset = -AXIS_GAP / 2 - sum(item.width for item in p_items)
+            for p_item, n_item in zip(p_items, n_items):
+                if abs(p_item.width - n_item.width) > 1e-6:
+                    raise RuntimeError("halves differ in width")
+                width = p_item.width
+                near, far = axis + offset, axis - offset - width
+                placed.append((p_item, far if mirrored else near, mirrored))
+                placed.append((n_item, near if mirrored else far, not mirrored))
+                offset += width
+        return placed
     x = x_start
     for item in row.left:
         placed.append((item, x, False))
         x += item.width
-    if row.mirror is not None:
-        for (item, x0, _), twin in zip(list(placed), row.mirror):
-            placed.append((twin, 2 * x_axis - x0 - twin.width, True))
-    else:
-        x = x_axis + zone / 2
-        for item in row.right:
-            placed.append((item, x, False))
-            x += item.width
+    x = x_axis + zone / 2
+    for item in row.right:
+        placed.append((item, x, False))
+        x += item.width
     return placed
 
 
+class Band:
+    def __init__(self, lower=None, upper=None):
+        self.lower, self.upper = lower, upper
+
+
 def pack(intervals, spacing):
-    # left-edge assignment of (low, high, key) intervals to lanes
+    # left-edge assignment of (low, high, key) intervals to lanes, for the logic bands
     lanes, result = [], {}
     for low, high, key in sorted(intervals):
         for lane, end in enumerate(lanes):
@@ -277,16 +241,63 @@ def pack(intervals, spacing):
     return result, len(lanes)
 
 
-class Band:
-    def __init__(self, lower=None, upper=None):
-        self.lower, self.upper = lower, upper
+def overlaps(first, second, spacing):
+    return any(low < other_high + spacing and other_low < high + spacing
+               for low, high in first for other_low, other_high in second)
+
+
+def mirrored_lanes(spans, partner, group, spacing):
+    # A differential pair takes one lane, its halves at mirrored places, and the groups are
+    # stacked from the lower row up as switching nets, quiet nets and held nets, with an avss
+    # shield lane between each two. The first shield also carries the avss stubs.
+    units, seen = [], set()
+    for net in sorted(spans, key=lambda n: (spans[n][0], n)):
+        if net in seen or net == "avss":
+            continue
+        twin = partner.get(net)
+        members = [net]
+        if twin in spans and twin not in seen and not overlaps([spans[net]], [spans[twin]], spacing):
+            members.append(twin)
+        seen.update(members)
+        units.append(members)
+    assignment, shields, lane = {}, [], 0
+    for kind in ("switching", "quiet", "held"):
+        chosen = [u for u in units if group(u[0]) == kind]
+        if not chosen:
+            continue
+        if assignment:
+            shields.append(lane)
+            lane += 1
+        lanes = []
+        for members in chosen:
+            intervals = [spans[m] for m in members]
+            for index, taken in enumerate(lanes):
+                if not overlaps(intervals, taken, spacing):
+                    taken.extend(intervals)
+                    break
+            else:
+                index = len(lanes)
+                lanes.append(list(intervals))
+            for m in members:
+                assignment[m] = lane + index
+        lane += len(lanes)
+    if not shields:
+        shields.append(lane)
+        lane += 1
+    assignment["avss"] = shields[0]
+    return assignment, shields[1:], lane
 
 
 class Block:
-    def __init__(self, name, bands, center=0.0, edge_ports=(), top_ports=(), labels=True, center_first=()):
+    def __init__(self, name, bands, center=0.0, edge_ports=(), top_ports=(), labels=True, center_first=(),
+                 pairs=(), switching=()):
         self.name, self.bands, self.center = name, bands, center
         self.edge_ports = dict(edge_ports)
         self.top_ports, self.labels, self.center_first = list(top_ports), labels, list(center_first)
+        self.partner = {}
+        for p, n in pairs:
+            self.partner[p], self.partner[n] = n, p
+        self.switching = set(switching)
         self.cell = layout.create_cell(name)
         self.scratch = layout.create_cell(name + "_scratch")
         self.holes = {}
@@ -294,15 +305,21 @@ class Block:
     def local_pins(self, item):
         return [tuple(p) + ("metal1",) * (4 - len(p)) for p in item.draw(self.scratch, Place(0, item.width, 0, 1, False))]
 
+    def group(self, net):
+        if net in self.switching:
+            return "switching"
+        return "held" if net in self.partner else "quiet"
+
     def build(self):
         cell = self.cell
         rows = [(b, side, row) for b, band in enumerate(self.bands)
                 for side, row in ((+1, band.lower), (-1, band.upper)) if row is not None]
+        paired_bands = {b for b, _, row in rows if row.halves is not None}
 
         # bands each net reaches
         channels = {}
         for b, side, row in rows:
-            for item in row.left + row.right + list(row.mirror or []):
+            for item in row.items():
                 for p in self.local_pins(item):
                     channels.setdefault(p[2], set()).add(b)
         top = len(self.bands)
@@ -315,48 +332,100 @@ class Block:
                 low = -1
             if high > low:
                 spans[net] = (low, high)
+
         # horizontal placement
         margin = 0.6
-        half = max(sum(item.width for item in row.left) for _, _, row in rows)
-        x_axis = snap(margin + half + self.center / 2)
-        right_end = max(2 * x_axis - margin if row.mirror is not None else
-                        x_axis + self.center / 2 + sum(i.width for i in row.right) for _, _, row in rows)
+        halves = [row.halves for _, _, row in rows if row.halves is not None]
+        count = max((len(h) for h in halves), default=0)
+        reach_half = AXIS_GAP / 2 + max((sum(i.width for i in p) for h in halves for p, _ in h), default=0.0)
+        left_need = max([sum(item.width for item in row.left) for _, _, row in rows] + [0.0])
+        right_need = max([sum(item.width for item in row.right) for _, _, row in rows] + [0.0])
+        if count == 2:
+            x_axis = snap(margin + max(left_need, 2 * reach_half) + self.center / 2)
+            axes = [x_axis - self.center / 2 - reach_half, x_axis + self.center / 2 + reach_half]
+            right_end = x_axis + self.center / 2 + max(right_need, 2 * reach_half)
+        elif count == 1:
+            x_axis = snap(margin + max(left_need + self.center / 2, reach_half))
+            axes = [x_axis]
+            right_end = max(x_axis + reach_half, x_axis + self.center / 2 + right_need)
+        else:
+            x_axis = snap(margin + left_need + self.center / 2)
+            axes = []
+            right_end = x_axis + self.center / 2 + right_need
         width = right_end + margin
-        self.width, self.axis = width, x_axis
+        self.width, self.axis, self.axes = width, x_axis, axes
+        regions = [(axis - reach_half, axis + reach_half) for axis in axes]
         placed = {}
         for b, side, row in rows:
-            placed[(b, side)] = place_row(row, margin, x_axis, self.center)
+            placed[(b, side)] = place_row(row, margin, x_axis, self.center, axes)
 
-        # spines take columns where no upper-row stub or hole lies in the bands they cross
+        # spines take columns where no upper-row stub or hole lies in the bands they cross; a
+        # pair's spines stand at mirrored places, and other nets that reach a comparator keep
+        # out of it except on its axis
         busy = {b: [] for b in range(top)}
-        pin_x = {}
+        pin_x, paired_x = {}, {}
         for (b, side), items in placed.items():
             for item, x0, flip in items:
                 place = Place(x0, item.width, 0, side, flip)
                 for p in self.local_pins(item):
                     pin_x.setdefault(p[2], []).append(place.x(p[0]))
+                    if b in paired_bands:
+                        paired_x.setdefault(p[2], []).append(place.x(p[0]))
                     if side < 0:
                         busy[b].append(place.x(p[0]))
         spine_x, taken = {}, []
+
+        def free(x, low, high):
+            if any(abs(x - other) < 0.55 for b in range(max(low, 0), min(high, top - 1) + 1) for other in busy[b]):
+                return False
+            return not any(abs(x - other) < 0.5 and low <= other_high and other_low <= high
+                           for other, other_low, other_high in taken)
+
+        def nearest_axis(x):
+            return min(axes, key=lambda axis: abs(axis - x))
+
+        grid = [0.5 + SPINE_PITCH * k for k in range(int((width - 1.0) / SPINE_PITCH) + 1)]
         order = sorted(spans, key=lambda n: (n not in self.center_first, spans[n][0] - spans[n][1], n))
         for net in order:
+            if net in spine_x:
+                continue
             low, high = spans[net]
             want = x_axis if net in self.center_first else sum(pin_x[net]) / len(pin_x[net])
-            columns = sorted((0.5 + SPINE_PITCH * k for k in range(int((width - 1.7) / SPINE_PITCH) + 1)),
-                             key=lambda x: abs(x - want))
+            twin = self.partner.get(net)
+            twin = twin if twin in spans and twin not in spine_x else None
+            if twin is not None and net in paired_x:
+                want = sum(paired_x[net]) / len(paired_x[net])
+            crosses = any(low <= b <= high for b in paired_bands) and net not in self.partner
+            columns = sorted(grid, key=lambda x: abs(x - want))
             if net in self.center_first:
                 columns.insert(0, x_axis)
-            for x in columns:
-                if any(abs(x - other) < 0.55 for b in range(max(low, 0), min(high, top - 1) + 1) for other in busy[b]):
-                    continue
-                if any(abs(x - other) < 0.5 and low <= other_high and other_low <= high
-                       for other, other_low, other_high in taken):
-                    continue
-                break
-            else:
+            elif crosses and axes:
+                columns.insert(0, nearest_axis(want))
+            chosen = None
+            if twin is not None:
+                # a pair whose mirrored column is blocked falls back to separate columns
+                axis = nearest_axis(want)
+                twin_low, twin_high = spans[twin]
+                for x in columns:
+                    mirror = snap(2 * axis - x)
+                    if (free(x, low, high) and (x - axis) * (1 if want > axis else -1) >= 0.25 and 0.5 <= mirror <= width - 0.5
+                            and free(mirror, twin_low, twin_high)):
+                        chosen = x
+                        spine_x[twin] = mirror
+                        taken.append((mirror, twin_low, twin_high))
+                        break
+            if chosen is None:
+                for x in columns:
+                    if not free(x, low, high):
+                        continue
+                    if crosses and any(lo < x < hi for lo, hi in regions) and x not in axes:
+                        continue
+                    chosen = x
+                    break
+            if chosen is None:
                 raise RuntimeError(f"no free column for {net}")
-            spine_x[net] = x
-            taken.append((x, low, high))
+            spine_x[net] = chosen
+            taken.append((chosen, low, high))
         self.spine_x = spine_x
 
         # tracks in each channel
@@ -378,22 +447,37 @@ class Block:
                 middle = (min(xs) + max(xs)) / 2
                 if max(xs) - min(xs) < 0.5:
                     xs += [middle - 0.25, middle + 0.25]
-            intervals = [(min(xs) - 0.15, max(xs) + 0.15, net) for net, xs in reach.items()]
-            assignment, count = pack(intervals, 0.25)
-            band_tracks.append((reach, assignment, count))
+            if b in paired_bands:
+                # a shared net runs over both halves of every comparator it enters alike
+                for net, xs in reach.items():
+                    if net in self.partner:
+                        continue
+                    for low, high in regions + regions:
+                        start, end = max(min(xs), low), min(max(xs), high)
+                        if start <= end:
+                            xs += [low + high - start, low + high - end]
+                reach.setdefault("avss", []).extend([0.3, width - 0.3])
+                spans_here = {net: (min(xs) - 0.15, max(xs) + 0.15) for net, xs in reach.items()}
+                assignment, shields, count_here = mirrored_lanes(spans_here, self.partner, self.group, 0.25)
+            else:
+                intervals = [(min(xs) - 0.15, max(xs) + 0.15, net) for net, xs in reach.items()]
+                assignment, count_here = pack(intervals, 0.25)
+                shields = []
+            band_tracks.append((reach, assignment, count_here, shields))
 
         # vertical placement
         y = 1.0 + BAND_GAP
-        faces, track_y = [], {}
+        faces, track_y, shield_y = [], {}, []
         for b, band in enumerate(self.bands):
             low_depth = max([i.depth for i, _, _ in placed.get((b, +1), [])] or [0])
             high_depth = max([i.depth for i, _, _ in placed.get((b, -1), [])] or [0])
             face_low = y + low_depth
             channel = face_low + GATE_ZONE[+1]
-            reach, assignment, count = band_tracks[b]
+            reach, assignment, count_here, shields = band_tracks[b]
             for net, lane in assignment.items():
                 track_y[(b, net)] = channel + TRACK_WIDTH / 2 + lane * TRACK_PITCH
-            face_high = channel + count * TRACK_PITCH + GATE_ZONE[-1]
+            shield_y += [channel + TRACK_WIDTH / 2 + lane * TRACK_PITCH for lane in shields]
+            face_high = channel + count_here * TRACK_PITCH + GATE_ZONE[-1]
             faces.append((face_low, face_high))
             y = face_high + high_depth + BAND_GAP
         height = y + 1.0
@@ -432,14 +516,18 @@ class Block:
                 rect(cell, "nwell", x1, face + side * 0.31, x2, face - side * depth)
 
         # tracks
-        for b, (reach, assignment, _) in enumerate(band_tracks):
+        for b, (reach, assignment, _, _) in enumerate(band_tracks):
             for net, xs in reach.items():
                 y_track = track_y[(b, net)]
                 rect(cell, "metal3", min(xs) - 0.15, y_track - TRACK_WIDTH / 2, max(xs) + 0.15, y_track + TRACK_WIDTH / 2)
+        for y_track in shield_y:
+            rect(cell, "metal3", 0.15, y_track - TRACK_WIDTH / 2, width - 0.15, y_track + TRACK_WIDTH / 2)
 
         # spines
         for net, x in spine_x.items():
             ys = [track_y[(b, net)] for b in range(len(self.bands)) if (b, net) in track_y]
+            if net == "avss":
+                ys += shield_y
             for y_track in ys:
                 square(cell, "via3", x, y_track, VIA_SIZE)
             low, high = min(ys), max(ys)
@@ -516,98 +604,108 @@ def preamp_bands(n):
     def net(name):
         return n.get(name, n["prefix"] + name)
 
-    def bootstrap_low(side):
-        vin, gate, ck, ckb = net("in" + side), net("boot" + side), net("pt"), net("ptb")
+    def half(side, other):
+        gate, outer_a, outer_b = net("gate" + side), net("outer_a" + side), net("outer_b" + side)
+        drain, out, vin, boot = net("drain" + side), net("out" + side), net("in" + side), net("boot" + side)
+        ref = net("refhi" if side == "p" else "reflo")
         top, bottom, x, guard = (net(f"{name}_{side}") for name in ("top", "bottom", "x", "guard"))
-        return [mos("n", bottom, ckb, "avss", 2), mos("n", x, ck, bottom, 1), mos("n", x, gate, bottom, 1),
-                mos("n", vin, gate, bottom, 2), mos("n", vin, ck, bottom, 1.5), mos("n", "avdd", ck, guard, 4, ng=2),
-                mos("n", gate, "avdd", guard, 4, ng=2), mos("n", guard, ckb, "avss", 4, ng=2)]
+        ck, ckb = net("pt"), net("ptb")
+        # rows from the bottom: load under the storage and base capacitors, then bootstrap, input
+        # switches and threshold pmos under the boost and quarter capacitors, then bias, reset,
+        # top-plate and threshold nmos under the pair
+        resistors = [resistor(drain)]
+        plates = [gap(8.3), hole(outer_b), hole(gate), gap(8.2), hole(drain), hole(out)]
+        inputs = [tap("n", "avss"), mos("n", bottom, ckb, "avss", 2), mos("n", x, ck, bottom, 1),
+                  mos("n", x, boot, bottom, 1), mos("n", vin, boot, bottom, 2), mos("n", vin, ck, bottom, 1.5),
+                  mos("n", "avdd", ck, guard, 4, ng=2), mos("n", boot, "avdd", guard, 4, ng=2),
+                  mos("n", guard, ckb, "avss", 4, ng=2), tap("n", "avss"),
+                  mos("n", vin, boot, outer_b, 7.2, ng=3), mos("n", vin, boot, outer_a, 2.4)]
+        # The threshold pmos fills the room that the quarter capacitor needs beside its holes.
+        # Its well keeps clear of the boosted wells, and so does its tie's buried layer.
+        boosts = [tap("p", "avdd"), mos("p", x, ck, "avdd", 1), gap(2.0),
+                  tap("p", top), mos("p", top, boot, "avdd", 2, bulk=top), mos("p", boot, x, top, 4, ng=2, bulk=top),
+                  gap(1.0), hole(bottom), hole(top),
+                  mos("p", outer_a, net("thrb"), ref, 12, ng=6), tap("p", "avdd"), hole(outer_a), hole(gate)]
+        # The differential top-plate switch is drawn as two halves, each with its drain on its own
+        # side's gate, so that both gates see the same junctions.
+        switches = [tap("n", "avss"), mos("n", net("ib"), net("ib"), "avss", 1, 0.3),
+                    mos("n", net("pdiode"), net("ib"), "avss", 1, 0.3), mos("n", out, net("az"), net("vcm"), 2),
+                    mos("n", gate, net("tpl"), net("vtop"), 1.6), mos("n", gate, net("tpl"), other, 4, ng=2),
+                    mos("n", outer_a, net("thr"), ref, 4, ng=2), mos("n", outer_b, net("thr"), net("base"), 12, ng=6)]
+        # Each pair device keeps to its own side in 2 um fingers like the tail, without the
+        # interleave, because the auto-zero stores the offset that a gradient leaves.
+        pair = [tap("p", "avdd"), mos("p", out, net("azb"), net("vcm"), 4, ng=2),
+                mos("p", net("pdiode"), net("pdiode"), "avdd", 1, 0.3),
+                mos("p", net("tail"), net("pdiode"), "avdd", 12, 0.3, 6), mos("p", drain, gate, net("tail"), 16, ng=8)]
+        return [resistors, plates, inputs, boosts, switches, pair]
 
-    def bootstrap_high(side):
-        gate, top, x = net("boot" + side), net("top_" + side), net("x_" + side)
-        return [tap("p", top), mos("p", top, gate, "avdd", 2, bulk=top), mos("p", gate, x, top, 4, ng=2, bulk=top)]
+    rows = [Row(kind, halves=[halves]) for kind, halves in zip("npnpnp", zip(half("p", net("gaten")),
+                                                                           half("n", net("gatep"))))]
+    return [Band(rows[0], rows[1]), Band(rows[2], rows[3]), Band(rows[4], rows[5])]
 
-    # bands from the bottom: loads under the storage and base capacitors, then bootstraps, input
-    # switches and threshold pmos under the boost and quarter capacitors, then bias, top-plate and
-    # threshold nmos under the pair and the reset pmos
-    resistors = Row("n", [resistor_pair(("avss", net("drainp")), ("avss", net("drainn")))])
-    plates = Row("p", [gap(8.3), hole(net("gatep")), hole(net("outer_bp")), gap(8.2),
-                       hole(net("drainp")), hole(net("outp")), gap(8.3),
-                       hole(net("gaten")), hole(net("outer_bn")), gap(8.2), hole(net("drainn")), hole(net("outn"))])
-    inputs = Row("n", [tap("n", "avss"), *bootstrap_low("p"), tap("n", "avss"), *bootstrap_low("n"),
-                       tap("n", "avss"),
-                       mos("n", net("inp"), net("bootp"), net("outer_ap"), 2.4),
-                       mos("n", net("inp"), net("bootp"), net("outer_bp"), 7.2, ng=3),
-                       mos("n", net("inn"), net("bootn"), net("outer_bn"), 7.2, ng=3),
-                       mos("n", net("inn"), net("bootn"), net("outer_an"), 2.4)])
-    # The threshold pmos fill the room that the capacitors above need between their holes.
-    # Their wells keep clear of the boosted wells, and so do their ties' buried layers.
-    boosts = Row("p", [tap("p", "avdd"), mos("p", net("x_p"), net("pt"), "avdd", 1),
-                       mos("p", net("x_n"), net("pt"), "avdd", 1), gap(2.0), *bootstrap_high("p"),
-                       gap(1.0), hole(net("bottom_p")), hole(net("top_p")), gap(4.2), *bootstrap_high("n"),
-                       gap(1.0), hole(net("bottom_n")), hole(net("top_n")),
-                       mos("p", net("outer_ap"), net("thrb"), net("refhi"), 12, ng=6), tap("p", "avdd"),
-                       hole(net("gatep")), hole(net("outer_ap")),
-                       mos("p", net("outer_an"), net("thrb"), net("reflo"), 12, ng=6), tap("p", "avdd"),
-                       hole(net("gaten")), hole(net("outer_an"))])
-    switches = Row("n", [tap("n", "avss"), mos("n", net("ib"), net("ib"), "avss", 2, 0.3),
-                         mos("n", net("pdiode"), net("ib"), "avss", 2, 0.3),
-                         mos("n", net("outp"), net("az"), net("vcm"), 2),
-                         mos("n", net("outn"), net("az"), net("vcm"), 2),
-                         mos("n", net("gatep"), net("tpl"), net("vtop"), 1.6),
-                         mos("n", net("gatep"), net("tpl"), net("gaten"), 8, ng=4),
-                         mos("n", net("gaten"), net("tpl"), net("vtop"), 1.6),
-                         mos("n", net("outer_ap"), net("thr"), net("refhi"), 4, ng=2),
-                         mos("n", net("outer_bp"), net("thr"), net("base"), 12, ng=6),
-                         mos("n", net("outer_bn"), net("thr"), net("base"), 12, ng=6),
-                         mos("n", net("outer_an"), net("thr"), net("reflo"), 4, ng=2)])
-    # Each pair device is drawn as two halves of 2 um fingers, like the tail, so that the well
-    # stays under 3 um and grows no buried layer that would pinch against the ties' own.
-    halves = [input_pair("p", net("drainp"), net("drainn"), net("gatep"), net("gaten"), net("tail"), "avdd", w=8.0)
-              for _ in range(2)]
-    pair = Row("p", [tap("p", "avdd"), mos("p", net("pdiode"), net("pdiode"), "avdd", 2, 0.3),
-                     mos("p", net("tail"), net("pdiode"), "avdd", 24, 0.3, 12), *halves, tap("p", "avdd"),
-                     mos("p", net("outp"), net("azb"), net("vcm"), 4, ng=2),
-                     mos("p", net("outn"), net("azb"), net("vcm"), 4, ng=2)])
-    return [Band(resistors, plates), Band(inputs, boosts), Band(switches, pair)]
+
+def comparator_bands(*nets):
+    # each band of one or two comparators, the second mirrored about the block's axis
+    per_comparator = [preamp_bands(n) for n in nets]
+    bands = []
+    for index in range(3):
+        lower = Row("n", halves=[c[index].lower.halves[0] for c in per_comparator])
+        upper = Row("p", halves=[c[index].upper.halves[0] for c in per_comparator])
+        bands.append(Band(lower, upper))
+    return bands
+
+
+def preamp_pairs(n):
+    def net(name):
+        return n.get(name, n["prefix"] + name)
+
+    names = [("gatep", "gaten"), ("outer_ap", "outer_an"), ("outer_bp", "outer_bn"), ("drainp", "drainn"),
+             ("outp", "outn"), ("bootp", "bootn"), ("top_p", "top_n"), ("bottom_p", "bottom_n"),
+             ("x_p", "x_n"), ("guard_p", "guard_n")]
+    return [(net(p), net(q)) for p, q in names]
 
 
 def draw_preamp_caps(block, n):
     def hole_of(name, index=0):
         return block.holes[n.get(name, n["prefix"] + name)][index]
 
-    # the gate holes are listed from the bottom band up, so index 0 is the base capacitor's
+    # The held gates sit on the input capacitors' top plates, so the bottom plates, driven by
+    # their switches, screen them from the rows below. The gate holes are listed from the
+    # bottom band up, so index 0 is the base capacitor's.
     for side in ("p", "n"):
         capacitor(block.cell, 9.0, hole_of("bottom_" + side), hole_of("top_" + side), True)
-        capacitor(block.cell, 4.08, hole_of("gate" + side, 1), hole_of("outer_a" + side), True)
-        capacitor(block.cell, 7.07, hole_of("gate" + side, 0), hole_of("outer_b" + side), False)
+        capacitor(block.cell, 4.08, hole_of("outer_a" + side), hole_of("gate" + side, 1), True)
+        capacitor(block.cell, 7.07, hole_of("outer_b" + side), hole_of("gate" + side, 0), False)
     for minus, plus in (("drainp", "outp"), ("drainn", "outn")):
         capacitor(block.cell, 7.0, hole_of(minus), hole_of(plus), False)
 
 
-def latch_rows(n):
+def latch_halves(n):
     def net(name):
         return n.get(name, n["prefix"] + name)
 
-    low = [tap("n", "avss"), mos("n", net("tail"), net("clk"), "avss", 2),
-           mos("n", net("dra"), net("inp"), net("tail"), 1.5), mos("n", net("dra"), net("thn"), net("tail"), 1.5),
-           mos("n", net("drb"), net("inn"), net("tail"), 1.5), mos("n", net("drb"), net("thp"), net("tail"), 1.5),
-           mos("n", net("lata"), net("latb"), net("dra"), 1), mos("n", net("latb"), net("lata"), net("drb"), 1),
-           mos("n", net("seta"), net("lata"), "avss", 0.3), mos("n", net("setb"), net("latb"), "avss", 0.3),
-           mos("n", net("pulla"), net("seta"), "avss", 1), mos("n", net("pullb"), net("setb"), "avss", 1),
-           mos("n", net("outp"), net("setb"), "avss", 0.8), mos("n", net("outn"), net("seta"), "avss", 0.8),
-           mos("n", net("outp"), net("outn"), "avss", 0.3, 0.5), mos("n", net("outn"), net("outp"), "avss", 0.3, 0.5),
-           tap("n", "avss")]
-    high = [tap("p", "avdd"), mos("p", net("lata"), net("latb"), "avdd", 1.5),
-            mos("p", net("latb"), net("lata"), "avdd", 1.5),
-            mos("p", net("lata"), net("clk"), "avdd", 0.5), mos("p", net("latb"), net("clk"), "avdd", 0.5),
-            mos("p", net("dra"), net("clk"), "avdd", 0.5), mos("p", net("drb"), net("clk"), "avdd", 0.5),
-            mos("p", net("seta"), net("lata"), "avdd", 1), mos("p", net("setb"), net("latb"), "avdd", 1),
-            mos("p", net("pulla"), net("seta"), "avdd", 0.5), mos("p", net("pullb"), net("setb"), "avdd", 0.5),
-            mos("p", net("outp"), net("pulla"), "avdd", 1.5), mos("p", net("outn"), net("pullb"), "avdd", 1.5),
-            mos("p", net("outp"), net("outn"), "avdd", 0.3, 0.5), mos("p", net("outn"), net("outp"), "avdd", 0.3, 0.5),
-            tap("p", "avdd")]
-    return low, high
+    def half(a, b, vin, threshold, out, other_out):
+        # the tail is split between the halves
+        low = [tap("n", "avss"), mos("n", out, other_out, "avss", 0.3, 0.5), mos("n", out, net("set" + b), "avss", 0.8),
+               mos("n", net("pull" + a), net("set" + a), "avss", 1), mos("n", net("set" + a), net("lat" + a), "avss", 0.3),
+               mos("n", net("lat" + a), net("lat" + b), net("dr" + a), 1), mos("n", net("dr" + a), threshold, net("tail"), 1.5),
+               mos("n", net("dr" + a), vin, net("tail"), 1.5), mos("n", net("tail"), net("clk"), "avss", 1)]
+        high = [tap("p", "avdd"), mos("p", out, other_out, "avdd", 0.3, 0.5), mos("p", out, net("pull" + a), "avdd", 1.5),
+                mos("p", net("pull" + a), net("set" + a), "avdd", 0.5), mos("p", net("set" + a), net("lat" + a), "avdd", 1),
+                mos("p", net("dr" + a), net("clk"), "avdd", 0.5), mos("p", net("lat" + a), net("clk"), "avdd", 0.5),
+                mos("p", net("lat" + a), net("lat" + b), "avdd", 1.5)]
+        return low, high
+
+    low_a, high_a = half("a", "b", net("inp"), net("thn"), net("outp"), net("outn"))
+    low_b, high_b = half("b", "a", net("inn"), net("thp"), net("outn"), net("outp"))
+    return (low_a, low_b), (high_a, high_b)
+
+
+def latch_pairs(n):
+    def net(name):
+        return n.get(name, n["prefix"] + name)
+
+    return [(net(name + "a"), net(name + "b")) for name in ("dr", "lat", "set", "pull")] + [(net("outp"), net("outn"))]
 
 
 def inverter(y, a):
@@ -683,12 +781,24 @@ def logic_bands():
 ENABLES = ["enap", "enapb", "enam", "enamb", "enaz", "enazb", "enbp", "enbpb", "enbm", "enbmb", "enbz", "enbzb"]
 
 
+CLOCKS = ["trk", "trkb", "tpl", "thr", "thrb", "tp1", "azb", "st", "p2", "pt", "ptb", "az", "clk"]
+
+
+def switching_nets(pairs):
+    # bootstrap nodes and latch outputs swing like the clocks, and are kept with them
+    names = ("boot", "top_", "bottom_", "x_", "guard_", "set", "pull", "dh", "dl", "outp", "outn")
+    return CLOCKS + [net for pair in pairs for net in pair
+                     if any(net.split("_", 1)[-1].startswith(name) or net.startswith(name) for name in names)]
+
+
 def build_preamp():
     ports = ["inp", "inn", "refhi", "reflo", "base", "vcm", "vtop", "outp", "outn", "pt", "ptb", "tpl", "thr",
              "thrb", "az", "azb", "ib"]
     n = {name: name for name in ports}
     n["prefix"] = ""
-    block = Block("preamp", preamp_bands(n), center=8.0, top_ports=ports).build()
+    pairs = preamp_pairs(n)
+    block = Block("preamp", comparator_bands(n), center=8.0, top_ports=ports, pairs=pairs,
+                  switching=switching_nets(pairs[5:])).build()
     draw_preamp_caps(block, n)
     return block
 
@@ -697,9 +807,11 @@ def build_latch():
     ports = ["inp", "inn", "thp", "thn", "clk", "outp", "outn", "seta", "setb"]
     n = {name: name for name in ports}
     n["prefix"] = ""
-    low, high = latch_rows(n)
+    (low_a, low_b), (high_a, high_b) = latch_halves(n)
     edges = {net: ("left" if net in ("inp", "inn", "thp", "thn", "clk") else "right", 0) for net in ports}
-    return Block("latch", [Band(Row("n", low), Row("p", high))], edge_ports=edges).build()
+    pairs = latch_pairs(n) + [("inp", "inn")]
+    return Block("latch", [Band(Row("n", halves=[(low_a, low_b)]), Row("p", halves=[(high_a, high_b)]))],
+                 edge_ports=edges, pairs=pairs, switching=switching_nets(pairs[2:5])).build()
 
 
 def build_logic():
@@ -714,24 +826,26 @@ def build_decision():
                 "base": "refn", "vcm": "vcm", "vtop": "vtop", "outp": out_p, "outn": out_n, "pt": "trk",
                 "ptb": "trkb", "tpl": "tpl", "thr": "thr", "thrb": "thrb", "az": "tp1", "azb": "azb", "ib": bias}
 
+    def latch_nets(prefix, vin_p, vin_n, out_p, out_n, set_a, set_b):
+        return {"prefix": prefix, "inp": vin_p, "inn": vin_n, "thp": "vcm", "thn": "vcm", "clk": "st",
+                "outp": out_p, "outn": out_n, "seta": set_a, "setb": set_b}
+
     nets_high = preamp_nets("h_", "refp", "refn", "ib_p1", "preouthp", "preouthn")
     nets_low = preamp_nets("l_", "refn", "refp", "ib_p2", "preoutlp", "preoutln")
-    high, low = preamp_bands(nets_high), preamp_bands(nets_low)
-    latch_high = latch_rows({"prefix": "lh_", "inp": "preouthp", "inn": "preouthn", "thp": "vcm", "thn": "vcm",
-                             "clk": "st", "outp": "dh", "outn": "dhb", "seta": "setha", "setb": "sethb"})
-    latch_low = latch_rows({"prefix": "ll_", "inp": "preoutlp", "inn": "preoutln", "thp": "vcm", "thn": "vcm",
-                            "clk": "st", "outp": "dl", "outn": "dlb", "seta": "setla", "setb": "setlb"})
+    latch_high = latch_nets("lh_", "preouthp", "preouthn", "dh", "dhb", "setha", "sethb")
+    latch_low = latch_nets("ll_", "preoutlp", "preoutln", "dl", "dlb", "setla", "setlb")
+    (low_high, high_high), (low_low, high_low) = latch_halves(latch_high), latch_halves(latch_low)
     bands = logic_bands()
-    bands.append(Band(Row("n", latch_high[0], mirror=latch_low[0]), Row("p", latch_high[1], mirror=latch_low[1])))
-    for band_high, band_low in zip(high, low):
-        bands.append(Band(Row(band_high.lower.kind, band_high.lower.left, mirror=band_low.lower.left),
-                          Row(band_high.upper.kind, band_high.upper.left, mirror=band_low.upper.left)))
+    bands.append(Band(Row("n", halves=[low_high, low_low]), Row("p", halves=[high_high, high_low])))
+    bands += comparator_bands(nets_high, nets_low)
+    preamp = preamp_pairs(nets_high) + preamp_pairs(nets_low)
+    latch = latch_pairs(latch_high) + latch_pairs(latch_low)
     ports = ["inp", "inn", "vcm", "refp", "refn", "vtop", "tp1", "tpl", "p2", "fen", "fsel", "fpol",
              "ib_p1", "ib_p2"]
     edges = {net: ("right", 0) for net in ENABLES}
     edges.update({"dh": ("left", 3), "dl": ("left", 3)})
     block = Block("stage1_decision", bands, center=16.0, top_ports=ports, edge_ports=edges,
-                  center_first=["st"]).build()
+                  center_first=["st"], pairs=preamp + latch, switching=switching_nets(preamp + latch)).build()
     draw_preamp_caps(block, nets_high)
     draw_preamp_caps(block, nets_low)
     return block

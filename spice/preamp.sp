@@ -11,10 +11,10 @@ xtail tail pdiode avdd avdd sg13_lv_pmos w=24u l=0.3u ng=6  $ 12x mirror, about 
 * quarters, which move to base on both sides, so the held difference is the input less
 * (refhi - reflo) / 4. base is refn, which an nmos switch reaches quickly at every corner where
 * vcm, mid-rail, left both devices of a gate weak at ss_cold.
-xcap outer_ap gatep cap_cmim w=4.08u l=4.08u mm_ok=1  $ 25 ff, threshold quarter
-xcbp outer_bp gatep cap_cmim w=7.07u l=7.07u mm_ok=1  $ 75 ff, base three quarters
-xcan outer_an gaten cap_cmim w=4.08u l=4.08u mm_ok=1  $ matches positive quarter
-xcbn outer_bn gaten cap_cmim w=7.07u l=7.07u mm_ok=1  $ matches positive three quarters
+xcap gatep outer_ap cap_cmim w=4.08u l=4.08u mm_ok=1  $ 25 ff, threshold quarter, gate on the top plate, screened from the rows below
+xcbp gatep outer_bp cap_cmim w=7.07u l=7.07u mm_ok=1  $ 75 ff, base three quarters, gate on the top plate
+xcan gaten outer_an cap_cmim w=4.08u l=4.08u mm_ok=1  $ matches positive quarter
+xcbn gaten outer_bn cap_cmim w=7.07u l=7.07u mm_ok=1  $ matches positive three quarters
 
 * input switches, bootstrapped
 * Both the switch width per capacitance and the boost ratio follow the mdac's input switches,
