@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest parts signoff sine aperture-plot aperture-erf aperture-bracket model-sweep en-drop crossed bootstrap-stress comparator-timing layout picture clean
+.PHONY: setup test pytest parts pairs signoff sine aperture-plot aperture-erf aperture-bracket model-sweep en-drop crossed bootstrap-stress comparator-timing layout picture clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -19,6 +19,12 @@ build/layout/stage1.gds: $(wildcard layout/*.py)
 # exits non-zero on a mismatch
 parts: build/layout/stage1.gds
 	signoff extract layout/parts.toml stage1_sampler stage1_decision
+
+# extracted capacitance of each differential net pair of the decision part, and the largest
+# clock coupling to each member
+pairs: build/layout/stage1.gds
+	signoff extract sweeps/extracted.toml stage1 --out build/pairs --to build/pairs
+	$(PYTHON) layout/pairs.py build/pairs/stage1.spice
 
 # doc/stage1_layout.png, committed, is written by this target
 picture: build/layout/stage1.gds

@@ -192,7 +192,8 @@ class Row:
         return found
 
 
-AXIS_GAP = 1.2
+# the plus holes next to the axis keep their top-metal tabs 1.64 um apart
+AXIS_GAP = 2.0
 
 
 def place_row(row, x_start, x_axis, zone, axes):
