@@ -251,37 +251,65 @@ def mirrored_lanes(spans, partner, group, spacing):
     # A differential pair takes one lane, its halves at mirrored places, and the groups are
     # stacked from the lower row up as switching nets, quiet nets and held nets, with an avss
     # shield lane between each two. The first shield also carries the avss stubs.
+    # A pair whose halves both cross the axis takes two lanes of its own between two shields,
+    # so that each member has the other on one side and avss on the other.
     units, seen = [], set()
     for net in sorted(spans, key=lambda n: (spans[n][0], n)):
         if net in seen or net == "avss":
             continue
         twin = partner.get(net)
-        members = [net]
-        if twin in spans and twin not in seen and not overlaps([spans[net]], [spans[twin]], spacing):
+        members, crossing = [net], False
+        if twin in spans and twin not in seen:
             members.append(twin)
+            crossing = overlaps([spans[net]], [spans[twin]], spacing)
         seen.update(members)
-        units.append(members)
+        units.append((members, crossing))
     assignment, shields, lane = {}, [], 0
     for kind in ("switching", "quiet", "held"):
-        chosen = [u for u in units if group(u[0]) == kind]
-        if not chosen:
+        chosen = [members for members, crossing in units if group(members[0]) == kind
+                  and not (crossing and kind == "held")]
+        crossed = [members for members, crossing in units if group(members[0]) == kind and crossing and kind == "held"]
+        if not chosen and not crossed:
             continue
         if assignment:
             shields.append(lane)
             lane += 1
         lanes = []
         for members in chosen:
-            intervals = [spans[m] for m in members]
-            for index, taken in enumerate(lanes):
-                if not overlaps(intervals, taken, spacing):
-                    taken.extend(intervals)
+            if len(members) == 2 and overlaps([spans[members[0]]], [spans[members[1]]], spacing):
+                members = [[m] for m in members]
+            else:
+                members = [members]
+            for part in members:
+                intervals = [spans[m] for m in part]
+                for index, taken in enumerate(lanes):
+                    if not overlaps(intervals, taken, spacing):
+                        taken.extend(intervals)
+                        break
+                else:
+                    index = len(lanes)
+                    lanes.append(list(intervals))
+                for m in part:
+                    assignment[m] = lane + index
+        lane += len(lanes)
+        doubles = []
+        for members in crossed:
+            for index, (lower, upper, _) in enumerate(doubles):
+                if not overlaps([spans[members[0]]], lower, spacing) and not overlaps([spans[members[1]]], upper, spacing):
+                    lower.append(spans[members[0]])
+                    upper.append(spans[members[1]])
+                    doubles[index][2].append(members)
                     break
             else:
-                index = len(lanes)
-                lanes.append(list(intervals))
-            for m in members:
-                assignment[m] = lane + index
-        lane += len(lanes)
+                doubles.append(([spans[members[0]]], [spans[members[1]]], [members]))
+        if doubles:
+            base = lane - 1 if lane - 1 in shields else lane
+            for index, (_, _, placed) in enumerate(doubles):
+                for members in placed:
+                    assignment[members[0]] = base + 3 * index + 1
+                    assignment[members[1]] = base + 3 * index + 2
+                shields += [at for at in (base + 3 * index, base + 3 * index + 3) if at not in shields]
+            lane = base + 3 * len(doubles) + 1
     if not shields:
         shields.append(lane)
         lane += 1
