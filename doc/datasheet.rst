@@ -152,7 +152,7 @@ take their block parameters from schematic simulations at the same corner.
      - met
    * - aperture: stage-1 residue for a 2 ns edge landing within 1 ns
      - ≤ 0.4 Vref
-     - 0.298, 0.310, 0.314, 0.308 (schematic); 0.475 (missed) at ss_cold and 0.592 (missed) at ff_cold (extracted stage 1, ``sweeps/extracted.toml``)
+     - 0.298, 0.310, 0.314, 0.308 (schematic); 0.335 at ss_cold and 0.381 at ff_cold (extracted stage 1, ``sweeps/extracted.toml``)
      - schematic, extracted
      - CI-8, S3
      - met on the schematic
@@ -248,7 +248,7 @@ en-drop``, recorded in commit 64edbf0 on the earlier comparators; not rerun sinc
    * - run
      - what
    * - S3
-     - ``signoff sim sweeps/extracted.toml aperture`` on commit 5e5d855, stage 1 drawn and extracted,
+     - ``signoff sim sweeps/extracted.toml aperture`` on commit 1ff385f, stage 1 drawn and extracted,
        with the schematic's estimated wiring of ``tp1``, ``tpl`` and the summing nodes still added
    * - CI-8
      - ``.ci/run`` on a clean clone of commit 2b1e76b with an empty HOME: pytest, ``make parts``, and
@@ -287,10 +287,11 @@ Layout
 ------
 
 Stage 1 with op-amp A is drawn with the kit's PCells in KLayout (``layout/``, ``make layout``):
-248.6 × 104.1 µm, 0.0259 mm², DRC clean and LVS matched. The sampling capacitors form a common-centroid
-array with a ring of dummies, and the preamp input pairs and op-amp A's input pair are
-common-centroid. tp1 enters at the top edge of stage 1 and reaches the farthest gate of the top-plate
-drive over 160.7 µm of wire. The drive sits in the sampler, and the comparators take tpl from it.
+252.0 × 103.5 µm, 0.0261 mm², DRC clean and LVS matched. The sampling capacitors form a common-centroid
+array with a ring of dummies, and op-amp A's input pair is common-centroid. Each comparator's two
+halves are mirrored about its own axis, with both nets of every pair on one track and avss shields
+between the clocks and the held nets. tp1 enters at the top edge of stage 1 and reaches the farthest
+gate of the top-plate drive over 161.0 µm of wire. The drive sits in the sampler, and the comparators take tpl from it.
 The rest of the converter is not drawn yet.
 
 .. image:: stage1_layout.png

@@ -326,6 +326,59 @@ Aperture on the carried layout, extracted
    The redraw on named, shielded, mirrored tracks is the fix planned, and the converter's rows stay on
    the schematic until then (``extracted_rows`` in ``signoff/pending``).
 
+High comparator's threshold moved on the extracted stage 1
+   The extracted aperture at ff_cold read 0.5921 Vref against 0.308 on the schematic, with the high
+   comparator deciding as if its threshold lay about 0.1 V too high (Aperture on the carried layout,
+   extracted). The extraction showed each pair of the decision part loaded unequally: 67.9 against
+   56.0 fF on the high comparator's held gates, 46.2 against 21.2 fF on its quarter plates, 61.6
+   against 45.5 fF on its drains and 62.4 against 44.2 fF on its preamp outputs, of which 20.4 fF
+   to ``vcm`` on one side alone. The p and n halves of each comparator stood one after the other in the rows, so the
+   channel router gave each net of a pair its own reach, lane and neighbours.
+
+   The decision part now draws each comparator's halves mirrored about its own axis (input,
+   storage and boost capacitors, input and threshold switches, bootstraps, pair, loads, resets and
+   both latch halves), and the low comparator as the mirror image of the high one. Both members of
+   a pair share a lane at mirrored places, their vertical connections stand at mirrored columns,
+   and a net shared by both halves runs over both alike. In each channel of the comparators the
+   clocks and the bootstrap and latch outputs lie next to the lower row, the quiet nets (supplies,
+   references, inputs, bias) in the middle and the held nets next to the upper row, with an avss
+   shield lane between the groups. The held gates and the latch's cross-coupled nodes reach both
+   halves, so each of these pairs takes two lanes between two shields. The pair devices keep to
+   their own side without the interleave, because the auto-zero stores the offset that a gradient
+   leaves. The held gates moved to the input capacitors' top plates (``spice/preamp.sp``), where the
+   bottom plates screen them from the rows below. The channel router is kept only for the logic
+   rows.
+
+   ``make pairs`` prints the table below (``signoff extract sweeps/extracted.toml stage1``, commit
+   1ff385f). Every pair is within 0.4 fF and every clock coupling within 0.1 fF, except the latch
+   outputs ``seta`` and ``setb``. These leave the comparator for the ready gates in the logic rows,
+   which are not mirrored, and there they pass beside ``st`` and ``thr`` on one side only (3.9 and
+   5.8 fF apart, clock couplings 2.6 and 4.7 fF apart). They are driven nodes after the decision
+   and load the latch only through its set inverters.
+
+   =================  ===============  ================  ====================
+   pair (fF)           high, p and n    low, p and n      largest clock, each
+   =================  ===============  ================  ====================
+   held gates          43.44, 43.49     43.27, 43.21      tpl 1.04
+   quarter plates      27.80, 27.69     27.55, 27.52      thrb 0.41 to 0.42
+   base plates         35.71, 35.54     35.39, 35.23      trk 0.28 to 0.33
+   drains              30.52, 30.52     30.72, 30.72      st 0.09
+   preamp outputs      20.60, 20.61     20.24, 20.21      tp1 0.28
+   latch drains        9.46, 9.46       9.44, 9.44        st 0.65
+   latch nodes         17.13, 16.73     16.79, 17.07      st 0.51 to 0.58
+   pull-up nodes       7.05, 7.08       6.90, 6.78        st 0.01
+   set outputs         26.80, 30.66     21.57, 27.33      see above
+   =================  ===============  ================  ====================
+
+   Stage 1 measures 252.02 × 103.50 µm (0.0261 mm²) against 248.62 × 104.13 µm. DRC is clean, LVS
+   matches, both parts match their subcircuits (``make parts``) and the planted layout fault is
+   still caught. ``signoff run signoff/stage1.toml`` ends SIGNOFF PASS with the extracted settling at
+   12.63, 15.66, 15.50 and 11.30 ns (tt, ss_hot, ss_cold, ff_cold), as before. The aperture bench on
+   the extracted stage 1 now reads 0.3353 Vref at ss_cold and 0.3812 Vref at ff_cold, both met, in 32
+   and 31 CPU-minutes (``signoff sim sweeps/extracted.toml aperture --samples 0``, commit 1ff385f).
+   The estimated wiring of ``spice/stage1_wiring.sp`` is still added there. What keeps ff_cold 0.07
+   Vref above the schematic's 0.308 has not been traced.
+
 Top-plate drive drawn in the sampler part but placed beside it
    The sampler layout script draws both inverters of ``stage1_topdrive`` beside the top-plate
    switches, while ``spice/stage1.sp`` placed the drive in ``stage1`` beside a ``stage1_sampler``

@@ -31,7 +31,7 @@ transistors, and from the extracted layout for stage 1 and op-amp A in their own
 | bench | rows | figures (schematic unless said) | status |
 |---|---|---|---|
 | main | main_typical, main, power, agreement | 0.712 LSB at tt, 0.523 at ss_hot, 0.607 at ss_cold, 0.621 at ff_cold, 1.842 mW at tt, agreement 0.236 to 0.419 LSB rms | met on the schematic, failing at ff_cold on the extracted stage 1 |
-| aperture | aperture, aperture_mismatch | 0.298 to 0.314 Vref at the corners, 0.298 to 0.332 over the 20 mismatch samples; 0.475 (ss_cold) and 0.592 (ff_cold) on the extracted stage 1 (missed, outside CI) | met on the schematic |
+| aperture | aperture, aperture_mismatch | 0.298 to 0.314 Vref at the corners, 0.298 to 0.332 over the 20 mismatch samples; 0.335 (ss_cold) and 0.381 (ff_cold) on the extracted stage 1 (outside CI) | met on the schematic, and at ss_cold and ff_cold on the extracted stage 1 |
 | noise | noise (stretch 0.3) | 0.294 to 0.313 mV rms at 100 °C | met |
 | stability | opamp_gain, opamp_phase_margin, backend_phase_margin | 67.7 dB, 73.1° and 63.4° at worst | met |
 | settling | settling | 8.16 to 15.15 ns; 11.30 to 15.67 ns extracted in `stage1.toml` | met |
@@ -43,8 +43,8 @@ transistors, and from the extracted layout for stage 1 and op-amp A in their own
 
 The figures come from CI-8, `.ci/run` on a clean clone of commit 2b1e76b, where
 `signoff/adc.toml`, `signoff/stage1.toml` and `signoff/opamp_a.toml` each ended SIGNOFF PASS; the
-extracted aperture comes from `signoff sim sweeps/extracted.toml aperture` on commit 5e5d855 (the
-datasheet lists both runs). Stage 1 with op-amp A is drawn (248.62 × 104.13 µm, 0.0259 mm²), DRC
+extracted aperture comes from `signoff sim sweeps/extracted.toml aperture` on commit 1ff385f (the
+datasheet lists both runs). Stage 1 with op-amp A is drawn (252.02 × 103.50 µm, 0.0261 mm²), DRC
 clean and LVS matched, and each of its drawn parts matches its own subcircuit (`make parts`). What is
 not met or not built is listed in `signoff/pending`, which CI prints: the converter's rows on the
 extracted stage 1, the pad synchronisers of the logic and the CI time.
