@@ -374,9 +374,10 @@ class Block:
             axes = [x_axis - self.center / 2 - reach_half, x_axis + self.center / 2 + reach_half]
             right_end = x_axis + self.center / 2 + max(right_need, 2 * reach_half)
         elif count == 1:
-            x_axis = snap(margin + max(left_need + self.center / 2, reach_half))
+            # a lone comparator keeps half the centre's width free on each side for the spines
+            x_axis = snap(margin + self.center / 2 + max(left_need, reach_half))
             axes = [x_axis]
-            right_end = max(x_axis + reach_half, x_axis + self.center / 2 + right_need)
+            right_end = x_axis + max(reach_half, right_need) + self.center / 2
         else:
             x_axis = snap(margin + left_need + self.center / 2)
             axes = []
