@@ -89,8 +89,10 @@ bootstrap-stress:
 	  grep -E '^[a-z0-9_]+ = ' build/bootstrap_stress/spec/bootstrap_stress/$$corner/run.log || exit 1; \
 	done
 
-comparator-timing:
-	signoff sim sweeps/comparator_timing.toml comparator --corner tt,ss_hot,ss_cold,ff_cold -j 4 --samples 0 \
+# COMPARATOR_CONFIG=sweeps/comparator_extracted.toml times the extracted stage 1
+COMPARATOR_CONFIG ?= sweeps/comparator_timing.toml
+comparator-timing: layout
+	signoff sim $(COMPARATOR_CONFIG) comparator --corner tt,ss_hot,ss_cold,ff_cold -j 4 --samples 0 \
 	  --out build/comparator_timing
 	@for corner in tt ss_hot ss_cold ff_cold; do \
 	  echo "== $$corner"; \

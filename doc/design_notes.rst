@@ -335,6 +335,18 @@ High comparator's threshold moved on the extracted stage 1
    to ``vcm`` on one side alone. The p and n halves of each comparator stood one after the other in the rows, so the
    channel router gave each net of a pair its own reach, lane and neighbours.
 
+   The comparator timing bench on that extraction at ff_cold (``make comparator-timing
+   COMPARATOR_CONFIG=sweeps/comparator_extracted.toml``, here at ff_cold alone, layout of commit
+   a1e0ad1) put the high comparator's held threshold at 125.9 mV against 101.1 mV on the schematic.
+   Its preamp output also stood 59 mV negative at the strobe with no held difference, which is 0.11 V
+   at the input at the extraction's held gain of 0.49, so the comparator decided high at +0.30 V but
+   not at +0.14 V. The threshold switches' drive ``thr`` coupled 5.75 fF into ``preouthn`` and
+   6.44 fF into the high preamp's ``drainn``, on one side only. With those two capacitors moved to
+   ground in a copy of the extracted netlist, the output offset fell to 6.5 mV and the comparator
+   decided high at +0.14 V, leaving the held threshold's 27 mV. Moving every clock coupling of the
+   held gates, drains, preamp outputs and latch drains to ground instead gave held thresholds of 92.0
+   and -124.4 mV, so the gates' own one-sided couplings moved each comparator by 20 to 30 mV.
+
    The decision part now draws each comparator's halves mirrored about its own axis (input,
    storage and boost capacitors, input and threshold switches, bootstraps, pair, loads, resets and
    both latch halves), and the low comparator as the mirror image of the high one. Both members of
@@ -378,6 +390,16 @@ High comparator's threshold moved on the extracted stage 1
    and 31 CPU-minutes (``signoff sim sweeps/extracted.toml aperture --samples 0``, commit 1ff385f).
    The estimated wiring of ``spice/stage1_wiring.sp`` is still added there. What keeps ff_cold 0.07
    Vref above the schematic's 0.308 has not been traced.
+
+   On the redrawn layout with op-amp A's mirrored inputs (commit 7aabdc8) the comparator timing bench
+   at ff_cold reads held thresholds of +92.6 and -92.8 mV, a held gain of 0.49 and the preamp's gain
+   from the held difference to its output at the strobe back at 2.0, as on the schematic. Each
+   comparator decides as on the schematic at every level of the bench. The strobe now comes 796 ps
+   after ``tpl`` against 313 ps on the schematic, because the four long-channel stages of the strobe
+   delay each drive 7.2 to 7.9 fF of extracted load that the schematic's wiring estimate lacks. The
+   latest DAC enable therefore comes 2.46 ns after ``tpl``, and the spare from a decision to ``ready``
+   is 22 ps against 114 ps on the schematic. The comparators freeze 17 ps before and 2 ps after the
+   MDAC, with lags of 190 and 189 ps against the MDAC's 182 ps.
 
 Top-plate drive drawn in the sampler part but placed beside it
    The sampler layout script draws both inverters of ``stage1_topdrive`` beside the top-plate
