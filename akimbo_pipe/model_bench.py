@@ -58,18 +58,36 @@ vvtop vtop 0 0.3
 vvtp vtp 0 0.65
 vvtn vtn 0 0.55
 
-* stage 1: half a on refp, half b on refn, feedback to the output, amplifying
+* stage 1 whole, with its dac code forced: half a on refp (half b on refn in the dac_b run),
+* feedback to the output, amplifying
 vrefp1 refp1 0 0.8
 vrefn1 refn1 0 0.4
-vsum1 sum1 0 0.3
-vsum1n sum1n 0 0.3
+vfsel1 fsel1 0 0
+vfpol1 fpol1 0 {vdd}
+vsum1 xstage1.sum1p 0 0.3
+vsum1n xstage1.sum1n 0 0.3
+vidle1 idle1 0 0.3
+vidle1n idle1n 0 0.3
 vout1 out1 0 0.6
 vout1n out1n 0 0.6
-xsampler1 in_cm in_cm in_cm refp1 refn1 vtop sum1 sum1n out1 out1n 0 high 0 0 tpl1 0
-+ high 0 0 high 0 high 0 high high 0 0 high avdd 0 stage1_sampler
+iib_a1 avdd ib_a1 10u
+iib_p1 avdd ib_p1 10u
+iib_p2 avdd ib_p2 10u
+xstage1 in_cm in_cm in_cm refp1 refn1 vtop idle1 idle1n out1 out1n 0 high 0 high 0 high 0 0
++ high fsel1 fpol1 ib_a1 ib_p1 ib_p2 dh1 dl1 avdd 0 stage1
+
+* op-amp a alone in stage 1's state
+* Its current is taken from stage 1's, because the stability bench gives the op-amp's own input.
+vsum0 sum0 0 0.3
+vsum0n sum0n 0 0.3
+vidle0 idle0 0 0.3
+vidle0n idle0n 0 0.3
+vout0 out0 0 0.6
+vout0n out0n 0 0.6
+iib_a0 avdd ib_a0 10u
+xopamp0 sum0 sum0n idle0 idle0n out0 out0n high 0 0 high in_cm ib_a0 avdd 0 opamp_a
 {stages}
 .control
-op
 {runs}
 rusage all
 .endc
@@ -96,6 +114,9 @@ DRIVES = {
     "feedback": {k: f"vout{k}" for k in range(1, 7)},
     "total": {k: f"vsum{k}" for k in range(1, 7)},
 }
+# stage 1's forced code in each run (fsel, fpol): half a plus, or half b minus
+STAGE1_CODES = {"dac_a": (0, 1), "dac_b": (1, 0), "feedback": (0, 1), "total": (0, 1)}
+OPAMP_ALONE = {"feedback": "vout0", "total": "vsum0"}
 FREQUENCY_HZ = 1e6
 
 LATCH_DECK = """\
@@ -147,18 +168,27 @@ def stage_units(adc_netlist: Path):
 
 
 def capacitors(env):
-    """Cs and Cf of each stage as drawn, and the rest of its summing node, by ac current at 1 MHz."""
+    """Cs and Cf of each stage as drawn, and the rest of its summing node, by ac current at 1 MHz.
+
+    Stage 1 comes whole from the netlist handed over, so an extraction brings its own wiring. The rest
+    of its summing node leaves out op-amp a's own input, which opamps() adds."""
     folder = env["dir"]
     units = stage_units(ROOT / "spice/adc.sp")
     stages = "\n".join(STAGE.format(k=k, unit=units[k], vdd=env["vdd"]) for k in range(2, 7))
     runs = []
     for run, drives in DRIVES.items():
-        lines = [f"alter {source} acmag=1" for source in drives.values()]
+        select, polarity = STAGE1_CODES[run]
+        lines = [f"alter vfsel1 dc={select * env['vdd']}", f"alter vfpol1 dc={polarity * env['vdd']}"]
+        sources = [*drives.values(), *([OPAMP_ALONE[run]] if run in OPAMP_ALONE else [])]
+        lines += [f"alter {source} acmag=1" for source in sources]
         lines.append(f"ac lin 1 {FREQUENCY_HZ} {FREQUENCY_HZ}")
         for k, source in drives.items():
-            lines.append(f"let {run}_{k} = abs(imag(i(vsum{k}))) / (2 * pi * {FREQUENCY_HZ}) * 1e15")
+            current = f"imag(i(vsum{k}))"
+            if k == 1 and run in OPAMP_ALONE:
+                current = f"(imag(i(vsum1)) - imag(i(vsum0)))"
+            lines.append(f"let {run}_{k} = abs({current}) / (2 * pi * {FREQUENCY_HZ}) * 1e15")
             lines.append(f"print {run}_{k}")
-        lines += [f"alter {source} acmag=0" for source in drives.values()]
+        lines += [f"alter {source} acmag=0" for source in sources]
         runs.append("\n".join(lines))
     deck = folder / "capacitors.sp"
     deck.write_text(CAPACITOR_DECK.format(header=env["header"], netlist=env["netlist"], vdd=env["vdd"],
