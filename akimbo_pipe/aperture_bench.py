@@ -8,7 +8,7 @@ from statistics import NormalDist
 
 import numpy as np
 
-from . import ngspice, sources
+from . import ngspice, sources, views
 from .residue import (Landing, bracket_plan, bracketed, crossings, decision_changes, extend_at_decision_changes,
                       residue_vref, worst)
 from .waveform import read_wrdata, value_at
@@ -56,6 +56,7 @@ DECK = """\
 * akimbo-pipe aperture bench
 .include {header}
 .include {netlist}
+{drawn_wiring}
 .include {root}/bench/supplies.sp
 .include {root}/bench/front_end.sp
 .options {options}
@@ -138,8 +139,9 @@ def input_source(shape, inp, inn):
 
 def write_deck(env, folder, name, input_text, stop_ns):
     deck = folder / f"{name}.sp"
-    deck.write_text(DECK.format(header=env["header"], netlist=env["netlist"], root=ROOT, options=OPTIONS,
-                                input=input_text, stop=stop_ns, record=f"{name}.txt"))
+    wiring = views.drawn_wiring(env["netlist"].read_text())
+    deck.write_text(DECK.format(header=env["header"], netlist=env["netlist"], drawn_wiring=wiring, root=ROOT,
+                                options=OPTIONS, input=input_text, stop=stop_ns, record=f"{name}.txt"))
     return deck
 
 

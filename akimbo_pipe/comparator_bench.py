@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, sources
+from . import ngspice, sources, views
 from .aperture_bench import ordered
 from .residue import crossings
 from .waveform import read_wrdata, value_at
@@ -35,6 +35,7 @@ DECK = """\
 * akimbo-pipe stage-1 comparator timing
 .include {header}
 .include {netlist}
+{drawn_wiring}
 .include {root}/bench/supplies.sp
 .include {root}/bench/front_end.sp
 .options method=gear reltol=1e-3
@@ -223,7 +224,8 @@ def measure(env):
     points = schedule()
     stop = edge_ns(len(LEVELS)) + 25.0
     deck = folder / "comparator.sp"
-    deck.write_text(DECK.format(header=env["header"], netlist=env["netlist"], root=ROOT,
+    wiring = views.drawn_wiring(env["netlist"].read_text())
+    deck.write_text(DECK.format(header=env["header"], netlist=env["netlist"], drawn_wiring=wiring, root=ROOT,
                                 input=sources.differential_input(pwl(points, 1), pwl(points, -1)),
                                 vectors=" ".join(f"v({node})" for node in NODES), stop=stop))
     ngspice.run(deck, folder / "comparator.log")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model_bench, ngspice, sources
+from . import model_bench, ngspice, sources, views
 from .residue import crossings
 from .sinefit import SineFit, fit_sine
 from .waveform import read_wrdata, value_at
@@ -44,6 +44,7 @@ DECK = """\
 * akimbo-pipe main bench
 .include {header}
 .include {netlist}
+{drawn_wiring}
 .include {root}/spice/adc.sp
 .include {root}/bench/supplies.sp
 * codes, not settling, are read here
@@ -117,7 +118,8 @@ def write_deck(env, folder: Path):
                            ("vrefn", "refn_source"), ("vvcm", "vcm_source"),
                            ("vibias", "ibias_supply")])
     text = DECK.format(
-        header=env["header"], netlist=env["netlist"], root=ROOT, vdd=vdd, half_vdd=vdd / 2,
+        header=env["header"], netlist=env["netlist"], drawn_wiring=views.drawn_wiring(env["netlist"].read_text()),
+        root=ROOT, vdd=vdd, half_vdd=vdd / 2,
         ramp=sources.RAMP_NS,
         en_points=en_points(vdd), dbfs=AMPLITUDE_DBFS, cycles=CYCLES,
         samples=SAMPLES, half_amplitude=AMPLITUDE / 2, frequency=frequency, phase=PHASE_DEGREES,

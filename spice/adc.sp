@@ -102,7 +102,7 @@ cw_dither1 dither1 avss 20f
 * stage 1 holds op-amp a, shared with stage 2
 xstage1 inp inn vcm refp refn vtop sum2p sum2n out1p out1n p1 p1b p1e p1eb tp1 p2 p2b
 + cal_short fen fsel fpol ib_a ib_p1 ib_p2 dh1 dl1 avdd avss stage1
-.include stage1_wiring.sp
+xwiring1 tp1 xstage1.tpl xstage1.xdecision.st xstage1.sum1p xstage1.sum1n stage1_wiring
 xstage2 out1p out1n sum2p sum2n out1p out1n p2 p2b p2e p2eb p1 p1b ste refp refn vcm vtop vtp vtn
 + dh2 dl2 avdd avss stage unit=9.13u
 
@@ -124,3 +124,5 @@ xstage6 out5p out5n sum6p sum6n out5p out5n p2 p2b p2e p2eb p1 p1b ste refp refn
 xflash out5p out5n vtp vtn vt3p vt3n refp refn fen dither0 dither1 sto f1 f2 f3 avdd avss flash2
 
 .ends
+
+.include stage1_wiring.sp
