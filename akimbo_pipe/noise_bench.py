@@ -7,7 +7,7 @@ leaves out flicker noise."""
 import math
 import sys
 
-from . import ngspice, sources
+from . import ngspice, sources, views
 
 BAND = "dec 20 1meg 100g"
 BOLTZMANN = 1.380649e-23
@@ -46,36 +46,74 @@ print capacitance_side
 .end
 """
 
+STAGE1_SAMPLING = """\
+* akimbo-pipe noise, stage 1 sampling in its track state
+.include {header}
+.include {netlist}
+
+vavdd avdd 0 {vdd}
+vhigh high 0 {vdd}
+vin source 0 dc 0.6 ac 1
+vvcm vcm 0 0.6
+vrefp refp 0 0.8
+vrefn refn 0 0.4
+vvtop vtop 0 0.3
+iib_p1 avdd ib_p1 10u
+iib_p2 avdd ib_p2 10u
+rsp source inp {source_ohm}
+rsn source inn {source_ohm}
+
+* op-amp a unbiased: in p1 it serves stage 2, whose loop the deck leaves out
+xstage1 inp inn vcm refp refn vtop vtop vtop vcm vcm high 0 high 0 high 0 high
++ 0 0 0 0 0 ib_p1 ib_p2 dh dl avdd 0 stage1
+
+* boosted gates held at the level that the bootstrap capacitors give while tracking, which no
+* operating point has
+vboostp {gatep} 0 {gate}
+vboostn {gaten} 0 {gate}
+
+* the charge that the top-plate switches freeze, over the side's four units
+esampled sampled 0 vol='{sampled}'
+
+.control
+noise v(sampled) vin {band}
+setplot noise2
+print onoise_total
+.endc
+.end
+"""
+
 AMPLIFIER = """\
-* akimbo-pipe noise, op-amp a amplifying stage 1
+* akimbo-pipe noise, op-amp a amplifying stage 1, dac code forced to half a on refp
 .include {header}
 .include {netlist}
 
 {opamp_bias}vdummy dummy 0 dc 0 ac 1
+vhigh high 0 {vdd}
 
-xamp sum_p sum_n idle_p idle_n outp outn pa pab pb pbb vcm ib_a avdd 0 opamp_a
+xstage1 vcm vcm vcm refp refn vtop idle_p idle_n outp outn pb pbb pb pbb 0 pa pab
++ 0 high 0 high ib_a ib_p1 ib_p2 dh dl avdd 0 stage1
 
 * dc point only: the bench loops are noiseless and open above a few hertz
 ecm cm_drive 0 value={{v(ib_a)+100*((v(outp)+v(outn))/2-0.6)}}
-rcm cm_drive xamp.cm_ctrl 1g noisy=0
-rsum_p sum_p vtop 1g noisy=0
-rsum_n sum_n vtop 1g noisy=0
+rcm cm_drive {cm_ctrl} 1g noisy=0
+rsum_p xstage1.sum1p vtop 1g noisy=0
+rsum_n xstage1.sum1n vtop 1g noisy=0
 
-* cf and cs of 250 ff a side, stage-2 sampling load
-xcf_p sum_p outp cap_cmim w=12.91u l=12.91u
-xcf_n sum_n outn cap_cmim w=12.91u l=12.91u
-xcs_p sum_p vcm cap_cmim w=12.91u l=12.91u
-xcs_n sum_n vcm cap_cmim w=12.91u l=12.91u
+* stage-2 sampling load, and the idle inputs
 xload_p vtop outp cap_cmim w=12.91u l=12.91u
 xload_n vtop outn cap_cmim w=12.91u l=12.91u
 xidle_p idle_p vtop cap_cmim w=12.91u l=12.91u
 xidle_n idle_n vtop cap_cmim w=12.91u l=12.91u
+ridle_p idle_p vtop 1g noisy=0
+ridle_n idle_n vtop 1g noisy=0
 rdummy dummy 0 1k noisy=0
 
 .control
 op
 let output_common_mode = (v(outp)+v(outn))/2
-print output_common_mode
+let dac_enable = v(xstage1.enap)
+print output_common_mode dac_enable
 noise v(outp, outn) vdummy {band}
 setplot noise2
 print onoise_total
@@ -108,14 +146,39 @@ def sampling_path(env, name, capacitance_ff, switch_um, source_ohm, top_differen
     return values["onoise_total"], values.get("capacitance_side")
 
 
+def stage1_sampling(env, source_ohm=100.0):
+    """Stage 1 from the netlist handed over, tracking behind the source resistance."""
+    text = env["netlist"].read_text()
+
+    def node(path):
+        return views.inner(text, "stage1", "xstage1", path)
+
+    sides = []
+    for side in "pn":
+        bottoms = f"v({node(f'xsampler.ba{side}')})+v({node(f'xsampler.bb{side}')})+2*v({node(f'xsampler.bf{side}')})"
+        sides.append(f"v(xstage1.sum1{side})-({bottoms})/4")
+    values = integrated(env, "stage1_sampling", STAGE1_SAMPLING.format(
+        header=env["header"], netlist=env["netlist"], vdd=env["vdd"], source_ohm=source_ohm,
+        gatep=node("xsampler.gatep"), gaten=node("xsampler.gaten"), gate=0.6 + env["vdd"],
+        sampled=f"{sides[0]}-({sides[1]})", band=BAND))
+    return values["onoise_total"]
+
+
 def amplifier_noise(env):
-    """Op-amp a in closed loop; a hold that misses the common-mode node leaves the output far from vcm."""
+    """Op-amp a in stage 1's closed loop; a hold that misses the common-mode node leaves the output
+    far from vcm, and a dac left open changes the loop."""
+    text = env["netlist"].read_text()
     values = integrated(env, "opamp_a", AMPLIFIER.format(
-        header=env["header"], netlist=env["netlist"], opamp_bias=sources.opamp_bias(env["vdd"], "a"),
-        band=BAND), expect=("onoise_total", "output_common_mode"))
+        header=env["header"], netlist=env["netlist"], vdd=env["vdd"],
+        opamp_bias=sources.opamp_bias(env["vdd"], "a"),
+        cm_ctrl=views.inner(text, "stage1", "xstage1", "xopa.cm_ctrl"), band=BAND),
+        expect=("onoise_total", "output_common_mode", "dac_enable"))
     if abs(values["output_common_mode"] - 0.6) > 0.05:
         raise ngspice.BenchError(f"op-amp a output common mode {values['output_common_mode']:.3f} V, "
                                  "so the bench's common-mode hold does not reach the op-amp")
+    if values["dac_enable"] < 0.9 * env["vdd"]:
+        raise ngspice.BenchError(f"stage 1's dac enable sits at {values['dac_enable']:.3f} V, so its "
+                                 "sampling capacitors are out of the loop")
     return values["onoise_total"]
 
 
@@ -135,9 +198,7 @@ def report(env):
     if abs(lone / expected - 1) > 0.05:
         raise ngspice.BenchError(f"a lone switch reads {lone:.4f} mV against kT/C of {expected:.4f} mV")
 
-    # stage 1: 500 ff a side behind 100 ohm and the bootstrapped switches (48 um a side),
-    # top plates held by the 40 um differential and 8 um common-mode switches
-    stage1 = sampling_path(env, "stage1_sampling", 500.0, 48.0, 100.0, 40.0, 8.0)[0]
+    stage1 = stage1_sampling(env)
     # stage 2: 250 ff a side driven by op-amp a, whose output resistance is small
     stage2 = sampling_path(env, "stage2_sampling", 250.0, 3.0, 10.0, 0.0, 1.0)[0] / 2
     amplifier = amplifier_noise(env) / 2
