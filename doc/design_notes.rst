@@ -629,3 +629,31 @@ Stage 1's settling row judged on the schematic
    (10.58 ns in the converter's settling bench). The extraction adds about 80 fF of wiring on each
    summing node and 90 fF on each output and Cf bottom plate, which lowers the feedback factor and
    loads op-amp A; that cause is read from the extracted capacitances, not simulated apart.
+
+Benches on either view of stage 1
+   The flat extraction of stage 1 holds no subcircuit but ``stage1``, and its inner nets are named
+   ``x1_n``. The model bench's capacitor deck therefore places the whole ``stage1`` with its DAC code
+   forced (``fen``), holds ``sum1p`` and ``sum1n`` by ``xstage1.sum1p`` and ``xstage1.sum1n``, and
+   takes the current of op-amp A alone in the same state from the summing node's, because the
+   stability bench gives the op-amp's own input. The operating point needs dynamic gmin stepping with
+   the latches strobed, so the deck costs about 40 CPU-seconds more a corner. On the schematic at tt
+   every printed figure is unchanged (48.158 dB, 561 cycles).
+
+   The estimated wiring of ``spice/stage1_wiring.sp`` is now the subcircuit ``stage1_wiring``, placed
+   beside ``xstage1`` in ``spice/adc.sp`` and ``bench/front_end.sp``. Where stage 1 is extracted, an
+   empty ``stage1_wiring`` (``spice/stage1_drawn_wiring.sp``) comes first and ngspice keeps it: the
+   command benches include it when the netlist's ``stage1`` instantiates no subcircuit, and a deck
+   bench gets it from the configuration's ``[spice] include``, as in ``sweeps/extracted.toml``,
+   because signoff tells a plain deck nothing of the view. Settling (8.955 ns) and start-up (6 cycles)
+   read as before on the schematic at tt.
+
+   The noise bench builds stage 1's sampling and op-amp A's amplification on the ``stage1`` netlist.
+   The sampled charge is read over the bottom plates of the four units a side, and the boosted gates
+   are held at vin + vdd, because no operating point charges the bootstrap capacitors. Stage 1's
+   sampling reads 0.1355 mV at tt against 0.1363 mV from the copy. Op-amp A now amplifies through stage
+   1's own network, and reads 0.2780 mV at tt against 0.2476 mV. In the old deck, 45 fF on each summing
+   node (stage 1's switches and plates, from the capacitor deck) and 250 Ω in series with Cs and Cf
+   raise it to 0.2581 mV, so the rest is read as the noise of the real feedback and DAC gates. The
+   input-referred total is 0.326, 0.343, 0.343 and 0.330 mV at tt, ss_hot, ss_cold and ff_cold,
+   against 0.301, 0.294, 0.294 and 0.313 mV before (``signoff sim signoff/adc.toml noise``,
+   schematic), within the 0.4 mV row, and the 0.3 mV stretch is now missed at every corner.
