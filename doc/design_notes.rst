@@ -644,8 +644,13 @@ Benches on either view of stage 1
    empty ``stage1_wiring`` (``spice/stage1_drawn_wiring.sp``) comes first and ngspice keeps it: the
    command benches include it when the netlist's ``stage1`` instantiates no subcircuit, and a deck
    bench gets it from the configuration's ``[spice] include``, as in ``sweeps/extracted.toml``,
-   because signoff tells a plain deck nothing of the view. Settling (8.955 ns) and start-up (6 cycles)
-   read as before on the schematic at tt.
+   because signoff tells a plain deck nothing of the view. On the schematic at tt the settling and
+   start-up records are identical to those before, and the main bench reads 0.7121 LSB and 1.8416 mW.
+
+   The stability bench still measures op-amp A alone in its own flip-around network, so with op-amp
+   A's layout key it runs on that extraction. Injecting in stage 1's own loop would need the net
+   between op-amp A's output and the feedback switches, or the summing node, split inside stage 1,
+   and neither is a port.
 
    The noise bench builds stage 1's sampling and op-amp A's amplification on the ``stage1`` netlist.
    The sampled charge is read over the bottom plates of the four units a side, and the boosted gates
