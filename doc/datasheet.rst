@@ -143,7 +143,7 @@ take their block parameters from schematic simulations at the same corner.
      - 0.712, 0.523, 0.607, 0.621 (W1 = 64.00 at each)
      - schematic
      - CI-8
-     - met on the schematic, failing at ff_cold on the extracted stage 1
+     - met on the schematic; on the redrawn extracted stage 1 the records fit within 0.67 to 1.21 LSB peak, outside CI (design notes)
    * - power: converting, tt, every supply and reference
      - ≤ 6.5 mW
      - 1.842 (1.782 at ss_hot, 1.542 at ss_cold, 2.015 at ff_cold)
@@ -164,10 +164,10 @@ take their block parameters from schematic simulations at the same corner.
      - met
    * - noise: input-referred, 100 °C, estimate from ``.noise``
      - ≤ 0.4 mV rms
-     - 0.301, 0.294, 0.294, 0.313
+     - 0.301, 0.294, 0.294, 0.313 (CI-8); 0.326, 0.343, 0.343, 0.330 on stage 1's own network (commit f456ac2)
      - schematic
-     - CI-8
-     - met (stretch 0.3 missed at tt and ff_cold)
+     - CI-8, ``signoff sim signoff/adc.toml noise``
+     - met (stretch 0.3 missed)
    * - opamp_gain: op-amp A DC gain at a feedback factor of 0.5
      - ≥ 50 dB
      - 70.9, 67.7, 70.8, 73.0

@@ -401,6 +401,17 @@ High comparator's threshold moved on the extracted stage 1
    is 22 ps against 114 ps on the schematic. The comparators freeze 17 ps before and 2 ps after the
    MDAC, with lags of 190 and 189 ps against the MDAC's 182 ps.
 
+Main record on the redrawn extracted stage 1
+   The main record on the extracted stage 1 of the earlier layout gave a peak code error of 1.94 LSB
+   at ff_cold (``signoff sim sweeps/extracted.toml main --corner ff_cold``, commit a1e0ad1). On the
+   layout with the mirrored comparators and op-amp A's shielded inputs (commit 7aabdc8) the same
+   sweep gave 0.714, 0.672, 1.209 and 0.777 LSB peak and 0.276, 0.325, 0.574 and 0.319 LSB rms at tt,
+   ss_hot, ss_cold and ff_cold. In both runs the bench then stopped in its model step, which still
+   instantiated ``stage1_sampler``, so these figures were fitted to the record's codes
+   (``sine_codes.txt``) with the bench's own ``fit_sine``, and no W1, power or agreement was printed.
+   The estimated wiring of ``spice/stage1_wiring.sp`` was still added on top of the extraction in
+   these runs. The aperture on the same layout read 0.3435 Vref at ff_cold in 31 CPU-minutes.
+
 Top-plate drive drawn in the sampler part but placed beside it
    The sampler layout script draws both inverters of ``stage1_topdrive`` beside the top-plate
    switches, while ``spice/stage1.sp`` placed the drive in ``stage1`` beside a ``stage1_sampler``
@@ -619,7 +630,11 @@ CI time
    19 minutes the load stood near 4: the preamp fault's four aperture runs went two at a time, each
    as two transients, and the other two faults were done within minutes. Splitting each polarity's
    landings over two transients would halve those rounds for about a tenth more aperture CPU (three
-   more settling cycles a transient); it was not tried.
+   more settling cycles a transient).
+
+   Each polarity's landings now run as two transients, four side by side (commit 857cced). At tt on
+   the schematic the bench reads 0.298 Vref as before (``signoff sim signoff/adc.toml aperture
+   --corner tt --samples 0``).
 
 Subcircuits shared between blocks
    The bootstrap sat inside ``preamp.sp`` and was used by ``stage1.sp`` too, and signoff refused stage

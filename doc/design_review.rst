@@ -244,14 +244,16 @@ Review after the fourth landing
        61 ps later than on the schematic.
      - Blocks the aperture on the extraction
      - Stage-1 layout redrawn on shielded tracks, with the strobe derived from ``tpl`` beside the
-       latches. The circuit side (strobe from ``tpl``) is done; the drawing is not.
-     - Pending ``stage1:lvs`` and ``extracted_rows``
+       latches. The comparators and op-amp A's inputs are redrawn mirrored and shielded; the sampler's
+       tracks are not.
+     - ``make pairs``; ``make comparator-timing COMPARATOR_CONFIG=sweeps/comparator_extracted.toml``; pending ``extracted_rows``
    * - G3
      - ``p2``, ``st1`` and ``sum1n``'s neighbour coupled into one side of differential nodes (13 mV at a
        comparator input, 26 mV of residue offset).
      - Blocks the aperture and costs the main row on the extraction
-     - Mirrored, named and shielded tracks, and a pair list of the extraction.
-     - Pending ``stage1:lvs`` and ``extracted_rows``
+     - Mirrored, named and shielded tracks, and a pair list of the extraction. Done for the comparators
+       and op-amp A's inputs; ``p2`` still meets one sampler bottom plate (9.17 fF).
+     - ``make pairs``; pending ``extracted_rows``
    * - G4
      - The agreement row ran the model with input noise, mismatch and random offsets against a noiseless
        transistor run.
@@ -262,7 +264,7 @@ Review after the fourth landing
      - The noise bench simulated a copy of the sampling network typed into the bench.
      - Blocks the noise row as specified
      - Noise decks built from the ``stage1`` and ``opamp_a`` netlists.
-     - Pending ``extracted_rows``
+     - ``noise`` at every corner
    * - G6
      - Carrying a residue line across a decision change overstates the worst by up to 0.04 Vref, and
        the bench's linear edge crosses the thresholds slower than a smooth one.
@@ -324,20 +326,22 @@ Review after the fourth landing
    * - G16
      - The layout scripts held a channel router and a greedy track search.
      - Style, causes G3
-     - Named tracks only.
-     - Pending ``stage1:lvs`` (the redraw)
+     - Named tracks only. The router is left only in the decision part's logic rows and op-amp A's
+       inner nets.
+     - ``make pairs``
    * - G17
      - On the extracted stage 1 the main record read 1.05 to 2.24 LSB peak, with the fitted offset moved
        by 3 to 4 LSB.
      - Blocks main on the extraction
-     - G1 to G3, then the main record on the extraction.
+     - G1 to G3, then the main record on the extraction. The redrawn layout's records fit within 0.67 to
+       1.21 LSB peak outside CI.
      - Pending ``extracted_rows``
    * - G18
      - With a layout key the model's characterisation instantiated ``stage1_sampler``, which the flat
        extraction does not hold.
      - Blocks main on the extraction
-     - Characterisation decks that instantiate listed cells only.
-     - Pending ``extracted_rows``
+     - Characterisation decks that instantiate listed cells only, on whichever view signoff hands over.
+     - ``model`` at every corner; ``tests/test_views.py``
    * - G19
      - A strobe 0.6 ns after ``tpl`` would leave the latch deciding after ``p2`` began, with the
        auto-zero resetting what it reads and the DAC driving the previous decision.

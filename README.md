@@ -30,9 +30,9 @@ transistors, and from the extracted layout for stage 1 and op-amp A in their own
 
 | bench | rows | figures (schematic unless said) | status |
 |---|---|---|---|
-| main | main_typical, main, power, agreement | 0.712 LSB at tt, 0.523 at ss_hot, 0.607 at ss_cold, 0.621 at ff_cold, 1.842 mW at tt, agreement 0.236 to 0.419 LSB rms | met on the schematic, failing at ff_cold on the extracted stage 1 |
+| main | main_typical, main, power, agreement | 0.712 LSB at tt, 0.523 at ss_hot, 0.607 at ss_cold, 0.621 at ff_cold, 1.842 mW at tt, agreement 0.236 to 0.419 LSB rms | met on the schematic; on the redrawn extracted stage 1 the records fit within 0.67 to 1.21 LSB peak, outside CI (design notes) |
 | aperture | aperture, aperture_mismatch | 0.298 to 0.314 Vref at the corners, 0.298 to 0.332 over the 20 mismatch samples; 0.335 (ss_cold) and 0.381 (ff_cold) on the extracted stage 1 (outside CI) | met on the schematic, and at ss_cold and ff_cold on the extracted stage 1 |
-| noise | noise (stretch 0.3) | 0.294 to 0.313 mV rms at 100 °C | met |
+| noise | noise (stretch 0.3) | 0.294 to 0.313 mV rms at 100 °C in CI-8; 0.326 to 0.343 since the bench reads stage 1's own network (`signoff sim signoff/adc.toml noise`, commit f456ac2) | met, stretch missed |
 | stability | opamp_gain, opamp_phase_margin, backend_phase_margin | 67.7 dB, 73.1° and 63.4° at worst | met |
 | settling | settling | 8.16 to 15.15 ns; 11.30 to 15.67 ns extracted in `stage1.toml` | met |
 | startup | startup | 6 cycles at every corner | met |
