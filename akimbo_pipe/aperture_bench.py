@@ -2,7 +2,6 @@
 
 import argparse
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from statistics import NormalDist
 
@@ -47,9 +46,10 @@ BRACKET_GAP_NS = 1.5 * BRACKET_NS
 # With the 0.5 ns step cap, chgtol=1e-13 moved landings by up to 16 ps at tt and rshunt=1e12 changed
 # nothing, so neither is set.
 OPTIONS = "method=gear reltol=1e-3"
-# Each polarity's landings run as two transients, four side by side, at a lower priority, so that a
-# longer record sharing a CPU with one of them keeps most of it (75 to 80 % in CI). A planted fault
-# gets two cores a run, and four transients keep those busy for half as long as two did.
+# Each polarity's landings run as two transients at a lower priority, so that a longer record sharing
+# a CPU with one of them keeps most of it. They start as cores come idle (ngspice.side_by_side): a run
+# with idle cores around it, as a planted fault's run has, takes up to four, and one among busy cores
+# runs its transients one after another.
 POLARITIES = {"rise": +1, "fall": -1}
 PARTS = 2
 NICENESS = 5
@@ -196,21 +196,20 @@ def measure_landings(env, record, plan, offset):
 
 
 def run_transients(env, folder, prefix, offset, landings, shape):
-    """Both polarities side by side, each polarity's landings split in order over PARTS transients."""
-    plans, jobs = {}, []
-    with ThreadPoolExecutor(max_workers=len(POLARITIES) * PARTS) as pool:
-        for half, polarity in POLARITIES.items():
-            if polarity not in landings:
+    """Each polarity's landings split in order over PARTS transients, run side by side as cores come idle."""
+    plans, tasks = {}, []
+    for half, polarity in POLARITIES.items():
+        if polarity not in landings:
+            continue
+        for part, share in enumerate(np.array_split(np.asarray(landings[polarity]), PARTS), start=1):
+            if share.size == 0:
                 continue
-            for part, share in enumerate(np.array_split(np.asarray(landings[polarity]), PARTS), start=1):
-                if share.size == 0:
-                    continue
-                name = f"{prefix}_{half}{part}"
-                plans[name], inp, inn, stop_ns = schedule(offset, polarity, list(share), shape)
-                jobs.append(pool.submit(transient, env, folder, name, input_source(shape, inp, inn), stop_ns,
-                                        NICENESS))
-        for job in jobs:
-            job.result()
+            name = f"{prefix}_{half}{part}"
+            plans[name], inp, inn, stop_ns = schedule(offset, polarity, list(share), shape)
+            text = input_source(shape, inp, inn)
+            tasks.append(lambda name=name, text=text, stop_ns=stop_ns:
+                         transient(env, folder, name, text, stop_ns, NICENESS))
+    ngspice.side_by_side(tasks)
 
     landed = []
     for name, plan in plans.items():

@@ -87,6 +87,10 @@ vout0n out0n 0 0.6
 iib_a0 avdd ib_a0 10u
 xopamp0 sum0 sum0n idle0 idle0n out0 out0n high 0 0 high in_cm ib_a0 avdd 0 opamp_a
 {stages}
+* At ss_cold the whole stage 1's operating point failed every stepping and turned to NaN; a 1 Tohm
+* shunt on each node lets gmin stepping finish, and being real it adds nothing to the imaginary
+* currents read here (the tt figures moved by under 1e-8 of themselves).
+.options rshunt=1e12
 .control
 {runs}
 rusage all

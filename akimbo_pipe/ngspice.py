@@ -5,6 +5,8 @@ import re
 import resource
 import subprocess
 import sys
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -101,3 +103,40 @@ def measures(text):
     for match in re.finditer(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({NUMBER})", text, re.M):
         found[match.group(1)] = float(match.group(2))
     return found
+
+
+def idle_cores():
+    """Cores that no runnable task holds now, from the kernel's count of runnable tasks (this one less)."""
+    try:
+        running = int(Path("/proc/loadavg").read_text().split()[3].split("/")[0]) - 1
+    except (OSError, IndexError, ValueError):
+        running = int(round(os.getloadavg()[0]))
+    return (os.cpu_count() or 1) - running
+
+
+# a started ngspice is counted as runnable within this time, before the next look at the idle cores
+SETTLE_S = 2.0
+
+
+def side_by_side(tasks, idle=idle_cores, settle_s=SETTLE_S):
+    """Run the callables, each as soon as a core is idle and the first at once, and return their results.
+
+    Simulations that outnumber the cores cost about a quarter more CPU each (24 runs of the aperture
+    bench's edge deck on the eight cores took 23.5 CPU-s each against 18.9 alone), so a bench that
+    shares the machine with other runs takes its cores as they come free. Only the time order of the
+    runs depends on the machine's load; each run is the same."""
+    tasks = list(tasks)
+    results = [None] * len(tasks)
+    with ThreadPoolExecutor(max_workers=max(1, len(tasks))) as pool:
+        active, pending = {}, list(enumerate(tasks))
+        while pending or active:
+            if pending and (not active or idle() > 0):
+                index, task = pending.pop(0)
+                active[pool.submit(task)] = index
+                if pending:
+                    time.sleep(settle_s)
+                continue
+            done, _ = wait(active, timeout=settle_s * 5, return_when=FIRST_COMPLETED)
+            for future in done:
+                results[active.pop(future)] = future.result()
+    return results
