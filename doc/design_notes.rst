@@ -801,3 +801,38 @@ Benches on either view of stage 1
    input-referred total is 0.326, 0.343, 0.343 and 0.330 mV at tt, ss_hot, ss_cold and ff_cold,
    against 0.301, 0.294, 0.294 and 0.313 mV before (``signoff sim signoff/adc.toml noise``,
    schematic), within the 0.4 mV row, and the 0.3 mV stretch is now missed at every corner.
+
+Capacitor deck's operating point at ss_cold
+   With the whole ``stage1`` in the model bench's capacitor deck, the operating point failed at
+   ss_cold: dynamic gmin stepping, true gmin stepping and source stepping each failed, the transient
+   operating point stopped with a time step too small, and every node of stage 1 was NaN. Each of
+   the deck's four AC analyses repeats the operating point and took minutes to fail, so in CI-10
+   (``.ci/run`` on a clean clone of commit 29c4c75) the main bench at ss_cold failed after its record
+   and the model bench failed at ss_cold, in the rows and under the feedback-capacitor fault, and the
+   run took 135 minutes. A 1 TΩ shunt from every node to ground (``rshunt=1e12``) lets dynamic gmin
+   stepping finish: the deck now takes 9 CPU-seconds at ss_cold, and the model bench reads 48.172 dB
+   and 561 cycles there (``signoff sim signoff/adc.toml model --corner ss_cold``, schematic). The
+   shunt is real, so it adds nothing to the imaginary currents that the deck reads; at tt every
+   figure moved by less than 1e-8 of itself.
+
+Transistors extracted finger by finger
+   Magic writes each finger of a transistor as a device of its own. The extracted stage 1 holds 801
+   MOS devices, and op-amp A 175, where their schematics hold about 440 and 54, and the PSP model is
+   evaluated once a device at every Newton iteration. ``make extracted`` now rewrites each extraction
+   (``akimbo_pipe/fingers.py``): fingers with the same gate, bulk, length, finger width and pair of
+   diffusion nets become one finger with ``m`` the count, and each diffusion's area and perimeter
+   the mean of the fingers' on that net. The junctions are linear in area and perimeter, so this is
+   the fingers' sum; the kit's mismatch draw scales with 1/sqrt(m·l·w), so one draw has the fingers'
+   combined spread. Stage 1 becomes 441 devices and op-amp A 54, with every capacitor kept.
+   ``signoff/adc.toml`` names these files as the extracted netlists of its two drawn cells.
+
+   Checks, each against Magic's own netlist at tt: an 18-finger output driver of op-amp A alone
+   read the same drain current, conductance and gate and drain capacitances to ten digits. The
+   stability bench on op-amp A printed every figure the same (74.883° and 70.924 dB) in 1.9 against
+   7.1 CPU-seconds. The settling deck on stage 1 read 12.773 ns both ways, in 102 against 160
+   CPU-seconds (``signoff sim ... settling --corner tt``, with ``stage1.toml`` and a copy naming the
+   merged file). Written instead as one device with ``ng`` the count and the summed width, the driver
+   read 8 % less gate capacitance (137.8 against 149.7 fF) and 18 % less drain capacitance, because
+   PSP shares edges between the fingers of one device. The schematic's multi-finger transistors are
+   written that way, so part of the difference between schematic and extracted figures comes from the
+   model's view of the fingers, not from wiring.
