@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest parts pairs signoff sine aperture-plot aperture-erf aperture-bracket model-sweep en-drop crossed bootstrap-stress comparator-timing layout picture clean
+.PHONY: setup test pytest parts pairs extracted signoff sine aperture-plot aperture-erf aperture-bracket model-sweep en-drop crossed bootstrap-stress comparator-timing layout picture clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -20,10 +20,20 @@ build/layout/stage1.gds: $(wildcard layout/*.py)
 parts: build/layout/stage1.gds
 	signoff extract layout/parts.toml stage1_sampler stage1_decision
 
+# Magic's extraction of stage 1 and of op-amp A, each rewritten with every transistor's parallel fingers
+# as one device of m copies (akimbo_pipe/fingers.py), which the configurations that simulate the drawn
+# cells name as their extracted netlists
+extracted: build/extracted/stage1_merged.spice build/extracted/opamp_a_merged.spice
+
+build/extracted/%_merged.spice: build/layout/stage1.gds akimbo_pipe/fingers.py
+	signoff extract signoff/$*.toml $* --out build/fingers/$*.log --to build/fingers
+	mkdir -p build/extracted
+	$(PYTHON) -m akimbo_pipe.fingers build/fingers/$*.spice $@
+
 # extracted capacitance of each differential net pair of the decision part, and the largest
 # clock coupling to each member
 pairs: build/layout/stage1.gds
-	signoff extract sweeps/extracted.toml stage1 --out build/pairs --to build/pairs
+	signoff extract signoff/stage1.toml stage1 --out build/pairs --to build/pairs
 	$(PYTHON) layout/pairs.py build/pairs/stage1.spice
 
 # doc/stage1_layout.png, committed, is written by this target
@@ -35,7 +45,7 @@ pytest:
 
 # the configurations run side by side, so that the drawn cells fill the cores that the
 # converter's fault runs leave idle; each log is printed whole once all have ended
-signoff: layout
+signoff: layout extracted
 	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -52,7 +62,7 @@ signoff: layout
 test: pytest parts signoff
 
 # doc/sine_tt.png, committed, is written by this target
-sine:
+sine: extracted
 	signoff sim signoff/adc.toml main --corner tt --out build/sine
 	$(PYTHON) -m akimbo_pipe.plot_sine build/sine/spec/main/tt/sine_codes.txt doc/sine_tt.png
 
@@ -81,7 +91,7 @@ en-drop:
 	signoff sim sweeps/en_drop.toml main --corner tt --samples 0 --out build/en_drop
 
 # signoff sim shortens its summary, so every figure is printed from the runs' logs
-bootstrap-stress:
+bootstrap-stress: extracted
 	signoff sim sweeps/bootstrap_stress.toml bootstrap_stress --corner ff_cold,ss_hot -j 2 --samples 0 \
 	  --out build/bootstrap_stress
 	@for corner in ff_cold ss_hot; do \
@@ -89,9 +99,9 @@ bootstrap-stress:
 	  grep -E '^[a-z0-9_]+ = ' build/bootstrap_stress/spec/bootstrap_stress/$$corner/run.log || exit 1; \
 	done
 
-# COMPARATOR_CONFIG=sweeps/comparator_extracted.toml times the extracted stage 1
+# on the extracted stage 1, as signoff/adc.toml names it; add --schematic for the schematic
 COMPARATOR_CONFIG ?= sweeps/comparator_timing.toml
-comparator-timing: layout
+comparator-timing: extracted
 	signoff sim $(COMPARATOR_CONFIG) comparator --corner tt,ss_hot,ss_cold,ff_cold -j 4 --samples 0 \
 	  --out build/comparator_timing
 	@for corner in tt ss_hot ss_cold ff_cold; do \
@@ -101,7 +111,7 @@ comparator-timing: layout
 
 # the runs go side by side, CROSSED_JOBS at a time (an aperture run takes two cores)
 CROSSED_JOBS ?= 4
-crossed:
+crossed: extracted
 	@corners="ss_cold_high ff_hot_low sf_cold_low fs_hot_low ss_hot_bcs ff_cold_wcs"; \
 	runs=""; \
 	for corner in $$corners; do runs="$$runs aperture/$$corner"; done; \
