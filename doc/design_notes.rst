@@ -836,3 +836,24 @@ Transistors extracted finger by finger
    PSP shares edges between the fingers of one device. The schematic's multi-finger transistors are
    written that way, so part of the difference between schematic and extracted figures comes from the
    model's view of the fingers, not from wiring.
+
+Input offset from p1 under the sum1p riser
+   On the extracted stage 1 the main record at ss_cold read 1.043 LSB peak and differed from the
+   model by 0.5072 LSB rms, against the agreement row's 0.5 (``signoff sim`` of the main bench on
+   the netlists of commit 3c2b07a). Its best-fit sine sat 0.58 LSB above the model's, where on the
+   schematic both fits centre within 0.002 LSB of code 128 at every corner (CI-11), so the drawn
+   stage 1 carried an input offset that the model does not hold, and the quantisation errors of the
+   two records no longer line up. Of the nets that switch while the top plates are open, ``p1``
+   coupled 0.99 fF into ``sum1p`` and 0.16 fF into ``sum1n``: its Metal4 spine in the sampler ran for
+   56 µm under the edge of the sum1p riser on TopMetal1. Its fall, after ``tp1`` has opened the top
+   plates, puts 0.83 fF × 1.14 V on one summing node, 3.4 mV across Cf, or 1.7 mV at the input
+   (0.54 LSB). The spine now runs halfway between the two risers, and the static ``cal_short`` takes
+   its old place: ``p1`` couples 0.36 fF into ``sum1p`` and 0.48 fF into ``sum1n`` (``make parts``'s
+   extraction of the sampler). Moving it 0.2 µm either way changed that by under 0.01 fF, so the
+   rest comes from elsewhere in its run.
+
+   With the spine moved, the main record at ss_cold reads 0.862 LSB peak and 0.4117 LSB rms of
+   agreement, W1 63.50, and its best-fit sine centres at code 128.001, as the model's does
+   (``signoff sim signoff/adc.toml main --corner ss_cold``, extracted, before the commit that moved
+   it). In CI-13 (``.ci/run`` on a clean clone of commit 6a3658c, before the move) the fits of all
+   four corners sat 0.58 to 0.81 LSB above the model's.

@@ -272,10 +272,14 @@ SUM_OFFSET = 3.0
 SUM_SIGN = {4: 1, 3: 1, 2: -1, 1: -1}
 
 # metal4 tracks that run across channels, by x
+# p1 falls after the top plates open, so it runs halfway between the two summing risers (TopMetal1,
+# 46.375 and 49.975) and couples nearly alike into both; under the sum1p riser's edge it put 0.99 fF on
+# sum1p against 0.16 fF on sum1n, an input offset of about 0.6 LSB; here 0.36 against 0.48 fF. The static
+# cal_short takes its place.
 PLATES = {"bap": 14.165, "bfn": 17.165, "bbp": 20.165, "bbn": 25.165, "bfp": 28.165, "ban": 31.165}
 SPINES = {
     "avdd": 2.0, "avss": 2.8, "inp": 3.6, "inn": 4.4, "vcm": 5.2, "refp": 6.0, "refn": 6.8,
-    "p2": 7.6, "p2b": 8.4, "gatep": 9.2, "gaten": 22.6, "p1": 47.2, "cal_short": 48.0,
+    "p2": 7.6, "p2b": 8.4, "gatep": 9.2, "gaten": 22.6, "cal_short": 47.2, "p1": 48.175,
     "short": 48.8, "shortb": 49.6, "vtop": 53.0, "tp1": 55.0, "tpl": 56.0,
 }
 RIGHT_AVSS = 66.2
