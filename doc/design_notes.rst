@@ -854,6 +854,6 @@ Input offset from p1 under the sum1p riser
 
    With the spine moved, the main record at ss_cold reads 0.862 LSB peak and 0.4117 LSB rms of
    agreement, W1 63.50, and its best-fit sine centres at code 128.001, as the model's does
-   (``signoff sim signoff/adc.toml main --corner ss_cold``, extracted, before the commit that moved
-   it). In CI-13 (``.ci/run`` on a clean clone of commit 6a3658c, before the move) the fits of all
+   (``signoff sim signoff/adc.toml main --corner ss_cold``, extracted, on the layout of commit
+   822257a). In CI-13 (``.ci/run`` on a clean clone of commit 6a3658c, before the move) the fits of all
    four corners sat 0.58 to 0.81 LSB above the model's.
