@@ -64,12 +64,13 @@ test: pytest parts signoff
 # doc/sine_tt.png, committed, is written by this target
 sine: extracted
 	signoff sim signoff/adc.toml main --corner tt --out build/sine
-	$(PYTHON) -m akimbo_pipe.plot_sine build/sine/spec/main/tt/sine_codes.txt doc/sine_tt.png
+	$(PYTHON) -m akimbo_pipe.plot_sine build/sine/spec/main/tt/sine_codes.txt doc/sine_tt.png \
+	  --title "64-sample sine at -1 dBFS, extracted stage 1, tt"
 
 # doc/aperture_corners.png, committed, is written by this target from the aperture runs that
 # signoff run signoff/adc.toml leaves; give another folder as APERTURE_RUNS=...
 APERTURE_RUNS ?= build/signoff/adc/spec/aperture
-APERTURE_LABEL ?= schematic
+APERTURE_LABEL ?= extracted
 aperture-plot:
 	$(PYTHON) -m akimbo_pipe.plot_aperture $(APERTURE_RUNS) doc/aperture_corners.png --label $(APERTURE_LABEL)
 

@@ -119,8 +119,10 @@ Results
 -------
 
 The rows below are the specification's, with the figure at each corner, its label and the run
-that made it. Transistor figures come from the schematic unless labelled extracted. Model figures
-take their block parameters from schematic simulations at the same corner.
+that made it. "Extracted" means stage 1 and op-amp A drawn and extracted (Magic's extraction with each
+transistor's parallel fingers written as one device of ``m`` copies, ``make extracted``) and the rest
+of the converter from its schematics. Model figures take their block parameters from simulations of
+the same netlists at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -134,112 +136,113 @@ take their block parameters from schematic simulations at the same corner.
      - status
    * - main_typical: peak code error of the 64-sample sine at -1 dBFS after calibration, tt
      - ≤ 1.5 LSB
-     - 0.712 (rms 0.345, W1 = 64.00)
-     - schematic
-     - CI-8
+     - 0.634 (rms 0.357, W1 = 63.50)
+     - extracted
+     - CI-14
      - met
    * - main: the same at every corner
      - ≤ 1.5 LSB
-     - 0.712, 0.523, 0.607, 0.621 (W1 = 64.00 at each)
-     - schematic
-     - CI-8
-     - met on the schematic; on the redrawn extracted stage 1 the records fit within 0.67 to 1.21 LSB peak, outside CI (design notes)
+     - 0.634, 0.584, 0.862, 0.637 (W1 = 63.50 at each); 0.712, 0.523, 0.607, 0.621 on the schematic (CI-11)
+     - extracted
+     - CI-14
+     - met
    * - power: converting, tt, every supply and reference
      - ≤ 6.5 mW
-     - 1.842 (1.782 at ss_hot, 1.542 at ss_cold, 2.015 at ff_cold)
-     - schematic
-     - CI-8
+     - 1.932 (1.866 at ss_hot, 1.625 at ss_cold, 2.111 at ff_cold)
+     - extracted
+     - CI-14
      - met
    * - aperture: stage-1 residue for a 2 ns edge landing within 1 ns
      - ≤ 0.4 Vref
-     - 0.298, 0.310, 0.314, 0.308 (schematic); 0.335 at ss_cold and 0.381 at ff_cold (extracted stage 1, ``sweeps/extracted.toml``)
-     - schematic, extracted
-     - CI-8, S3
-     - met on the schematic
+     - 0.325, 0.302, 0.329, 0.340; 0.298, 0.310, 0.314, 0.308 on the schematic (CI-11)
+     - extracted
+     - CI-14
+     - met
    * - aperture_mismatch: the same over 20 fixed-seed samples at tt
      - ≤ 0.4 Vref
-     - 0.298 to 0.332 (sample 4 the worst)
-     - schematic
-     - CI-8
+     - 0.324 to 0.388 (sample 4 the worst; 0.297 to 0.332 on the schematic, CI-11)
+     - extracted
+     - CI-14
      - met
    * - noise: input-referred, 100 °C, estimate from ``.noise``
      - ≤ 0.4 mV rms
-     - 0.301, 0.294, 0.294, 0.313 (CI-8); 0.326, 0.343, 0.343, 0.330 on stage 1's own network (commit f456ac2)
-     - schematic
-     - CI-8, ``signoff sim signoff/adc.toml noise``
+     - 0.324, 0.345, 0.345, 0.327
+     - extracted
+     - CI-14
      - met (stretch 0.3 missed)
    * - opamp_gain: op-amp A DC gain at a feedback factor of 0.5
      - ≥ 50 dB
-     - 70.9, 67.7, 70.8, 73.0
-     - schematic
-     - CI-8
+     - 70.9, 67.6, 70.8, 73.0
+     - extracted
+     - CI-14
      - met
    * - opamp_phase_margin: op-amp A, worse of its two uses
      - ≥ 60°
-     - 78.3, 82.1, 83.3, 73.1 (schematic); 76.1, 80.7, 82.2, 69.5 (extracted, ``opamp_a.toml``)
-     - schematic, extracted
-     - CI-8
+     - 74.9, 79.0, 80.0, 69.2; 74.9, 79.7, 81.2, 68.1 in ``opamp_a.toml`` on Magic's own extraction
+     - extracted
+     - CI-14
      - met
    * - backend_phase_margin: op-amps B and C in their four uses
      - ≥ 60°
      - 69.9, 76.5, 73.3, 63.4
-     - schematic
-     - CI-8
+     - schematic (op-amps B and C are not drawn)
+     - CI-14
      - met
    * - settling: -Vref then +Vref on successive samples, to 0.25 LSB, timed from the rise of φ2
      - ≤ 17 ns
-     - 8.96, 13.95, 15.15, 8.16 (schematic); 12.63, 15.67, 15.51, 11.30 (extracted stage 1, ``stage1.toml``)
-     - schematic, extracted
-     - CI-8
+     - 12.76, 15.70, 15.43, 11.46; 12.75, 15.70, 15.43, 11.45 in ``stage1.toml`` on Magic's own extraction
+     - extracted
+     - CI-14
      - met
    * - startup: cycles from ``en`` until every op-amp and bias has settled
      - ≤ 16 cycles
      - 6 at each corner
-     - schematic
-     - CI-8
+     - extracted
+     - CI-14
      - met
    * - model_sndr: 11.9 MHz at -1 dBFS after calibration, 4096 samples
      - ≥ 47 dB
-     - 48.16, 48.13, 48.17, 48.16
+     - 48.14, 48.07, 48.15, 48.15
      - model
-     - CI-8
+     - CI-14
      - met (stretch 48 met)
    * - model_calibration: cycles from the rise of ``en`` to ``cal_done``
      - ≤ 1024 cycles
      - 561 at each corner
      - model
-     - CI-8
+     - CI-14
      - met
    * - agreement: model against transistors, rms of the difference of their code errors
      - ≤ 0.5 LSB rms
-     - 0.419, 0.236, 0.342, 0.332
-     - model, schematic
-     - CI-8
+     - 0.449, 0.232, 0.412, 0.364
+     - model, extracted
+     - CI-14
      - met
    * - logic_bench: failures of the self-checking bench around the model
      - 0
      - 0 of 23,323 checks
      - model
-     - CI-8
+     - CI-14
      - met
    * - logic_reset: unknown outputs after reset in Icarus
      - 0
      - 0 of 1,405 checks
      - model
-     - CI-8
+     - CI-14
      - met
    * - flow_routing, flow_setup, flow_hold: the logic through the stock OpenROAD flow, slow and fast, 5 % derate
      - 0, ≥ 0 ns, ≥ 0 ns
      - 0 violations, 8.21 ns setup, 0.117 ns hold
      - extracted (routed logic)
-     - CI-8
+     - CI-14
      - met
 
-Other figures of CI-8: the logic's power from the flow is 0.52 mW (typical Liberty, vectorless).
-In the model bench a stage 1 whose true W1 is 63.30 stores 63.25 with the dither and 63.00 without
-it, at every corner. With ``en`` held low from 1480 to 1510 ns during calibration, the main record
-at tt recalibrated to W1 = 64.00 and read 0.704 LSB peak and 0.243 LSB rms agreement (``make
-en-drop``, recorded in commit 64edbf0 on the earlier comparators; not rerun since).
+Other figures of CI-14: the logic's power from the flow is 0.52 mW (typical Liberty, vectorless). In
+the model bench a stage 1 whose true W1 is 63.30 stores 63.25 with the dither and 63.00 without it. With ``en`` held low from 1480 to
+1510 ns during calibration, the main record at tt recalibrated to W1 = 64.00 and read 0.704 LSB peak
+and 0.243 LSB rms agreement (``make en-drop``, recorded in commit 64edbf0 on the earlier comparators,
+schematic; not rerun since). The three planted faults of ``adc.toml`` were caught in CI-14: the
+preamp fault, drawn in the layout as well, reads 0.613 to 0.699 Vref of aperture.
 
 .. list-table::
    :header-rows: 1
@@ -247,18 +250,19 @@ en-drop``, recorded in commit 64edbf0 on the earlier comparators; not rerun sinc
 
    * - run
      - what
-   * - S3
-     - ``signoff sim sweeps/extracted.toml aperture`` on commit 1ff385f, stage 1 drawn and extracted,
-       with the schematic's estimated wiring of ``tp1``, ``tpl`` and the summing nodes still added
-   * - CI-8
-     - ``.ci/run`` on a clean clone of commit 2b1e76b with an empty HOME: pytest, ``make parts``, and
-       ``signoff/adc.toml``, ``signoff/stage1.toml`` and ``signoff/opamp_a.toml`` each SIGNOFF PASS, in
-       102 minutes
+   * - CI-11
+     - ``.ci/run`` on a clean clone of commit e5efbc7 with an empty HOME, every converter row on the
+       schematic: pytest, ``make parts``, and ``signoff/adc.toml``, ``signoff/stage1.toml`` and
+       ``signoff/opamp_a.toml`` each SIGNOFF PASS, in 54 minutes
+   * - CI-14
+     - ``.ci/run`` on a clean clone of commit a51c0e9 with an empty HOME, stage 1 and op-amp A
+       extracted in ``signoff/adc.toml``: pytest, ``make parts``, and the three configurations each
+       SIGNOFF PASS, in 59 minutes
 
 Plots
 -----
 
-The sine below is the main bench's 64-sample record at -1 dBFS after calibration at tt (schematic, CI-8),
+The sine below is the main bench's 64-sample record at -1 dBFS after calibration at tt (extracted, CI-14),
 folded onto one period with its best-fit sine, and its code error at each sample against the
 ±1.5 LSB limit.
 
@@ -266,7 +270,7 @@ folded onto one period with its best-fit sine, and its code error at each sample
    :alt: sine and code error at tt
 
 The stage-1 residue at the sampling edge against the landing time of a 2 ns full-scale step, rising
-and falling, is shown at each corner (schematic, CI-8). Open markers show each residue line carried to
+and falling, is shown at each corner (extracted, CI-14). Open markers show each residue line carried to
 the next landing where the stage-1 decision changes. Every point stays below the 0.4 Vref limit. The bench's
 edge is a 2.5 ns linear ramp. An error-function edge of the same 2 ns from 10 to 90 %, which crosses
 the thresholds about 25 % faster, gives 0.312 Vref at ss_cold against 0.314 with the ramp (``make

@@ -636,6 +636,28 @@ CI time
    the schematic the bench reads 0.298 Vref as before (``signoff sim signoff/adc.toml aperture
    --corner tt --samples 0``).
 
+   CI-10 (``.ci/run`` on a clean clone of commit 29c4c75) failed after 135 minutes: the capacitor
+   deck's operating point at ss_cold (see Capacitor deck's operating point at ss_cold) cost the main
+   and model benches minutes of failing stepping in the rows and again under the feedback-capacitor
+   fault. The landing of that work did not finish within its 120 minutes.
+
+   Oversubscription. The aperture bench started its four transients at once, so among signoff's eight
+   runs the machine held about twenty simulations. 24 copies of the aperture bench's edge deck run
+   together took 23.5 CPU-seconds each, 16 took 24.8, and 8 took 18.5 to 20.7, against 18.9 alone. In
+   CI the effect was larger: an aperture run took 14 to 16 CPU-minutes in CI-8 and 6.4 to 6.8 on an
+   idle machine (``signoff sim ... aperture --corner tt``). The bench now starts each transient when a
+   core is idle, by the kernel's count of runnable tasks (``ngspice.side_by_side``), and the first at
+   once; only the order in time depends on the load, and each transient is the same, so the landings
+   at tt were identical to the byte. CI-11 (clean clone of commit e5efbc7, schematic) then passed in
+   54 minutes: 48 of rows (2908 s) and 6 of faults (379 s), the main records in 23.1 to 24.0
+   CPU-minutes and the aperture runs in 7.5 to 8.7, every figure equal to CI-8's.
+
+   Extracted rows. With stage 1 and op-amp A extracted and their fingers merged (Transistors extracted
+   finger by finger), CI-13 (clean clone of commit 6a3658c) took 63 minutes, with the agreement row
+   pending, and CI-14 (clean clone of commit a51c0e9, after the p1 spine moved) passed in 59 minutes:
+   52 of rows (3138 s) and 7 of faults (410 s), the main records in 26.4 to 27.0 CPU-minutes and the
+   aperture runs in 9.1 to 11.6. The preamp fault's four aperture runs took four cores each.
+
 Subcircuits shared between blocks
    The bootstrap sat inside ``preamp.sp`` and was used by ``stage1.sp`` too, and signoff refused stage
    1 because its subcircuits must come from a listed cell. The bootstrap is now its own leaf cell.
@@ -775,14 +797,15 @@ Benches on either view of stage 1
    forced (``fen``), holds ``sum1p`` and ``sum1n`` by ``xstage1.sum1p`` and ``xstage1.sum1n``, and
    takes the current of op-amp A alone in the same state from the summing node's, because the
    stability bench gives the op-amp's own input. The operating point needs dynamic gmin stepping with
-   the latches strobed, so the deck costs about 40 CPU-seconds more a corner. On the schematic at tt
+   the latches strobed, so the deck costs about 40 CPU-seconds more a corner (and a 1 TΩ shunt since
+   it failed at ss_cold; see Capacitor deck's operating point at ss_cold). On the schematic at tt
    every printed figure is unchanged (48.158 dB, 561 cycles).
 
    The estimated wiring of ``spice/stage1_wiring.sp`` is now the subcircuit ``stage1_wiring``, placed
    beside ``xstage1`` in ``spice/adc.sp`` and ``bench/front_end.sp``. Where stage 1 is extracted, an
    empty ``stage1_wiring`` (``spice/stage1_drawn_wiring.sp``) comes first and ngspice keeps it: the
    command benches include it when the netlist's ``stage1`` instantiates no subcircuit, and a deck
-   bench gets it from the configuration's ``[spice] include``, as in ``sweeps/extracted.toml``,
+   bench gets it from the configuration's ``[spice] include``, now in ``signoff/adc.toml``,
    because signoff tells a plain deck nothing of the view. On the schematic at tt the settling and
    start-up records are identical to those before, and the main bench reads 0.7121 LSB and 1.8416 mW.
 

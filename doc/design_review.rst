@@ -73,8 +73,8 @@ First review
      - Blocks the layout fault and the drawn core
      - ``signoff/stage1.toml`` of kind analog with one row on stage 1, and a layout key on stage 1 in
        ``signoff/adc.toml``.
-     - ``stage1.toml`` (DRC, LVS, extraction, settling) and its layout fault; the layout key in
-       ``adc.toml`` is pending as ``extracted_rows``
+     - ``stage1.toml`` (DRC, LVS, extraction, settling) and its layout fault; the layout keys of stage 1
+       and op-amp A in ``adc.toml``, whose rows run on their extraction in CI (CI-14)
    * - R9
      - A sub-cycle ``en`` pulse powers the bias down but a two-flop synchroniser misses it, so the
        calibration goes on averaging during the restart.
@@ -175,7 +175,7 @@ Review after the first landing
      - Costs margin
      - After F10's correction the total reads 0.294 mV at ss_hot, 26 % under the row, so op-amp A is
        left as it is until the extracted figure is known.
-     - ``noise`` at every corner; extracted once stage 1 is joined (pending ``extracted_rows``)
+     - ``noise`` at every corner, on the extracted stage 1 in CI (CI-14)
    * - F7
      - The plan kept the main bench's 30-minute limit with a 36-minute record.
      - Blocks the main rows
@@ -195,7 +195,7 @@ Review after the first landing
        netlists.
      - Minor
      - Kind models extracts a cell with a layout key for simulation and judges no DRC or LVS there.
-     - Rows labelled extracted, once the layout keys are in ``adc.toml``
+     - The layout keys in ``adc.toml``; signoff notes each row's cells simulated from the schematic
    * - F10
      - The sampling term read 0.2415 mV where kT/C gives 0.144 mV, because it read the top plates.
      - Costs margin, misleads F6
@@ -238,7 +238,7 @@ Review after the fourth landing
      - Each comparator samples on ``tpl``: a charge-distribution input whose top plates ``tpl`` opens
        with the MDAC's, and whose bottom plates then move to the thresholds. The strobe is taken from
        ``tpl`` inside stage 1.
-     - ``aperture`` at every corner and over 20 samples; ``make crossed``; ``make comparator-timing`` for both freeze instants. On the extraction once stage 1 is redrawn (pending ``extracted_rows``)
+     - ``aperture`` at every corner and over 20 samples; ``make crossed``; ``make comparator-timing`` for both freeze instants. ``aperture`` and ``aperture_mismatch`` on the extraction in CI (CI-14)
    * - G2
      - ``tp1``, its local drive and ``tpl`` ran on adjacent Metal3 tracks, and the MDAC sampled 42 to
        61 ps later than on the schematic.
@@ -246,14 +246,15 @@ Review after the fourth landing
      - Stage-1 layout redrawn on shielded tracks, with the strobe derived from ``tpl`` beside the
        latches. The comparators and op-amp A's inputs are redrawn mirrored and shielded; the sampler's
        tracks are not.
-     - ``make pairs``; ``make comparator-timing COMPARATOR_CONFIG=sweeps/comparator_extracted.toml``; pending ``extracted_rows``
+     - ``make pairs``; ``make comparator-timing``, on the extraction since the layout keys are in ``adc.toml``; ``aperture`` on the extraction in CI (CI-14)
    * - G3
      - ``p2``, ``st1`` and ``sum1n``'s neighbour coupled into one side of differential nodes (13 mV at a
        comparator input, 26 mV of residue offset).
      - Blocks the aperture and costs the main row on the extraction
      - Mirrored, named and shielded tracks, and a pair list of the extraction. Done for the comparators
-       and op-amp A's inputs; ``p2`` still meets one sampler bottom plate (9.17 fF).
-     - ``make pairs``; pending ``extracted_rows``
+       and op-amp A's inputs; ``p1``'s spine moved from under the sum1p riser to halfway between the
+       risers (P5); ``p2`` still meets one sampler bottom plate (9.17 fF), which a driven plate absorbs.
+     - ``make pairs``; ``main`` and ``agreement`` on the extraction in CI (CI-14)
    * - G4
      - The agreement row ran the model with input noise, mismatch and random offsets against a noiseless
        transistor run.
@@ -335,7 +336,7 @@ Review after the fourth landing
      - Blocks main on the extraction
      - G1 to G3, then the main record on the extraction. The redrawn layout's records fit within 0.67 to
        1.21 LSB peak outside CI.
-     - Pending ``extracted_rows``
+     - ``main`` on the extraction in CI (CI-14)
    * - G18
      - With a layout key the model's characterisation instantiated ``stage1_sampler``, which the flat
        extraction does not hold.
@@ -354,12 +355,13 @@ Review after the fourth landing
      - Costs all the margin
      - The comparators' sampling switches are ``tpl``'s own, at the MDAC's source level and width per
        capacitance.
-     - ``make comparator-timing``: 9.5 to 17.9 ps ahead of the MDAC on the schematic. On the extraction once stage 1 is redrawn (pending ``extracted_rows``)
+     - ``make comparator-timing``: 9.5 to 17.9 ps ahead of the MDAC on the schematic; on the extraction it now runs by default
    * - G21
      - The CPU table's figures add up to about 83 minutes of CI against its 60-minute budget.
      - Blocks CI's aim
-     - A ceiling of 100 minutes; CI's time stays pending.
-     - CI wall time and each bench's CPU in the README (pending ``ci_time``)
+     - A ceiling of 100 minutes; transients started as cores come idle (P3); CI's time against its aim
+       stays pending.
+     - CI wall time and each bench's CPU in the README: 59 minutes in CI-14 (pending ``ci_time``)
 
 Found since the fourth landing
 ------------------------------
@@ -378,3 +380,28 @@ Found since the fourth landing
      - Part boundary only
      - The drive moved into ``stage1_sampler``.
      - ``make parts``
+   * - P2
+     - With the whole stage 1 in the model bench's capacitor deck, the operating point turned to NaN at
+       ss_cold, and each of its four AC analyses took minutes to fail (CI-10, 135 minutes).
+     - Blocks main and model at ss_cold
+     - A 1 TΩ shunt on every node, which adds nothing to the imaginary currents read.
+     - ``model`` and ``main`` at every corner (CI-11)
+   * - P3
+     - The aperture bench ran four transients side by side among eight runs, and the oversubscribed
+       cores took about twice the CPU for the same work (aperture runs 14 to 16 CPU-minutes, main 42 to
+       44).
+     - Blocks CI's ceiling
+     - Its transients start as cores come idle (``ngspice.side_by_side``).
+     - ``tests/test_side_by_side.py``; CI-11 in 54 minutes, with the same figures as CI-8
+   * - P4
+     - Magic writes each finger of a transistor as a device of its own, so the extracted stage 1 cost
+       about twice the schematic's CPU.
+     - Blocks the extracted rows in CI
+     - ``make extracted`` writes parallel fingers as one device of ``m`` copies (``akimbo_pipe/fingers.py``).
+     - ``tests/test_fingers.py``; stability and settling identical on both netlists (design notes)
+   * - P5
+     - On the extracted stage 1 ``p1`` coupled 0.83 fF more into ``sum1p`` than into ``sum1n``, an input
+       offset of 0.58 LSB, and the agreement read 0.5072 LSB rms at ss_cold.
+     - Blocks agreement on the extraction
+     - ``p1``'s spine runs halfway between the summing risers.
+     - ``main`` and ``agreement`` at every corner on the extraction (CI-14)

@@ -23,63 +23,65 @@ ibias, en --> bias --> every op-amp and preamp, threshold ladder, top-plate bias
 ## Results
 
 The converter's datasheet, with every row's figure, its label and its run, the pins, the timing and
-the plots, is doc/datasheet.rst. Figures come from transistor-level simulation of the schematic at
-the four corners tt (1.2 V, 27 °C), ss_hot (1.14 V, 100 °C), ss_cold (1.14 V, 0 °C) and ff_cold
-(1.26 V, 0 °C), from the real-number model (model/adc_model.sv) where a record is too long for
-transistors, and from the extracted layout for stage 1 and op-amp A in their own configurations.
+the plots, is doc/datasheet.rst. Figures come from transistor-level simulation at the four corners tt
+(1.2 V, 27 °C), ss_hot (1.14 V, 100 °C), ss_cold (1.14 V, 0 °C) and ff_cold (1.26 V, 0 °C), with stage
+1 and op-amp A drawn and extracted (Magic's extraction, each transistor's parallel fingers written as
+one device of `m` copies by `make extracted`) and the rest of the converter from its schematics, and
+from the real-number model (model/adc_model.sv) where a record is too long for transistors.
 
-| bench | rows | figures (schematic unless said) | status |
+| bench | rows | figures (extracted stage 1 and op-amp A) | status |
 |---|---|---|---|
-| main | main_typical, main, power, agreement | 0.712 LSB at tt, 0.523 at ss_hot, 0.607 at ss_cold, 0.621 at ff_cold, 1.842 mW at tt, agreement 0.236 to 0.419 LSB rms | met on the schematic; on the redrawn extracted stage 1 the records fit within 0.67 to 1.21 LSB peak, outside CI (design notes) |
-| aperture | aperture, aperture_mismatch | 0.298 to 0.314 Vref at the corners, 0.298 to 0.332 over the 20 mismatch samples; 0.335 (ss_cold) and 0.381 (ff_cold) on the extracted stage 1 (outside CI) | met on the schematic, and at ss_cold and ff_cold on the extracted stage 1 |
-| noise | noise (stretch 0.3) | 0.294 to 0.313 mV rms at 100 °C in CI-8; 0.326 to 0.343 since the bench reads stage 1's own network (`signoff sim signoff/adc.toml noise`, commit f456ac2) | met, stretch missed |
-| stability | opamp_gain, opamp_phase_margin, backend_phase_margin | 67.7 dB, 73.1° and 63.4° at worst | met |
-| settling | settling | 8.16 to 15.15 ns; 11.30 to 15.67 ns extracted in `stage1.toml` | met |
+| main | main_typical, main, power, agreement | 0.634 LSB at tt, 0.584 at ss_hot, 0.862 at ss_cold, 0.637 at ff_cold, W1 63.50 at each, 1.932 mW at tt, agreement 0.232 to 0.449 LSB rms | met |
+| aperture | aperture, aperture_mismatch | 0.325, 0.302, 0.329 and 0.340 Vref at the corners, 0.324 to 0.388 over the 20 mismatch samples (sample 4 the worst) | met |
+| noise | noise (stretch 0.3) | 0.324 to 0.345 mV rms at 100 °C | met, stretch missed |
+| stability | opamp_gain, opamp_phase_margin, backend_phase_margin | 67.6 dB, 69.2° and 63.4° at worst | met |
+| settling | settling | 11.46 to 15.70 ns | met |
 | startup | startup | 6 cycles at every corner | met |
-| model | model_sndr, model_calibration | 48.13 to 48.17 dB (model), 561 cycles | met |
+| model | model_sndr, model_calibration | 48.07 to 48.15 dB (model), 561 cycles | met |
 | logic | logic_bench, logic_reset | 0 failures, 0 unknown outputs | met |
 | flow | flow_routing, flow_setup, flow_hold | 0 violations, 8.21 ns setup and 0.117 ns hold slack (extracted routing), 0.52 mW | met |
-| `opamp_a.toml` | opamp_phase_margin on the extracted op-amp A alone | 69.5 to 82.2° | met |
+| `stage1.toml` | settling on Magic's own extraction of stage 1 | 11.45 to 15.70 ns | met |
+| `opamp_a.toml` | opamp_phase_margin on the extracted op-amp A alone | 68.1 to 81.2° | met |
 
-The figures come from CI-8, `.ci/run` on a clean clone of commit 2b1e76b, where
-`signoff/adc.toml`, `signoff/stage1.toml` and `signoff/opamp_a.toml` each ended SIGNOFF PASS; the
-extracted aperture comes from `signoff sim sweeps/extracted.toml aperture` on commit 1ff385f (the
-datasheet lists both runs). Stage 1 with op-amp A is drawn (252.02 × 103.50 µm, 0.0261 mm²), DRC
-clean and LVS matched, and each of its drawn parts matches its own subcircuit (`make parts`). What is
-not met or not built is listed in `signoff/pending`, which CI prints: the converter's rows on the
-extracted stage 1, the pad synchronisers of the logic and the CI time.
+The figures come from CI-14, `.ci/run` on a clean clone of commit a51c0e9, where
+`signoff/adc.toml`, `signoff/stage1.toml` and `signoff/opamp_a.toml` each ended SIGNOFF PASS and the
+three planted faults of `adc.toml` were caught. On the schematic, CI-11 (commit e5efbc7) read 0.523 to
+0.712 LSB and 0.298 to 0.332 Vref (datasheet). Stage 1 with op-amp A is drawn (252.02 × 103.50 µm,
+0.0261 mm²), DRC clean and LVS matched, and each of its drawn parts matches its own subcircuit (`make
+parts`). What is not met or not built is listed in `signoff/pending`, which CI prints: the pad
+synchronisers of the logic and the CI time against its budget.
 
 ### Time
 
-CPU minutes of one run of each bench in CI-8, with every transient's step capped at 0.5 ns, each
+CPU minutes of one run of each bench in CI-14, with every transient's step capped at 0.5 ns, each
 ngspice a single-threaded process, printed by the command benches as `cpu_s`. The deck benches
-(settling, start-up) print no CPU time, so their wall minutes in CI-8 are given.
+(settling, start-up) print no CPU time, so their wall minutes in CI-14 are given.
 
 | bench | CPU minutes a run | runs in CI |
 |---|---|---|
-| main | 42.1 (tt), 43.2 (ss_hot), 44.1 (ss_cold), 42.5 (ff_cold), against a budget of 40 | 4 corners |
-| aperture (two transients side by side) | 14.1 to 14.7 at the corners, 14.7 to 16.0 over the samples | 4 corners, 20 samples, 4 for the preamp fault |
-| settling (`adc.toml`) | 5.8 to 6.0 (wall) | 4 corners |
-| settling (`stage1.toml`, extracted) | 7.8 to 8.6 (wall) | 4 corners |
-| startup | 6.4 to 6.8 (wall) | 4 corners |
-| noise, stability | under 0.1 and 0.2 to 0.3 | 4 corners each |
-| model | 0.7 to 0.9 | 4 corners, 4 for the feedback-capacitor fault |
-| logic | 0.1 | one, and one for the divider fault |
-| flow | 5.6 | one |
+| main | 26.5 (tt), 26.4 (ss_hot), 27.0 (ss_cold), 26.5 (ff_cold), against a budget of 40 | 4 corners |
+| aperture (four transients, started as cores come idle) | 9.1 to 9.5 at the corners, 9.1 to 11.6 over the samples | 4 corners, 20 samples, 4 for the preamp fault |
+| settling (`adc.toml`) | 3.6 to 4.2 (wall) | 4 corners |
+| settling (`stage1.toml`, Magic's extraction) | 2.9 to 3.2 (wall) | 4 corners |
+| startup | 3.3 to 3.7 (wall) | 4 corners |
+| noise, stability | under 0.2 and 0.1 to 0.2 | 4 corners each |
+| model | 0.5 to 0.7 | 4 corners, 4 for the feedback-capacitor fault |
+| logic | under 0.1 | one, and one for the divider fault |
+| flow | 2.0 | one |
 
-CI-8 passed in 102 minutes of wall time, against a budget of 60, a ceiling of 100 and an aim of 30:
-the rows of `signoff/adc.toml` took 83 minutes (4996 s) and its three planted faults 19 (1116 s),
-with `signoff/stage1.toml` and `signoff/opamp_a.toml` done alongside. signoff starts the runs in
-the order of the locked rows and gives each fault two cores, so the main records and the aperture
-runs come first, and the preamp fault's four aperture runs take two rounds at the end while the other
-cores stand idle. What was tried to shorten it is in doc/design_notes.rst (CI time), and the time is
-listed in `signoff/pending`.
+CI-14 passed in 59 minutes of wall time, against a budget of 60, a ceiling of 100 and an aim of 30:
+the rows of `signoff/adc.toml` took 52 minutes (3138 s) and its three planted faults 7 (410 s), with
+`signoff/stage1.toml` and `signoff/opamp_a.toml` done alongside. On the schematic, CI-11 took 54
+minutes. Until CI-10 the aperture bench started its four transients at once among eight runs, and
+the oversubscribed cores took about twice the CPU for the same work (main 42 to 44 CPU-minutes and
+an aperture run 14 to 16 in CI-8, 102 minutes); the transients now start as cores come idle. What was
+tried is in doc/design_notes.rst (CI time), and the time is listed in `signoff/pending`.
 
 ### Crossed corners
 
 Each block's shortest bench and the aperture bench ran once at six crossings of the specification's
-ranges beyond the four locked corners (doc/crossed_corners.rst, `make crossed`, on the present
-circuit). Every row is met, the aperture at 0.296 to 0.324 Vref, and only the noise stretch row is
+ranges beyond the four locked corners (doc/crossed_corners.rst, `make crossed` on commit bc00c74,
+schematic; `make crossed` now runs on the extracted stage 1 and has not been rerun). Every row is met, the aperture at 0.296 to 0.324 Vref, and only the noise stretch row is
 missed, at the three hot crossings.
 
 ## Commands
@@ -99,6 +101,7 @@ ngspice, Icarus Verilog and the IHP kit are part of the machine image).
 | `make aperture-erf` | the aperture bench at ss_cold (or `CORNER=...`) with an error-function edge of 2 ns from 10 to 90 % in place of the ramp, outside CI |
 | `make aperture-plot` | residue against landing at each corner from the aperture runs of `signoff run`, writes `doc/aperture_corners.png` |
 | `make layout picture` | draws stage 1 with op-amp A and writes `doc/stage1_layout.png` |
+| `make extracted` | Magic's extraction of stage 1 and op-amp A, rewritten with each transistor's parallel fingers as one device of `m` copies; the netlists that `signoff/adc.toml` simulates |
 | `make setup test` | the project's test command: pytest, then `make parts`, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make parts` | matches each drawn part of stage 1 (sampler, decision) against its own subcircuit with `signoff extract` (`layout/parts.toml`) |
 
