@@ -110,7 +110,7 @@ comparator-timing: extracted
 	  grep -E '^[a-z0-9_]+ = ' build/comparator_timing/spec/comparator/$$corner/command.log || exit 1; \
 	done
 
-# the runs go side by side, CROSSED_JOBS at a time (an aperture run takes two cores)
+# the runs go side by side, CROSSED_JOBS at a time (an aperture run takes up to four cores as they come idle)
 CROSSED_JOBS ?= 4
 crossed: extracted
 	@corners="ss_cold_high ff_hot_low sf_cold_low fs_hot_low ss_hot_bcs ff_cold_wcs"; \

@@ -54,7 +54,7 @@ def number(text):
 def merge(text):
     """The netlist with parallel fingers merged; returns (text, devices before, devices after)."""
     lines = logical_lines(text)
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for line in lines:
         device = parse_mos(line)
         if device is None:
@@ -68,7 +68,6 @@ def merge(text):
             key = (name,)
         if key not in groups:
             groups[key] = []
-            order.append(key)
             out.append(key)
         groups[key].append(device)
     before = sum(len(devices) for devices in groups.values())
