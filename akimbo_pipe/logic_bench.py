@@ -13,24 +13,36 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = "model/adc_model.sv"
 LOGIC = "rtl/adc_logic.sv"
 
-# the product's calibration, and the short one of the transistor run
+# The product's calibration, the short one of the transistor run, and the product's at stage-1
+# halves that give W1 near 56, 63.3 and 72. Below 63.5 the sum alone can no longer reach 255, and
+# near 56 it can no longer reach 0, so those runs show whether the end codes come from the back end.
 RUNS = [
-    {"name": "logic_product", "top": "logic_tb", "bench": "bench/logic_tb.sv", "cal_log2": 7, "cal_wait": 16},
-    {"name": "logic_short", "top": "logic_tb", "bench": "bench/logic_tb.sv", "cal_log2": 1, "cal_wait": 8},
+    {"name": "logic_product", "top": "logic_tb", "bench": "bench/logic_tb.sv", "cal_log2": 7, "cal_wait": 16,
+     "halves_ff": (136.0, 124.0), "w1": 66.25},
+    {"name": "logic_short", "top": "logic_tb", "bench": "bench/logic_tb.sv", "cal_log2": 1, "cal_wait": 8,
+     "halves_ff": (136.0, 124.0), "w1": 66.25},
+    {"name": "logic_w1_56", "top": "logic_tb", "bench": "bench/logic_tb.sv", "cal_log2": 7, "cal_wait": 16,
+     "halves_ff": (116.0, 104.0), "w1": 56.0},
+    {"name": "logic_w1_63", "top": "logic_tb", "bench": "bench/logic_tb.sv", "cal_log2": 7, "cal_wait": 16,
+     "halves_ff": (130.2, 118.2), "w1": 63.3},
+    {"name": "logic_w1_72", "top": "logic_tb", "bench": "bench/logic_tb.sv", "cal_log2": 7, "cal_wait": 16,
+     "halves_ff": (147.3, 135.3), "w1": 72.0},
     {"name": "logic_reset", "top": "logic_reset_tb", "bench": "bench/logic_reset_tb.sv", "cal_log2": 7,
-     "cal_wait": 16},
+     "cal_wait": 16, "halves_ff": (136.0, 124.0)},
 ]
 
+# the model's own weight at a run's stage-1 halves may miss the run's aim by a back-end lsb at most
+W1_AIM_TOLERANCE = 1.0
+
 CASES = ["cal_cycles", "level_codes", "first_sample", "stored_w1", "dither_shares", "en_pulse", "en_drop",
-         "reset_drop", "overrange", "no_forced_code", "correction", "linearity", "tracking"]
+         "reset_drop", "overrange", "no_forced_code", "correction", "linearity", "tracking", "en_glitch",
+         "reset_glitch"]
 
 # The logic needs no SPICE, so the model runs on nominal values written here, not on a corner's
-# characterisation. Stage 1's halves are split 136/124 fF, so that the four calibration levels give
-# distinct codes, and their sum is 4 % above cf, so that the stored weight (about 66) differs from
-# the nominal 64 and every corrected code shows which weight it used.
+# characterisation. Stage 1's halves differ by 12 fF, so that the four calibration levels give
+# distinct codes. In the product's own run their sum is 4 % above cf, so that the stored weight
+# (about 66) differs from the nominal 64 and every corrected code shows which weight it used.
 PARAMETERS = {
-    "stage1_cs_a_ff": 136.0,
-    "stage1_cs_b_ff": 124.0,
     "stage2_cs_ff": 125.0,
     **{f"stage{k}_cs_ff": 100.0 for k in range(3, 7)},
     "stage1_cf_ff": 250.0,
@@ -77,6 +89,25 @@ def simulate(binary: Path, parameters: Path):
     return text
 
 
+def parameter_file(folder: Path, run):
+    cs_a, cs_b = run["halves_ff"]
+    values = dict(PARAMETERS, stage1_cs_a_ff=cs_a, stage1_cs_b_ff=cs_b)
+    path = folder / f"{run['name']}_parameters.txt"
+    path.write_text("".join(f"{name} {value:.10g}\n" for name, value in values.items()))
+    return path
+
+
+def model_weight(text: str, aim: float, log: str):
+    """The true W1 of a run's model, which must lie near the run's aim whatever the logic stored."""
+    found = re.search(r"^calibration done: .* model w1_true (\S+),", text, re.M)
+    if not found:
+        raise BenchError(f"{log}: no calibration finished")
+    weight = float(found.group(1))
+    if abs(weight - aim) > W1_AIM_TOLERANCE:
+        raise BenchError(f"{log}: the model's W1 is {weight:.2f}, the run aims at {aim:.2f}")
+    return weight
+
+
 def one_value(text: str, name: str, log: str):
     found = re.findall(rf"^{name} = (\d+)\s*$", text, re.M)
     if len(found) != 1:
@@ -116,19 +147,19 @@ def measure():
         raise BenchError("not run by signoff: SIGNOFF_DIR unset")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    parameters = folder / "logic_parameters.txt"
-    parameters.write_text("".join(f"{name} {value:.10g}\n" for name, value in PARAMETERS.items()))
-
     binaries = [build(folder, run) for run in RUNS]
 
     failures = checks = 0
     failure_lines = []
     reset = None
     for run, binary in zip(RUNS, binaries):
-        text = simulate(binary, parameters)
+        text = simulate(binary, parameter_file(folder, run))
         log = f"{run['name']}.log"
         if run["top"] == "logic_tb":
             run_failures, run_checks = bench_failures(text, log)
+            weight = model_weight(text, run["w1"], log)
+            print(f"{run['name']}: model W1 {weight:.2f}, {run_failures} failures in {run_checks} checks",
+                  file=sys.stderr)
             failures += run_failures
             checks += run_checks
             failure_lines += [f"{run['name']}: {line}" for line in re.findall(r"^FAIL .*$", text, re.M)]

@@ -17,6 +17,13 @@ module logic_tb #(
     localparam int LATENCY = 5;
     localparam int MAX_SAMPLES = 32768;
     localparam int MAX_CYCLES = 30000;
+    // input noise moves a repeated calibration's weight by up to a quarter with 2^7 samples a
+    // level, and by up to a back-end lsb with two
+    localparam int W1_REPEAT_QUARTERS = (CAL_LOG2 >= 2) ? 1 : 4;
+    // under the flops' minimum reset pulse at the slow corner (0.28 ns), and over the datasheet's
+    // minimum low time of rst_n and en (2 ns)
+    localparam real GLITCH_SHORT_NS = 0.2;
+    localparam real GLITCH_LONG_NS = 2.5;
     localparam real SINE_AMPLITUDE = 0.891 * VREF;
     localparam real SINE_CYCLES_PER_SAMPLE = 0.0371;
     // the main row's 1.5 LSB; a two-sample calibration resolves w1 only to about one back-end lsb
@@ -60,7 +67,9 @@ module logic_tb #(
     localparam int CASE_CORRECTION = 10;
     localparam int CASE_LINEARITY = 11;
     localparam int CASE_TRACKING = 12;
-    localparam int CASE_COUNT = 13;
+    localparam int CASE_EN_GLITCH = 13;
+    localparam int CASE_RESET_GLITCH = 14;
+    localparam int CASE_COUNT = 15;
 
     string case_names [CASE_COUNT];
     int case_checks [CASE_COUNT];
@@ -80,6 +89,8 @@ module logic_tb #(
         case_names[CASE_CORRECTION] = "correction";
         case_names[CASE_LINEARITY] = "linearity";
         case_names[CASE_TRACKING] = "tracking";
+        case_names[CASE_EN_GLITCH] = "en_glitch";
+        case_names[CASE_RESET_GLITCH] = "reset_glitch";
         foreach (case_checks[i]) begin
             case_checks[i] = 0;
             case_failures[i] = 0;
@@ -157,6 +168,8 @@ module logic_tb #(
 
     // state of one calibration, from the release of en and rst_n to cal_done
     int attempt_case;
+    int attempt_extra;
+    int power_up_w1_q;
     int attempt_cycles;
     int attempt_summed;
     int attempt_failures;
@@ -179,6 +192,8 @@ module logic_tb #(
 
     initial begin
         attempt_case = -1;
+        attempt_extra = 0;
+        power_up_w1_q = -1;
         clear_attempt();
     end
 
@@ -224,8 +239,8 @@ module logic_tb #(
         int below, above;
         bit ok;
 
-        check(CASE_CYCLES, attempt_cycles == CAL_CYCLES,
-              $sformatf("cal_done after %0d cycles, expected %0d", attempt_cycles, CAL_CYCLES));
+        check(CASE_CYCLES, attempt_cycles == CAL_CYCLES + attempt_extra,
+              $sformatf("cal_done after %0d cycles, expected %0d", attempt_cycles, CAL_CYCLES + attempt_extra));
         check(CASE_LEVELS, attempt_summed == 4 * SAMPLES,
               $sformatf("%0d samples summed, expected %0d", attempt_summed, 4 * SAMPLES));
 
@@ -257,9 +272,15 @@ module logic_tb #(
                                              offset_count[level][2], offset_count[level][3]));
         end
 
-        if (attempt_case >= 0)
+        if (power_up_w1_q < 0) power_up_w1_q = dut.w1_q;
+        if (attempt_case >= 0) begin
             check(attempt_case, failures_of(CASE_CYCLES, CASE_DITHER) == attempt_failures,
                   "the calibration after the drop did not complete correctly");
+            check(attempt_case, dut.w1_q >= power_up_w1_q - W1_REPEAT_QUARTERS
+                                && dut.w1_q <= power_up_w1_q + W1_REPEAT_QUARTERS,
+                  $sformatf("w1 %.2f after the drop, %.2f after power-up", dut.w1_q / 4.0,
+                            power_up_w1_q / 4.0));
+        end
         $display("calibration done: w1 %.2f, exact %.2f, model w1_true %.4f, %0d cycles, levels %0d-%0d %0d-%0d %0d-%0d %0d-%0d",
                  dut.w1_q / 4.0, exact / 4.0, model.true_w1, attempt_cycles, level_low[0], level_high[0],
                  level_low[1], level_high[1], level_low[2], level_high[2], level_low[3], level_high[3]);
@@ -296,8 +317,8 @@ module logic_tb #(
                         taken_forced[serial] ? "with a level forced" : "shorted"));
 
         expected = backend_of[serial] + rounded_product(dut.w1_q, d1_of[serial]) + 64;
-        if (expected < 0) expected = 0;
-        if (expected > 255) expected = 255;
+        if (expected < 0 || (d1_of[serial] == -1 && backend_of[serial] == 0)) expected = 0;
+        if (expected > 255 || (d1_of[serial] == 1 && backend_of[serial] == 127)) expected = 255;
         check(CASE_CORRECTION, code == expected,
               $sformatf("code %0d for b %0d, d1 %0d, w1 %.2f: expected %0d", code, backend_of[serial],
                         d1_of[serial], dut.w1_q / 4.0, expected));
@@ -316,7 +337,9 @@ module logic_tb #(
                       $sformatf("code %0d after %0d on a falling ramp at %.4f V", code, code_of[serial - 1], value));
         end
 
-        if (value < VREF - 2 * LSB && value > -VREF + 2 * LSB && fit_count < MAX_SAMPLES) begin
+        // a weight above 64 clips the output inside full scale, which is no error of the fit
+        if (value < VREF - 2 * LSB && value > -VREF + 2 * LSB && code != 8'd0 && code != 8'd255
+            && fit_count < MAX_SAMPLES) begin
             fit_vin[fit_count] = value;
             fit_code[fit_count] = code;
             fit_count++;
@@ -367,7 +390,7 @@ module logic_tb #(
     // monitor, one pass a rise. The code after a rise belongs to the sample of the fifth fall before
     // it, and the sum at a rise takes the sample one fall older, as the logic's latency is specified.
     always @(posedge clk) begin : monitor
-        bit summing, done_before;
+        bit summing, done_before, pins_high;
         logic signed [23:0] sum_before;
         int now_taken;
 
@@ -381,10 +404,13 @@ module logic_tb #(
         sum_before = dut.sum;
         done_before = cal_done;
         now_taken = taken;
-        if (en && rst_n) attempt_cycles++;
+        pins_high = en && rst_n;
+        if (pins_high) attempt_cycles++;
 
         #1;
-        if (summing || dut.sum != sum_before) accumulate(now_taken - LATENCY - 1, int'(dut.sum - sum_before));
+        // a step taken while a pin is low, or one cleared right after the rise, is no sample
+        if (pins_high && dut.run && (summing || dut.sum != sum_before))
+            accumulate(now_taken - LATENCY - 1, int'(dut.sum - sum_before));
         if (cal_done) check_code(now_taken - LATENCY);
         if (cal_done && !done_before) finish_attempt();
 
@@ -462,15 +488,67 @@ module logic_tb #(
         #(periods * PERIOD_NS + 10) rst_n = 1'b1;
     endtask
 
+    // A pulse under the minimum low time may clear some flops and miss others. Such a pulse is
+    // emulated by holding the missed flop set while the pin is low.
+    localparam int PIN_EN = 0;
+    localparam int PIN_RESET = 1;
+    localparam int MISS_NONE = 0;
+    localparam int MISS_CAL_DONE = 1;
+    localparam int MISS_RUN = 2;
+    localparam int MISS_CLEAR_FIRST = 3;
+    localparam int MISS_RESET = 4;
+
+    // one glitch, phase_ns after a rise, either after cal_done (at_cycle < 0) or at that rise of
+    // the calibration in progress
+    task automatic glitch(input int which, input int pin, input real phase_ns, input real width_ns,
+                          input int missed, input int at_cycle);
+        if (at_cycle < 0) begin
+            wait_done(which);
+            repeat (16) @(posedge clk);
+        end else begin
+            wait_attempt_cycle(at_cycle);
+        end
+        @(posedge clk);
+        #(phase_ns);
+        case (missed)
+            MISS_CAL_DONE: force dut.cal_done = 1'b1;
+            MISS_RUN: force dut.run = 1'b1;
+            MISS_CLEAR_FIRST: force dut.clear_first = 1'b1;
+            MISS_RESET: force dut.reset_released = 1'b1;
+            default: ;
+        endcase
+        if (pin == PIN_EN) en = 1'b0;
+        else rst_n = 1'b0;
+        #(width_ns / 2);
+        if (missed == MISS_NONE) check_cleared(which, $sformatf("%.1f ns glitch", width_ns));
+        #(width_ns / 2);
+        if (pin == PIN_EN) en = 1'b1;
+        else rst_n = 1'b1;
+        case (missed)
+            MISS_CAL_DONE: release dut.cal_done;
+            MISS_RUN: release dut.run;
+            MISS_CLEAR_FIRST: release dut.clear_first;
+            MISS_RESET: release dut.reset_released;
+            default: ;
+        endcase
+
+        // with its second flop cleared alone, the release synchroniser lets go a rise early
+        attempt_extra = (missed == MISS_CLEAR_FIRST) ? -1 : 0;
+        attempt_case = which;
+    endtask
+
     task automatic convert(input string stretch, input int length);
         repeat (length) @(posedge clk);
         #2 check_linearity(stretch);
     endtask
 
     // rises from the release into each level
+    localparam int WAITING = 5;
+    localparam int LEVEL_A_PLUS = 2 + CAL_WAIT + FLUSH + SAMPLES / 2;
     localparam int LEVEL_A_MINUS = 2 + CAL_WAIT + LEVEL_CYCLES + FLUSH + SAMPLES / 2;
     localparam int LEVEL_B_PLUS = 2 + CAL_WAIT + 2 * LEVEL_CYCLES + FLUSH + SAMPLES / 2;
     localparam int LEVEL_B_MINUS = 2 + CAL_WAIT + 3 * LEVEL_CYCLES + FLUSH + SAMPLES / 2;
+    localparam int LAST_FLUSH = CAL_CYCLES - 2;
 
     initial begin
         rst_n = 1'b1;
@@ -516,6 +594,29 @@ module logic_tb #(
         wait_done(CASE_RESET_DROP);
         attempt_case = -1;
         convert("sine after the reset drop", 512);
+
+        // glitches on en and rst_n at several phases of clk, during calibration and after it
+        glitch(CASE_EN_GLITCH, PIN_EN, 10.0, GLITCH_LONG_NS, MISS_NONE, -1);
+        glitch(CASE_EN_GLITCH, PIN_EN, 0.1, GLITCH_SHORT_NS, MISS_NONE, LEVEL_A_MINUS);
+        glitch(CASE_EN_GLITCH, PIN_EN, 20.1, 25.0, MISS_NONE, LEVEL_B_PLUS);
+        glitch(CASE_EN_GLITCH, PIN_EN, 39.9, GLITCH_SHORT_NS, MISS_CLEAR_FIRST, LEVEL_B_MINUS);
+        glitch(CASE_EN_GLITCH, PIN_EN, 30.0, 45.0, MISS_NONE, LAST_FLUSH);
+        glitch(CASE_EN_GLITCH, PIN_EN, 19.9, GLITCH_SHORT_NS, MISS_CAL_DONE, -1);
+        glitch(CASE_EN_GLITCH, PIN_EN, 39.9, GLITCH_LONG_NS, MISS_RUN, -1);
+        glitch(CASE_EN_GLITCH, PIN_EN, 19.9, GLITCH_LONG_NS, MISS_NONE, WAITING);
+        glitch(CASE_EN_GLITCH, PIN_EN, 30.0, GLITCH_SHORT_NS, MISS_NONE, LEVEL_A_PLUS);
+        glitch(CASE_EN_GLITCH, PIN_EN, 0.1, 45.0, MISS_NONE, -1);
+        glitch(CASE_RESET_GLITCH, PIN_RESET, 0.1, GLITCH_LONG_NS, MISS_NONE, -1);
+        glitch(CASE_RESET_GLITCH, PIN_RESET, 19.9, 45.0, MISS_NONE, LEVEL_A_MINUS);
+        glitch(CASE_RESET_GLITCH, PIN_RESET, 20.1, GLITCH_SHORT_NS, MISS_NONE, LEVEL_B_MINUS);
+        glitch(CASE_RESET_GLITCH, PIN_RESET, 39.9, GLITCH_LONG_NS, MISS_RESET, LAST_FLUSH);
+        glitch(CASE_RESET_GLITCH, PIN_RESET, 10.0, GLITCH_SHORT_NS, MISS_CAL_DONE, -1);
+        glitch(CASE_RESET_GLITCH, PIN_RESET, 10.0, 45.0, MISS_RUN, LEVEL_B_PLUS);
+        glitch(CASE_RESET_GLITCH, PIN_RESET, 39.9, GLITCH_SHORT_NS, MISS_NONE, WAITING);
+        glitch(CASE_RESET_GLITCH, PIN_RESET, 30.0, 25.0, MISS_NONE, -1);
+        wait_done(CASE_RESET_GLITCH);
+        attempt_case = -1;
+        convert("sine after the glitches", 512);
 
         check(CASE_TRACKING, taken == model.sample_count,
               $sformatf("%0d samples counted, the model took %0d", taken, model.sample_count));

@@ -28,11 +28,26 @@ set_input_delay {*}$outside -min 10.0 $rise_decisions
 set_input_delay {*}$outside -clock_fall -max 30.0 $fall_decisions
 set_input_delay {*}$outside -clock_fall -min 10.0 $fall_decisions
 
-# rst_n and en come from pads, launched by the rise and settled a quarter period later
+# rst_n and en are asynchronous and reach only the synchronisers, whose outputs release every
+# other flop and are timed as usual. A pin's path to its synchronisers is bounded in delay alone,
+# with no clock relation and no hold check.
 set controls [get_ports {rst_n en}]
-set_input_delay {*}$outside -max 10.0 $controls
-set_input_delay {*}$outside -min 0.0 $controls
+set_input_delay {*}$outside 0.0 $controls
+set_max_delay 10.0 -ignore_clock_latency -from $controls
+set_false_path -hold -from $controls
 
-# the pads and stage-1 switch drivers take half a period
-set_output_delay {*}$outside -max 20.0 [all_outputs]
-set_output_delay {*}$outside -min 0.0 [all_outputs]
+# The pads have half a period, and so does cal_short, which must settle before the stage-1
+# sampling edge at the fall of clk.
+set_output_delay {*}$outside -max 20.0 [get_ports {code[*] cal_done cal_short}]
+set_output_delay {*}$outside -min 0.0 [get_ports {code[*] cal_done cal_short}]
+
+# The stage-1 DAC takes its forced level once its latches have resolved, after the sampling
+# edge, so the force outputs are needed at the fall.
+set force_outputs [get_ports {force_en force_sel force_pol}]
+set_output_delay {*}$outside -clock_fall -max 0.0 $force_outputs
+set_output_delay {*}$outside -clock_fall -min 0.0 $force_outputs
+
+# The flash's dither ladder settles to 0.1 mV within 17.4 ns of a cal_dither step at ss_cold,
+# and the flash strobes at the fall, so cal_dither has 2.6 ns after the rise.
+set_output_delay {*}$outside -clock_fall -max 17.4 [get_ports {cal_dither[*]}]
+set_output_delay {*}$outside -clock_fall -min 0.0 [get_ports {cal_dither[*]}]

@@ -24,19 +24,32 @@ module adc_logic #(
     localparam int LEVEL_CYCLES = CAL_FLUSH + SAMPLES;
     localparam int W1_NOMINAL_Q = 64 * 4;
 
-    // reset: asynchronous assert by rst_n or en, synchronous release
+    // Resets are asserted asynchronously and released on the second rise of clk. Every other
+    // flop is cleared through these synchronisers, never by a pin, so a pulse too short for the
+    // clears can reach only them.
     logic clear_n;
-    logic [1:0] release_sync;
+    logic clear_first, run;
+    logic reset_first, reset_released;
 
     assign clear_n = rst_n & en;
 
     always_ff @(posedge clk or negedge clear_n) begin
-        if (!clear_n) release_sync <= 2'b00;
-        else          release_sync <= {release_sync[0], 1'b1};
+        if (!clear_n) {run, clear_first} <= 2'b00;
+        else          {run, clear_first} <= {clear_first, 1'b1};
     end
 
-    logic run;
-    assign run = release_sync[1];
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) {reset_released, reset_first} <= 2'b00;
+        else        {reset_released, reset_first} <= {reset_first, 1'b1};
+    end
+
+    // en's hold of the output, synchronised
+    logic en_first, en_synced;
+
+    always_ff @(posedge clk or negedge reset_released) begin
+        if (!reset_released) {en_synced, en_first} <= 2'b00;
+        else                 {en_synced, en_first} <= {en_first, en};
+    end
 
     // decision capture, odd stages and flash on the rise
     logic signed [1:0] d1_rise, d3_rise, d5_rise;
@@ -46,8 +59,8 @@ module adc_logic #(
         return $signed({1'b0, high}) + $signed({1'b0, low}) - 2'sd1;
     endfunction
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_released) begin
+        if (!reset_released) begin
             d1_rise <= '0;
             d3_rise <= '0;
             d5_rise <= '0;
@@ -63,8 +76,8 @@ module adc_logic #(
     // even stages on the fall
     logic signed [1:0] d2_fall, d4_fall, d6_fall;
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge reset_released) begin
+        if (!reset_released) begin
             d2_fall <= '0;
             d4_fall <= '0;
             d6_fall <= '0;
@@ -83,8 +96,8 @@ module adc_logic #(
     logic signed [1:0] d5_a;
     logic signed [1:0] d6_a;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_released) begin
+        if (!reset_released) begin
             {d1_a, d1_b, d1_c} <= '0;
             {d2_a, d2_b, d2_c} <= '0;
             {d3_a, d3_b} <= '0;
@@ -125,17 +138,16 @@ module adc_logic #(
     assign force_sel = level[1];
     assign force_pol = ~level[0];
 
-    always_ff @(posedge clk or negedge clear_n) begin
-        if (!clear_n) begin
+    always_ff @(posedge clk or negedge run) begin
+        if (!run) begin
             state <= WAIT;
             cycle <= '0;
             level <= '0;
             sum <= '0;
             w1_q <= 16'(W1_NOMINAL_Q);
-            cal_done <= 1'b0;
             cal_short <= 1'b0;
             force_en <= 1'b0;
-        end else if (run) begin
+        end else begin
             case (state)
                 WAIT: begin
                     cal_short <= 1'b1;
@@ -174,10 +186,16 @@ module adc_logic #(
                         cycle <= cycle + 1'b1;
                     end
                 end
-                DONE: cal_done <= 1'b1;
+                DONE: state <= DONE;
                 default: state <= WAIT;
             endcase
         end
+    end
+
+    // cal_done follows the state on every rise, so a clear that misses it lasts one rise at most
+    always_ff @(posedge clk or negedge run) begin
+        if (!run) cal_done <= 1'b0;
+        else      cal_done <= state == DONE;
     end
 
     // flash dither, offsets -3, -1, +1 and +3 vref/16 in equal shares of each level's sum.
@@ -191,9 +209,9 @@ module adc_logic #(
     assign dither_cycle = cycle + 16'(DITHER_LEAD);
     assign dither_sample = dither_cycle - 16'(CAL_FLUSH);
 
-    always_ff @(posedge clk or negedge clear_n) begin
-        if (!clear_n) cal_dither <= 2'd0;
-        else if (!run || state != MEASURE || dither_cycle < 16'(CAL_FLUSH)
+    always_ff @(posedge clk or negedge run) begin
+        if (!run) cal_dither <= 2'd0;
+        else if (state != MEASURE || dither_cycle < 16'(CAL_FLUSH)
                  || dither_cycle >= 16'(LEVEL_CYCLES))
             cal_dither <= 2'd0;
         else if (CAL_LOG2 >= 2)
@@ -212,10 +230,12 @@ module adc_logic #(
         return (scaled + (24'sd1 <<< CAL_LOG2)) >>> (CAL_LOG2 + 1);
     endfunction
 
-    // correction: backend + round(w1 d1) + 64, rounded half away from zero, clipped
+    // correction: backend + round(w1 d1) + 64, rounded half away from zero, clipped to the
+    // end codes on the sum and on the back end's own ends
     logic signed [17:0] weighted_q;
     logic signed [17:0] weighted;
     logic signed [17:0] corrected;
+    logic above, below;
 
     assign weighted_q = (d1_c == 2'sd1) ? 18'(w1_q)
                       : (d1_c == -2'sd1) ? -18'(w1_q) : 18'sd0;
@@ -223,15 +243,20 @@ module adc_logic #(
                                         : -((-weighted_q + 18'sd2) >>> 2);
     assign corrected = $signed({11'b0, backend}) + weighted + 18'sd64;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // Once W1 rounds below 64 the sum alone stays within 1 to 254, so an input beyond full
+    // scale is also read from d1 and the back end's end code.
+    assign above = (d1_c == 2'sd1 && backend == 7'd127) || corrected > 255;
+    assign below = (d1_c == -2'sd1 && backend == 7'd0) || corrected < 0;
+
+    always_ff @(posedge clk or negedge reset_released) begin
+        if (!reset_released) begin
             code <= '0;
             backend_reg <= '0;
-        end else if (en) begin
+        end else if (en_synced) begin
             backend_reg <= backend;
-            if (corrected < 0)         code <= 8'd0;
-            else if (corrected > 255)  code <= 8'd255;
-            else                       code <= corrected[7:0];
+            if (below)      code <= 8'd0;
+            else if (above) code <= 8'd255;
+            else            code <= corrected[7:0];
         end
     end
 

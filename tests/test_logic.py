@@ -62,3 +62,32 @@ def test_broken_logic_fails_to_build(tmp_path, monkeypatch):
     monkeypatch.setattr(logic_bench, "LOGIC", str(broken))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     assert logic_bench.main() == 1
+
+
+def calibration_line(stored, model):
+    return (f"calibration done: w1 {stored:.2f}, exact {stored:.2f}, model w1_true {model:.4f}, 561 cycles, "
+            "levels 29-30 98-99 32-33 95-96\n")
+
+
+def test_model_weight_is_read_from_the_first_calibration():
+    text = calibration_line(132.5, 63.3331) + calibration_line(63.25, 66.2529)
+    assert logic_bench.model_weight(text, 63.3, "log") == pytest.approx(63.3331)
+
+
+def test_model_weight_off_its_aim_fails():
+    with pytest.raises(BenchError, match="aims at 56.00"):
+        logic_bench.model_weight(calibration_line(66.25, 66.2529), 56.0, "log")
+
+
+def test_model_weight_missing_fails():
+    with pytest.raises(BenchError, match="no calibration"):
+        logic_bench.model_weight("calibration done: w1 66.25\n", 66.25, "log")
+
+
+# the sum alone reaches 0 and 255 only near W1 = 64, so the runs must straddle 63.5 and reach 56 and 72
+def test_weight_runs_reach_both_sides_of_the_sum_limits():
+    aims = sorted(run["w1"] for run in logic_bench.RUNS if run["top"] == "logic_tb")
+    assert aims[0] <= 56.5
+    assert any(63.0 <= aim < 63.5 for aim in aims)
+    assert aims[-1] >= 72.0
+    assert any(abs(aim - 66.25) < 0.5 for aim in aims)
