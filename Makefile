@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest parts pairs extracted signoff sine aperture-plot aperture-erf aperture-bracket model-sweep en-drop crossed bootstrap-stress comparator-timing layout picture clean
+.PHONY: setup test pytest parts pairs extracted signoff sine aperture-plot aperture-erf aperture-bracket model-sweep en-drop crossed bootstrap-stress comparator-timing slips layout picture clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -42,6 +42,11 @@ picture: build/layout/stage1.gds
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# each deliberate bug under tests/slips applied to its own copy of the repository, with the tests that
+# catch it; outside CI, results in doc/design_notes.rst
+slips:
+	$(PYTHON) tests/slips/run.py
 
 # the configurations run side by side, so that the drawn cells fill the cores that the
 # converter's fault runs leave idle; each log is printed whole once all have ended

@@ -64,9 +64,14 @@ def fit_sine(codes, cycles_per_sample: float, iterations: int = 20) -> SineFit:
     if not 0 < frequency < 0.5:
         raise ValueError("the fit left the band; the record is not one sine")
     (a, b, c), basis = _three_parameter(values, n, frequency)
+    amplitude = float(np.hypot(a, b))
+
+    # a stuck output fits as a sine of no amplitude with no error, so it must not pass as one
+    if amplitude < 1:
+        raise ValueError(f"fitted amplitude {amplitude:.3g} codes; the record holds no sine")
     residual = values - basis @ np.array([a, b, c])
     return SineFit(
-        amplitude=float(np.hypot(a, b)),
+        amplitude=amplitude,
         phase=float(np.arctan2(-b, a)),
         offset=float(c),
         cycles_per_sample=frequency,
