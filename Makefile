@@ -1,10 +1,15 @@
+# every target runs the project's own virtual environment, because a system Python may refuse
+# installs outside one (PEP 668); it sees the base interpreter's packages, so nothing installed twice
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup test pytest parts pairs extracted signoff sine aperture-plot aperture-erf aperture-bracket model-sweep en-drop crossed bootstrap-stress comparator-timing slips layout picture clean
 
 setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	test -x $(VENV)/bin/python3 || python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet -r requirements.txt
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
