@@ -29,8 +29,11 @@ shares. W1 is kept with two fractional bits:
 After a last flush of 6 cycles the weight is stored and ``cal_done`` rises, 561 rises of ``clk``
 after ``en`` (558 cycles of the sequencer, two of reset release and one to store W1). Until then the
 output uses W1 = 64. The output is ``B + round(W1 d1) + 64``, clipped to 0 to 255, where B is the
-back-end code and d1 the stage-1 decision, with ``round`` taken half away from zero. ``en`` low or
-``rst_n`` low clears the sequencer at once, and calibration starts again when both are high.
+back-end code and d1 the stage-1 decision, with ``round`` taken half away from zero. The output is
+also 255 whenever d1 = +1 and B = 127, and 0 whenever d1 = -1 and B = 0, so an input beyond full
+scale reads an end code at any W1. ``en`` low or ``rst_n`` low clears the sequencer at once, and
+calibration starts again on the second or third rise of ``clk`` after both are high, depending on
+where in the period the later one rises.
 
 Pins
 ----
@@ -56,12 +59,11 @@ Pins
      - 25 MHz sample clock, 50 % duty
    * - ``rst_n``
      - in
-     - reset of the logic, active low, asserted asynchronously; must be released in step with a rise
-       of ``clk``
+     - reset of the logic, active low and asynchronous; its fall clears every register at once, and the registers are released on the second or third rise of ``clk`` after
+       it rises
    * - ``en``
      - in
-     - enable; low powers the bias down, clears the calibration and holds ``code``; must change in
-       step with a rise of ``clk``
+     - enable, asynchronous; low powers the bias down, clears the calibration and holds ``code``
    * - ``code[7:0]``
      - out
      - offset-binary output, registered on the rise of ``clk``
@@ -103,17 +105,25 @@ Timing
      - 25 MS/s, period 40 ns
    * - sampling edge
      - the fall of ``clk``, delayed by the top-plate drive less the sampling network's lag: the MDAC
-       samples 0.52 ns after it at tt, 0.74 ns at ss_hot, 0.71 ns at ss_cold and 0.38 ns at
-       ff_cold, and the comparators 10 to 18 ps earlier (``make comparator-timing``, schematic)
+       samples 0.53 ns after it at tt, 0.78 ns at ss_hot, 0.74 ns at ss_cold and 0.37 ns at
+       ff_cold, and the comparators 9 to 25 ps earlier (``make comparator-timing`` on commit d98395b,
+       extracted)
    * - stage-1 decision and DAC drive
-     - the DAC enables rise 0.78 ns (ff_cold) to 1.47 ns (ss_cold) after the top plates open, for
-       inputs 40 mV or more from a threshold; nearer one a latch may resolve later
+     - the DAC enables rise 2.46 ns (ff_cold) to 4.72 ns (ss_hot) after the top plates open, for
+       inputs 40 mV or more from a threshold (same run); nearer one a latch may resolve later
    * - latency
      - 5 rises of ``clk`` from the sampling edge to ``code``
    * - start-up of the analog part
      - 6 cycles after ``en`` rises, at every corner
    * - calibration
      - 561 cycles from the rise of ``en`` to ``cal_done``
+   * - ``rst_n`` and ``en`` low
+     - at least 2 ns, about seven times the 0.28 ns minimum pulse that the slow Liberty gives the
+       flops' clear at the routed transition
+   * - ``code`` after ``en`` falls
+     - ``cal_done`` falls at once. ``code`` is loaded on the next two or three rises of ``clk`` and
+       then held until the second or third rise after ``en`` rises again. The held code may come from
+       decisions made while the bias powers down, and it is never flagged by ``cal_done``.
 
 Results
 -------

@@ -34,6 +34,35 @@ Aperture rerun reported as a failure
    because the bench read ngspice's exit status ahead of the log's stop line. The rerun was removed
    once every transient had a maximum step of 0.5 ns, and a transient that stops now fails the bench.
 
+End codes missing below W1 = 63.5
+   With W1 stored at 63.25, ``B + round(W1 d1) + 64`` topped out at 254 and read 1 at -0.5 V, and
+   with W1 = 56.25 it read 8 there, because the clip acted only on the sum. The logic bench found both
+   at stage-1 halves of 130.2/118.2 fF and 116/104 fF. The output now also reads 255 when d1 = +1 and
+   the back end reads 127, and 0 when d1 = -1 and the back end reads 0, so an input beyond full scale
+   reads an end code at any stored weight. The logic bench runs at W1 near 56, 63.3, 66.25 and 72.
+
+Forced codes flagged valid after a short clear
+   ``cal_done`` was a flop of the sequencer, cleared with it by ``rst_n & en``. A pulse on ``en`` too
+   short to clear every flop could leave ``cal_done`` high over a sequencer that had restarted, so the
+   codes of the forced levels were flagged valid. Every register is now cleared through one of two
+   release synchronisers (``rst_n`` for the data path, ``rst_n & en`` for the sequencer), ``en``'s
+   hold of ``code`` passes through a synchroniser of its own, and ``cal_done`` is loaded from the
+   sequencer's state on every rise of ``clk``. The logic bench emulates a partial clear by holding one
+   flop set through a glitch on ``en`` or ``rst_n``, 0.2 to 45 ns long at six phases of ``clk``. The
+   earlier logic then flagged forced codes as valid. The present one recalibrates each time to the
+   power-up W1 within a quarter code at 2^7 samples a level.
+
+   Two-flop synchronisers had once moved the main record's time grid into a time-step stop at 4.3 µs,
+   before every transient's step was capped at 0.5 ns. With the cap, the main record on the extracted
+   stage 1 runs to its end with the synchronised logic: 0.667 LSB peak, 0.479 LSB rms agreement and
+   W1 = 63.50 at tt, and 1.097 LSB peak, 0.483 LSB rms agreement and W1 = 63.50 at ss_cold
+   (``signoff sim signoff/adc.toml main --corner tt`` and ``--corner ss_cold``, the tt figures read
+   again from its record after the fix in Main record lost after the stability bench gained the
+   common-mode loop), against 0.634 and 0.449, and 0.862 and 0.412, in CI-14. The logic's outputs to
+   the analog part keep their timing, but ``code`` now starts two rises later, so its bridges switch
+   at other instants and the time grid moves. Whether that alone moved the figures this far was not
+   traced. The agreement row keeps 3 to 4 % of margin at these two corners.
+
 Op-amp
 ------
 
@@ -401,6 +430,27 @@ High comparator's threshold moved on the extracted stage 1
    is 22 ps against 114 ps on the schematic. The comparators freeze 17 ps before and 2 ps after the
    MDAC, with lags of 190 and 189 ps against the MDAC's 182 ps.
 
+   On the present layout at the four corners (``make comparator-timing`` on commit d98395b, stage 1
+   and op-amp A extracted) both comparators freeze 8.8 to 25.1 ps ahead of the MDAC, never after it.
+   The spare from a decision to ``ready`` stays positive by construction, because ``ready`` waits for
+   the set node that drives the decision through two stages, and it is thinnest at ff_cold:
+
+   ======================================  ======  ======  =======  =======
+   figure                                  tt      ss_hot  ss_cold  ff_cold
+   ======================================  ======  ======  =======  =======
+   ``tpl`` falls after ``clk``, ps          732     1014    987      547
+   MDAC lag, ps                            205     238     249      179
+   high comparator lag, ps                 220     261     271      190
+   low comparator lag, ps                  220     259     270      189
+   high comparator after the MDAC, ps      -16.4   -22.4   -25.1    -11.4
+   low comparator after the MDAC, ps       -14.3   -21.2   -19.0    -8.8
+   thresholds, mV                          ±93.3   ±93.9   ±93.8    ±92.7
+   strobe after ``tpl``, ps                1071    1551    1362     795
+   latest dac enable after ``tpl``, ps     3392    4717    4418     2457
+   least spare, decision to ``ready``, ps  34      59      84       25
+   held change after the strobe, mV        0.044   0.035   0.085    0.102
+   ======================================  ======  ======  =======  =======
+
 Main record on the redrawn extracted stage 1
    The main record on the extracted stage 1 of the earlier layout gave a peak code error of 1.94 LSB
    at ff_cold (``signoff sim sweeps/extracted.toml main --corner ff_cold``, commit a1e0ad1). On the
@@ -490,6 +540,64 @@ Feedback factor of the op-amp in the stability bench
    nodes see the first stage's high impedance below the Miller pole. The bench now trims Cs so that
    the feedback factor is 0.5 at the loop's crossover, where the phase margin is read, and reports the
    DC gain as the loop gain over the feedback factor, both at 20 kHz.
+
+Common-mode loop held away from its own level
+   The stability bench held each op-amp's ``cm_ctrl`` with an ideal servo that forced the output
+   common mode to 0.600 V, and no bench broke the common-mode loop. The switched-capacitor CMFB
+   settles where ``cm_ctrl`` equals ``ib`` plus the output common mode less ``vcm``, 4 to 27 mV
+   above 0.6 V on op-amp A and 24 mV below to 2 mV above on the back-end op-amp over the four
+   corners. A run of op-amp A's schematic alone, clocked for 40 cycles with its own CMFB at the four
+   corners, settled within 1 mV of that level. The bench now holds ``cm_ctrl`` there through a 1 MH inductor,
+   because ``cm_ctrl`` leaks about 17 pA and the earlier 1 GΩ would leave it 17 mV away. The
+   transient switches the inductor to 1 H, since 1 MH stopped the first step at ff_cold.
+
+   Where the netlist holds the schematic's pull-down devices, the bench cuts a copy of the op-amp
+   between the sense and bank capacitors and the pull-down gates and reads the loop there by double
+   injection. On the schematic that gives 15.0 to 18.5 dB of loop gain, 35 to 65 MHz crossover and
+   124.5 to 132.8° of margin at the four corners, near the second review's 15 dB, 34 to 60 MHz and
+   125°. The extraction of op-amp A cannot be cut, so every use is also stepped: a 0.1 V kick through
+   the load's far plate and 2.5 fC onto ``cm_ctrl``. The kick alone says little about the margin,
+   because the Miller loops absorb most of it within 1 ns. With an ideal pole added inside the cut
+   loop, a margin falling from 123 to 35° raised the kick's overshoot only from 0 to 5.4 %, but the
+   ``cm_ctrl`` step's from 0 to 32 %. The kick's overshoot also depends on the time step (2.7 % at a
+   0.5 ns maximum step against 0.04 % at 0.1 ns), so the step record runs at 0.1 ns.
+
+Main record lost after the stability bench gained the common-mode loop
+   The model's characterisation, which the main bench runs after its transistor record, reads each
+   op-amp's loop through the stability bench's ``measure``. Once that bench cut and stepped the
+   common-mode loop, ``measure`` needed a set of cut op-amps that only the stability bench's own
+   report makes, so a whole main record at tt ended in a ``KeyError`` after 26 CPU-minutes. The
+   common-mode analyses now run only when asked for, and the model bench reads the differential loop
+   alone, with the common-mode hold at the CMFB's own level as in the stability bench.
+
+Measurement slips
+   The second review planted 14 one-line slips in the benches' measurement code, and the tests then
+   in place caught one. Every measurement now has known-answer tests (``tests/test_known_*.py``) on records
+   that the tests write, each failing on a factor of 2, a swapped sign or edge, or a best taken for
+   the worst, and on a missing or garbled input. ``make slips`` applies each slip in ``tests/slips``
+   to its own copy of the repository and runs pytest there. All 14 are caught:
+
+   ==============================  ==========================================================
+   slip                            caught by
+   ==============================  ==========================================================
+   settling band halved            ``test_known_settling`` (band, p2 edge, slowest phase)
+   settling from the wrong edge    ``test_known_settling`` (p2 edge, slowest phase)
+   settling's best for its worst   ``test_known_settling`` (slowest phase in either order)
+   start-up tolerance times 10     ``test_known_startup`` (op-amp common mode slowest)
+   op-amp noise referred by 4      ``test_known_noise`` (referral by the gain of two)
+   phase margin formula            ``test_known_stability`` (margin, Cs trim)
+   landing's sign swapped          ``test_known_aperture`` (each landing from its own edge)
+   residue read 0.5 ns late        ``test_known_aperture`` (landing, read before the reset)
+   ramp twice as slow              ``test_known_comparator`` (ramp slope, sampling instants)
+   sampling delay's sign swapped   ``test_known_agreement`` (model at the transistors' instant)
+   sine at -2 dBFS                 ``test_known_agreement`` (deck and model at -1 dBFS)
+   wrdata columns shifted by one   ten tests of waveform, aperture, settling and start-up
+   kT/C without its factor of 2    ``test_known_noise`` (four tests)
+   residue halved                  ``test_known_aperture`` (two tests), ``test_residue``
+   ==============================  ==========================================================
+
+   The tests also showed that the sine fit took a record of one code as a sine of no amplitude and no
+   error, so a stuck output could pass the main row. The fit now refuses an amplitude below one code.
 
 Simulation speed
    The kit's PSP model costs 8 to 30 µs of CPU for each transistor and Newton iteration here, the

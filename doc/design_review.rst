@@ -278,23 +278,29 @@ Review after the fourth landing
        35 mV away.
      - Blocks the stability of every feedback amplifier being shown
      - Common-mode loop broken at the CMFB, and a common-mode step on the extracted op-amp A.
-     - Not built yet; lands with the stability bench's common-mode loop
+     - ``stability`` bench at every corner in CI and at the six crossings (``make crossed``): each
+       use's common-mode gain, crossover and margin where the loop can be cut, and an output kick and
+       a ``cm_ctrl`` step in every use (design notes, Common-mode loop held away from its own level)
    * - G8
      - Of 14 one-line slips planted in the measurement code, the tests caught one.
      - Costs trust in every figure
      - Known-answer tests for every measurement, recorded against each slip.
-     - Not built yet; lands with the measurement tests
+     - ``tests/test_known_*.py`` in pytest; ``make slips`` applies the 14 slips, each to its own copy,
+       and all 14 are caught (design notes, Measurement slips)
    * - G9
      - ``B + round(W1 d1) + 64`` tops out at 254 with W1 = 63.25 and reads 8 at -0.5 V with W1 = 56.
      - A product flaw
      - Saturation on the back end's end codes.
-     - Not built yet; lands with the logic's end codes
+     - ``logic`` bench at stored W1 of 56.25, 63.25, 66.25 and 72.00, with inputs beyond full scale both
+       ways
    * - G10
      - ``rst_n`` and ``en`` had no stated timing, and a short ``en`` glitch could leave ``cal_done`` high
        over a restarted sequencer.
      - A product flaw
-     - Asynchronous pins with a minimum low time, ``cal_done`` registered from the sequencer's state.
-     - Not built yet (pending ``logic_pad_synchronisers``)
+     - Asynchronous pins with a minimum low time, every register cleared through a release
+       synchroniser, ``cal_done`` registered from the sequencer's state.
+     - ``logic`` bench (glitches on ``en`` and ``rst_n`` of 0.2 to 45 ns at six phases of ``clk``, with
+       a partial clear emulated); ``flow`` bench with the pins' paths declared asynchronous
    * - G11
      - The time-step stops are Newton failures into NaN after a step long enough to carry latches through
        their regeneration; ``refp`` is only the first node in order.

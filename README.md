@@ -48,8 +48,8 @@ The figures come from CI-14, `.ci/run` on a clean clone of commit a51c0e9, where
 three planted faults of `adc.toml` were caught. On the schematic, CI-11 (commit e5efbc7) read 0.523 to
 0.712 LSB and 0.298 to 0.332 Vref (datasheet). Stage 1 with op-amp A is drawn (252.02 × 103.50 µm,
 0.0261 mm²), DRC clean and LVS matched, and each of its drawn parts matches its own subcircuit (`make
-parts`). What is not met or not built is listed in `signoff/pending`, which CI prints: the pad
-synchronisers of the logic and the CI time against its budget.
+parts`). What is not met or not built is listed in `signoff/pending`, which CI prints: the CI time
+against its budget.
 
 ### Time
 
@@ -80,14 +80,18 @@ tried is in doc/design_notes.rst (CI time), and the time is listed in `signoff/p
 ### Crossed corners
 
 Each block's shortest bench and the aperture bench ran once at six crossings of the specification's
-ranges beyond the four locked corners (doc/crossed_corners.rst, `make crossed` on commit bc00c74,
-schematic; `make crossed` now runs on the extracted stage 1 and has not been rerun). Every row is met, the aperture at 0.296 to 0.324 Vref, and only the noise stretch row is
-missed, at the three hot crossings.
+ranges beyond the four locked corners, with stage 1 and op-amp A extracted (doc/crossed_corners.rst,
+`make crossed` on commit d98395b, the stability runs repeated with the common-mode loop). Every row
+is met, the aperture at 0.295 to 0.348 Vref, and only the noise stretch row is missed, at the three
+hot crossings.
 
 ## Commands
 
 Every step below installs what it needs on a fresh machine of this kind (Python packages from PyPI;
-ngspice, Icarus Verilog and the IHP kit are part of the machine image).
+ngspice, Icarus Verilog and the IHP kit are part of the machine image). `make setup` makes a virtual
+environment in `build/venv` that sees the packages of the `python3` on the PATH and adds what it
+lacks, and every make target puts it first on the PATH. To call `signoff` by hand, put
+`build/venv/bin` first on the PATH as well.
 
 | command | what it does |
 |---|---|
@@ -103,6 +107,7 @@ ngspice, Icarus Verilog and the IHP kit are part of the machine image).
 | `make layout picture` | draws stage 1 with op-amp A and writes `doc/stage1_layout.png` |
 | `make extracted` | Magic's extraction of stage 1 and op-amp A, rewritten with each transistor's parallel fingers as one device of `m` copies; the netlists that `signoff/adc.toml` simulates |
 | `make setup test` | the project's test command: pytest, then `make parts`, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make slips` | applies each deliberate one-line bug under `tests/slips` to its own copy of the repository and prints the tests that catch it, outside CI |
 | `make parts` | matches each drawn part of stage 1 (sampler, decision) against its own subcircuit with `signoff extract` (`layout/parts.toml`) |
 
 `signoff` is the project's sign-off tool and must be installed on the machine. Only a last line of
