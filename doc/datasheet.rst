@@ -146,113 +146,118 @@ the same netlists at the same corner.
      - status
    * - main_typical: peak code error of the 64-sample sine at -1 dBFS after calibration, tt
      - ≤ 1.5 LSB
-     - 0.634 (rms 0.357, W1 = 63.50)
+     - 0.667 (rms 0.365, W1 = 63.50)
      - extracted
-     - CI-14
+     - CI-16
      - met
    * - main: the same at every corner
      - ≤ 1.5 LSB
-     - 0.634, 0.584, 0.862, 0.637 (W1 = 63.50 at each); 0.712, 0.523, 0.607, 0.621 on the schematic (CI-11)
+     - 0.667, 0.639, 1.097, 0.642 (W1 = 63.50 at each); 0.712, 0.523, 0.607, 0.621 on the schematic (CI-11)
      - extracted
-     - CI-14
+     - CI-16
      - met
    * - power: converting, tt, every supply and reference
      - ≤ 6.5 mW
      - 1.932 (1.866 at ss_hot, 1.625 at ss_cold, 2.111 at ff_cold)
      - extracted
-     - CI-14
+     - CI-16
      - met
    * - aperture: stage-1 residue for a 2 ns edge landing within 1 ns
      - ≤ 0.4 Vref
      - 0.325, 0.302, 0.329, 0.340; 0.298, 0.310, 0.314, 0.308 on the schematic (CI-11)
      - extracted
-     - CI-14
+     - CI-16
      - met
    * - aperture_mismatch: the same over 20 fixed-seed samples at tt
      - ≤ 0.4 Vref
      - 0.324 to 0.388 (sample 4 the worst; 0.297 to 0.332 on the schematic, CI-11)
      - extracted
-     - CI-14
+     - CI-16
      - met
    * - noise: input-referred, 100 °C, estimate from ``.noise``
      - ≤ 0.4 mV rms
      - 0.324, 0.345, 0.345, 0.327
      - extracted
-     - CI-14
+     - CI-16
      - met (stretch 0.3 missed)
    * - opamp_gain: op-amp A DC gain at a feedback factor of 0.5
      - ≥ 50 dB
-     - 70.9, 67.6, 70.8, 73.0
+     - 71.0, 67.7, 70.8, 73.0
      - extracted
-     - CI-14
+     - CI-16
      - met
    * - opamp_phase_margin: op-amp A, worse of its two uses
      - ≥ 60°
-     - 74.9, 79.0, 80.0, 69.2; 74.9, 79.7, 81.2, 68.1 in ``opamp_a.toml`` on Magic's own extraction
+     - 74.8, 78.8, 79.7, 69.1; 74.8, 79.4, 80.9, 68.1 in ``opamp_a.toml`` on Magic's own extraction
      - extracted
-     - CI-14
+     - CI-16
      - met
    * - backend_phase_margin: op-amps B and C in their four uses
      - ≥ 60°
-     - 69.9, 76.5, 73.3, 63.4
+     - 70.0, 76.5, 73.3, 63.6
      - schematic (op-amps B and C are not drawn)
-     - CI-14
+     - CI-16
      - met
    * - settling: -Vref then +Vref on successive samples, to 0.25 LSB, timed from the rise of φ2
      - ≤ 17 ns
      - 12.76, 15.70, 15.43, 11.46; 12.75, 15.70, 15.43, 11.45 in ``stage1.toml`` on Magic's own extraction
      - extracted
-     - CI-14
+     - CI-16
      - met
    * - startup: cycles from ``en`` until every op-amp and bias has settled
      - ≤ 16 cycles
      - 6 at each corner
      - extracted
-     - CI-14
+     - CI-16
      - met
    * - model_sndr: 11.9 MHz at -1 dBFS after calibration, 4096 samples
      - ≥ 47 dB
      - 48.14, 48.07, 48.15, 48.15
      - model
-     - CI-14
+     - CI-16
      - met (stretch 48 met)
    * - model_calibration: cycles from the rise of ``en`` to ``cal_done``
      - ≤ 1024 cycles
      - 561 at each corner
      - model
-     - CI-14
+     - CI-16
      - met
    * - agreement: model against transistors, rms of the difference of their code errors
      - ≤ 0.5 LSB rms
-     - 0.449, 0.232, 0.412, 0.364
+     - 0.479, 0.206, 0.483, 0.346
      - model, extracted
-     - CI-14
+     - CI-16
      - met
    * - logic_bench: failures of the self-checking bench around the model
      - 0
-     - 0 of 23,323 checks
+     - 0 of 94,370 checks, at stored W1 of 56.25, 63.25, 66.25 and 72.00
      - model
-     - CI-14
+     - CI-16
      - met
    * - logic_reset: unknown outputs after reset in Icarus
      - 0
      - 0 of 1,405 checks
      - model
-     - CI-14
+     - CI-16
      - met
    * - flow_routing, flow_setup, flow_hold: the logic through the stock OpenROAD flow, slow and fast, 5 % derate
      - 0, ≥ 0 ns, ≥ 0 ns
-     - 0 violations, 8.21 ns setup, 0.117 ns hold
+     - 0 violations, 1.91 ns setup, 0.126 ns hold
      - extracted (routed logic)
-     - CI-14
+     - CI-16
      - met
 
-Other figures of CI-14: the logic's power from the flow is 0.52 mW (typical Liberty, vectorless). In
+Other figures of CI-16: the logic's power from the flow is 0.54 mW (typical Liberty, vectorless). In
 the model bench a stage 1 whose true W1 is 63.30 stores 63.25 with the dither and 63.00 without it. With ``en`` held low from 1480 to
 1510 ns during calibration, the main record at tt recalibrated to W1 = 64.00 and read 0.704 LSB peak
 and 0.243 LSB rms agreement (``make en-drop``, recorded in commit 64edbf0 on the earlier comparators,
-schematic; not rerun since). The three planted faults of ``adc.toml`` were caught in CI-14: the
-preamp fault, drawn in the layout as well, reads 0.613 to 0.699 Vref of aperture.
+schematic; not rerun since). The three planted faults of ``adc.toml`` were caught in CI-16: the
+preamp fault, drawn in the layout as well, reads 0.613 to 0.699 Vref of aperture. Each op-amp's
+common-mode loop is shown in the stability bench. Op-amps B and C, cut at their CMFB, have 16.2 to
+18.5 dB of common-mode loop gain, 34.7 to 44.1 MHz crossover and 125.5 to 128.4° of margin
+(schematic). Op-amp A's extraction cannot be cut, so it is stepped: an output kick returns with no
+overshoot within 7.0 to 11.1 ns, and a 2.5 fC step onto ``cm_ctrl`` overshoots by at most 0.16 % and
+settles to 1 % within 15.4 to 21.0 ns.
 
 .. list-table::
    :header-rows: 1
@@ -264,15 +269,15 @@ preamp fault, drawn in the layout as well, reads 0.613 to 0.699 Vref of aperture
      - ``.ci/run`` on a clean clone of commit e5efbc7 with an empty HOME, every converter row on the
        schematic: pytest, ``make parts``, and ``signoff/adc.toml``, ``signoff/stage1.toml`` and
        ``signoff/opamp_a.toml`` each SIGNOFF PASS, in 54 minutes
-   * - CI-14
-     - ``.ci/run`` on a clean clone of commit a51c0e9 with an empty HOME, stage 1 and op-amp A
+   * - CI-16
+     - ``.ci/run`` on a clean clone of commit 2ed3fe3 with an empty HOME, stage 1 and op-amp A
        extracted in ``signoff/adc.toml``: pytest, ``make parts``, and the three configurations each
        SIGNOFF PASS, in 59 minutes
 
 Plots
 -----
 
-The sine below is the main bench's 64-sample record at -1 dBFS after calibration at tt (extracted, CI-14),
+The sine below is the main bench's 64-sample record at -1 dBFS after calibration at tt (extracted, CI-16),
 folded onto one period with its best-fit sine, and its code error at each sample against the
 ±1.5 LSB limit.
 
@@ -280,7 +285,7 @@ folded onto one period with its best-fit sine, and its code error at each sample
    :alt: sine and code error at tt
 
 The stage-1 residue at the sampling edge against the landing time of a 2 ns full-scale step, rising
-and falling, is shown at each corner (extracted, CI-14). Open markers show each residue line carried to
+and falling, is shown at each corner (extracted, CI-16). Open markers show each residue line carried to
 the next landing where the stage-1 decision changes. Every point stays below the 0.4 Vref limit. The bench's
 edge is a 2.5 ns linear ramp. An error-function edge of the same 2 ns from 10 to 90 %, which crosses
 the thresholds about 25 % faster, gives 0.312 Vref at ss_cold against 0.314 with the ramp (``make

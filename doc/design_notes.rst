@@ -58,7 +58,8 @@ Forced codes flagged valid after a short clear
    W1 = 63.50 at tt, and 1.097 LSB peak, 0.483 LSB rms agreement and W1 = 63.50 at ss_cold
    (``signoff sim signoff/adc.toml main --corner tt`` and ``--corner ss_cold``, the tt figures read
    again from its record after the fix in Main record lost after the stability bench gained the
-   common-mode loop), against 0.634 and 0.449, and 0.862 and 0.412, in CI-14. The logic's outputs to
+   common-mode loop), against 0.634 and 0.449, and 0.862 and 0.412, in CI-14. CI-16 read the same
+   at those corners, and 0.639 LSB and 0.206 at ss_hot and 0.642 LSB and 0.346 at ff_cold. The logic's outputs to
    the analog part keep their timing, but ``code`` now starts two rises later, so its bridges switch
    at other instants and the time grid moves. Whether that alone moved the figures this far was not
    traced. The agreement row keeps 3 to 4 % of margin at these two corners.
@@ -765,6 +766,11 @@ CI time
    pending, and CI-14 (clean clone of commit a51c0e9, after the p1 spine moved) passed in 59 minutes:
    52 of rows (3138 s) and 7 of faults (410 s), the main records in 26.4 to 27.0 CPU-minutes and the
    aperture runs in 9.1 to 11.6. The preamp fault's four aperture runs took four cores each.
+
+   CI-16 (clean clone of commit 2ed3fe3, with the synchronised logic, the common-mode loop in the
+   stability bench and the model bench reading the loop at the CMFB's own level) passed in 59
+   minutes: 53 of rows (3158 s) and 7 of faults (413 s), the main records in 27.1 to 27.9
+   CPU-minutes and the aperture runs in 9.6 to 11.4.
 
 Subcircuits shared between blocks
    The bootstrap sat inside ``preamp.sp`` and was used by ``stage1.sp`` too, and signoff refused stage

@@ -361,13 +361,14 @@ Review after the fourth landing
      - Costs all the margin
      - The comparators' sampling switches are ``tpl``'s own, at the MDAC's source level and width per
        capacitance.
-     - ``make comparator-timing``: 9.5 to 17.9 ps ahead of the MDAC on the schematic; on the extraction it now runs by default
+     - ``make comparator-timing``: 9.5 to 17.9 ps ahead of the MDAC on the schematic, and 8.8 to 25.1 ps
+       ahead on the extraction (commit d98395b)
    * - G21
      - The CPU table's figures add up to about 83 minutes of CI against its 60-minute budget.
      - Blocks CI's aim
      - A ceiling of 100 minutes; transients started as cores come idle (P3); CI's time against its aim
        stays pending.
-     - CI wall time and each bench's CPU in the README: 59 minutes in CI-14 (pending ``ci_time``)
+     - CI wall time and each bench's CPU in the README: 59 minutes in CI-14 and in CI-16 (pending ``ci_time``)
 
 Found since the fourth landing
 ------------------------------

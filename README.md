@@ -31,19 +31,19 @@ from the real-number model (model/adc_model.sv) where a record is too long for t
 
 | bench | rows | figures (extracted stage 1 and op-amp A) | status |
 |---|---|---|---|
-| main | main_typical, main, power, agreement | 0.634 LSB at tt, 0.584 at ss_hot, 0.862 at ss_cold, 0.637 at ff_cold, W1 63.50 at each, 1.932 mW at tt, agreement 0.232 to 0.449 LSB rms | met |
+| main | main_typical, main, power, agreement | 0.667 LSB at tt, 0.639 at ss_hot, 1.097 at ss_cold, 0.642 at ff_cold, W1 63.50 at each, 1.932 mW at tt, agreement 0.206 to 0.483 LSB rms | met |
 | aperture | aperture, aperture_mismatch | 0.325, 0.302, 0.329 and 0.340 Vref at the corners, 0.324 to 0.388 over the 20 mismatch samples (sample 4 the worst) | met |
 | noise | noise (stretch 0.3) | 0.324 to 0.345 mV rms at 100 °C | met, stretch missed |
-| stability | opamp_gain, opamp_phase_margin, backend_phase_margin | 67.6 dB, 69.2° and 63.4° at worst | met |
+| stability | opamp_gain, opamp_phase_margin, backend_phase_margin | 67.7 dB, 69.1° and 63.6° at worst; common-mode loops of op-amps B and C 125.5° at worst, op-amp A's stepped on its extraction with at most 0.16 % overshoot | met |
 | settling | settling | 11.46 to 15.70 ns | met |
 | startup | startup | 6 cycles at every corner | met |
 | model | model_sndr, model_calibration | 48.07 to 48.15 dB (model), 561 cycles | met |
-| logic | logic_bench, logic_reset | 0 failures, 0 unknown outputs | met |
-| flow | flow_routing, flow_setup, flow_hold | 0 violations, 8.21 ns setup and 0.117 ns hold slack (extracted routing), 0.52 mW | met |
+| logic | logic_bench, logic_reset | 0 failures of 94,370 checks, 0 unknown outputs | met |
+| flow | flow_routing, flow_setup, flow_hold | 0 violations, 1.91 ns setup and 0.126 ns hold slack (extracted routing), 0.54 mW | met |
 | `stage1.toml` | settling on Magic's own extraction of stage 1 | 11.45 to 15.70 ns | met |
-| `opamp_a.toml` | opamp_phase_margin on the extracted op-amp A alone | 68.1 to 81.2° | met |
+| `opamp_a.toml` | opamp_phase_margin on the extracted op-amp A alone | 68.1 to 80.9° | met |
 
-The figures come from CI-14, `.ci/run` on a clean clone of commit a51c0e9, where
+The figures come from CI-16, `.ci/run` on a clean clone of commit 2ed3fe3, where
 `signoff/adc.toml`, `signoff/stage1.toml` and `signoff/opamp_a.toml` each ended SIGNOFF PASS and the
 three planted faults of `adc.toml` were caught. On the schematic, CI-11 (commit e5efbc7) read 0.523 to
 0.712 LSB and 0.298 to 0.332 Vref (datasheet). Stage 1 with op-amp A is drawn (252.02 × 103.50 µm,
@@ -53,24 +53,24 @@ against its budget.
 
 ### Time
 
-CPU minutes of one run of each bench in CI-14, with every transient's step capped at 0.5 ns, each
+CPU minutes of one run of each bench in CI-16, with every transient's step capped at 0.5 ns, each
 ngspice a single-threaded process, printed by the command benches as `cpu_s`. The deck benches
-(settling, start-up) print no CPU time, so their wall minutes in CI-14 are given.
+(settling, start-up) print no CPU time, so their wall minutes in CI-16 are given.
 
 | bench | CPU minutes a run | runs in CI |
 |---|---|---|
-| main | 26.5 (tt), 26.4 (ss_hot), 27.0 (ss_cold), 26.5 (ff_cold), against a budget of 40 | 4 corners |
-| aperture (four transients, started as cores come idle) | 9.1 to 9.5 at the corners, 9.1 to 11.6 over the samples | 4 corners, 20 samples, 4 for the preamp fault |
-| settling (`adc.toml`) | 3.6 to 4.2 (wall) | 4 corners |
-| settling (`stage1.toml`, Magic's extraction) | 2.9 to 3.2 (wall) | 4 corners |
-| startup | 3.3 to 3.7 (wall) | 4 corners |
-| noise, stability | under 0.2 and 0.1 to 0.2 | 4 corners each |
-| model | 0.5 to 0.7 | 4 corners, 4 for the feedback-capacitor fault |
-| logic | under 0.1 | one, and one for the divider fault |
-| flow | 2.0 | one |
+| main | 27.6 (tt), 27.1 (ss_hot), 27.9 (ss_cold), 27.3 (ff_cold), against a budget of 40 | 4 corners |
+| aperture (four transients, started as cores come idle) | 10.4 to 10.7 at the corners, 9.6 to 11.4 over the samples | 4 corners, 20 samples, 4 for the preamp fault |
+| settling (`adc.toml`) | 3.4 to 3.8 (wall) | 4 corners |
+| settling (`stage1.toml`, Magic's extraction) | 3.8 to 4.3 (wall) | 4 corners |
+| startup | 3.5 to 3.7 (wall) | 4 corners |
+| noise, stability | 0.1 and 0.2 to 0.3 | 4 corners each |
+| model | 0.4 to 0.6 | 4 corners, 4 for the feedback-capacitor fault |
+| logic | 0.1 | one, and one for the divider fault |
+| flow | 2.4 | one |
 
-CI-14 passed in 59 minutes of wall time, against a budget of 60, a ceiling of 100 and an aim of 30:
-the rows of `signoff/adc.toml` took 52 minutes (3138 s) and its three planted faults 7 (410 s), with
+CI-16 passed in 59 minutes of wall time, against a budget of 60, a ceiling of 100 and an aim of 30:
+the rows of `signoff/adc.toml` took 53 minutes (3158 s) and its three planted faults 7 (413 s), with
 `signoff/stage1.toml` and `signoff/opamp_a.toml` done alongside. On the schematic, CI-11 took 54
 minutes. Until CI-10 the aperture bench started its four transients at once among eight runs, and
 the oversubscribed cores took about twice the CPU for the same work (main 42 to 44 CPU-minutes and
