@@ -8,6 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import ngspice, sources
+from .fingers import logical_lines
 
 UNIT_FF = 1.5
 BETA = 0.5
@@ -147,20 +148,9 @@ def side_um(capacitance_ff):
     return math.sqrt(capacitance_ff / UNIT_FF)
 
 
-def netlist_lines(text):
-    """The netlist's lines with continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def subcircuit(text, name):
     """The lines of subcircuit name, from .subckt to .ends."""
-    lines = netlist_lines(text)
+    lines = logical_lines(text)
     start = next((index for index, line in enumerate(lines)
                   if re.match(rf"\.subckt\s+{re.escape(name)}\s", line, re.I)), None)
     if start is None:
