@@ -107,23 +107,37 @@ class Device:
         return self.top - self.finger
 
 
-class Resistor:
-    # an rppd laid on its side, its heads taken as two columns
+class Gateless:
+    # a row member with source-drain columns only, no gates
 
-    def __init__(self, name, w, l, left, right):
-        self.name, self.w, self.l = name, w, l
-        self.width = l + 0.86
-        self.finger = w
-        self.columns = [0.15, l + 0.71]
-        self.column_nets = [left, right]
+    def __init__(self, name, kind, width, height, columns, column_nets):
+        self.name, self.kind = name, kind
+        self.width = width
+        self.finger = height
+        self.columns = columns
+        self.column_nets = column_nets
         self.gates, self.gate_nets = [], []
-        self.kind = "rppd"
         self.x = 0.0
         self.top = 0.0
 
     @property
     def bottom(self):
         return self.top - self.finger
+
+
+class Resistor(Gateless):
+    # an rppd laid on its side, its heads taken as two columns
+
+    def __init__(self, name, w, l, left, right):
+        super().__init__(name, "rppd", l + 0.86, w, [0.15, l + 0.71], [left, right])
+        self.w, self.l = w, l
+
+
+class Tie(Gateless):
+    # a substrate tie standing in a row like a one-column device, its column on avss
+
+    def __init__(self, name, height):
+        super().__init__(name, "ptap", TAP_WIDTH, height, [TAP_WIDTH / 2], ["avss"])
 
 
 def devices():
@@ -165,6 +179,9 @@ def devices():
             Device("refresh_a9", "nmos", 1, 0.13, 1, "bottom_ap", "pb", "vcm"),
             Device("refresh_b5", "nmos", 1, 0.13, 1, "bottom_bp", "pb", "outp"),
             Device("refresh_b9", "nmos", 1, 0.13, 1, "bottom_bp", "pa", "vcm"),
+            # the strip under avss alone would leave this row's top edge 20.04 um from a substrate
+            # tie, beyond the 20 um of LU.b; with this tie on the axis the farthest is 16.10 um
+            Tie("switch_tie", 2),
             Device("refresh_b11", "nmos", 1, 0.13, 1, "bottom_bn", "pa", "vcm"),
             Device("refresh_b7", "nmos", 1, 0.13, 1, "bottom_bn", "pb", "outn"),
             Device("refresh_a11", "nmos", 1, 0.13, 1, "bottom_an", "pb", "vcm"),
@@ -432,7 +449,21 @@ def route_row(name, row, side, gate_tracks, side_tracks, axis, width):
     return pins, segments
 
 
+def tie_column(kit, x, bottom, top):
+    # one column of contacts on a tap 0.36 um wide, with its metal1
+    kit.box("activ", x, bottom, x + TAP_WIDTH, top)
+    kit.box("metal1", x + 0.1, bottom, x + TAP_WIDTH - 0.1, top)
+    y = bottom + 0.14
+    while y + 0.16 <= top - 0.1:
+        kit.box("cont", x + 0.1, y, x + 0.26, y + 0.16)
+        y += 0.36
+
+
 def draw_device(kit, device, side):
+    if isinstance(device, Tie):
+        tie_column(kit, device.x, device.bottom, device.top)
+        kit.box("psd", device.x - 0.1, device.bottom - 0.1, device.x + device.width + 0.1, device.top + 0.1)
+        return
     if isinstance(device, Resistor):
         cell = kit.pcell("rppd", w=f"{device.w}u", l=f"{device.l}u", b="0")
         kit.place(cell, device.x + 0.43, device.top, rotation=270)
@@ -516,12 +547,7 @@ def draw_taps(kit, width, height, pair):
 
     # the input pair sits in a well of its own, tied to tail
     for x in (pair.x - TAP_GAP - TAP_WIDTH, pair.x + pair.width + TAP_GAP):
-        kit.box("activ", x, pair.bottom, x + TAP_WIDTH, pair.top)
-        kit.box("metal1", x + 0.1, pair.bottom, x + TAP_WIDTH - 0.1, pair.top)
-        y = pair.bottom + 0.14
-        while y + 0.16 <= pair.top - 0.1:
-            kit.box("cont", x + 0.1, y, x + 0.26, y + 0.16)
-            y += 0.36
+        tie_column(kit, x, pair.bottom, pair.top)
 
 
 def draw_wells(kit, rows, width, height, pair):

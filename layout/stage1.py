@@ -1,3 +1,4 @@
+import math
 import os
 import runpy
 import sys
@@ -46,6 +47,33 @@ OPAMP_NETS = {"ina_p": "sum1p", "ina_n": "sum1n", "inb_p": "sum2p", "inb_n": "su
 SHARED = ["p2", "p2b", "p1", "p1b", "inp", "inn", "vcm", "refp", "refn", "vtop", "tp1", "tpl"]
 # shared nets that are no ports of stage 1
 INTERNAL = ["tpl"]
+
+
+def tie_reach(path, name):
+    # farthest any n+ diffusion outside NWell lies from a substrate tie (p+ diffusion outside NWell);
+    # the kit's latch-up rule LU.b allows 20 um
+    source = db.Layout()
+    source.read(path)
+    cell = source.cell(name)
+
+    def region(number):
+        index = source.find_layer(number, 0)
+        return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+
+    activ, psd, nwell = region(1), region(14), region(31)
+    ties = (activ & psd) - nwell
+    diffusion = (activ - psd) - nwell
+    circle = [db.Point.from_dpoint(db.DPoint(math.cos(a), math.sin(a)) * (1.0 / source.dbu))
+              for a in (2 * math.pi * k / 256 for k in range(256))]
+    low, high = 0.0, 100.0
+    while high - low > 0.01:
+        reach = (low + high) / 2
+        disc = db.Polygon([db.Point(round(p.x * reach), round(p.y * reach)) for p in circle])
+        if (diffusion - ties.minkowski_sum(disc)).is_empty():
+            high = reach
+        else:
+            low = reach
+    return high
 
 
 def snap(value):
@@ -327,6 +355,9 @@ def main():
     for net, length in lengths.items():
         total = f", {totals[net]:.2f} um from the port to the sampler's farthest gate" if net in totals else ""
         print(f"  {net} top-level wire {length:.2f} um{total}")
+    for name in ("opamp_a", "stage1"):
+        reach = tie_reach(os.path.join(ROOT, "build", "layout", f"{name}.gds"), name)
+        print(f"{name}: every n+ diffusion outside NWell within {reach:.2f} um of a substrate tie")
 
 
 main()
