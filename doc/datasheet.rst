@@ -146,21 +146,22 @@ the same netlists at the same corner.
      - status
    * - main_typical: peak code error of the 64-sample sine at -1 dBFS after calibration, tt
      - ≤ 1.5 LSB
-     - 0.667 (rms 0.365, W1 = 63.50)
+     - 0.576 (rms 0.360, W1 = 63.50)
      - extracted
-     - CI-16
+     - S1
      - met
    * - main: the same at every corner
      - ≤ 1.5 LSB
-     - 0.667, 0.639, 1.097, 0.642 (W1 = 63.50 at each); 0.712, 0.523, 0.607, 0.621 on the schematic (CI-11)
+     - 0.576, 0.584, 1.002, 0.642 (W1 = 63.50 at each); 0.950 at ss_cold with the integration
+       tightened; 0.712, 0.523, 0.607, 0.621 on the schematic (CI-11)
      - extracted
-     - CI-16
+     - S1
      - met
    * - power: converting, tt, every supply and reference
      - ≤ 6.5 mW
      - 1.932 (1.866 at ss_hot, 1.625 at ss_cold, 2.111 at ff_cold)
      - extracted
-     - CI-16
+     - S1, as in CI-16
      - met
    * - aperture: stage-1 residue for a 2 ns edge landing within 1 ns
      - ≤ 0.4 Vref
@@ -200,7 +201,8 @@ the same netlists at the same corner.
      - met
    * - settling: -Vref then +Vref on successive samples, to 0.25 LSB, timed from the rise of φ2
      - ≤ 17 ns
-     - 12.76, 15.70, 15.43, 11.46; 12.75, 15.70, 15.43, 11.45 in ``stage1.toml`` on Magic's own extraction
+     - 12.76, 15.70, 15.43, 11.46 (CI-16); 12.73, 15.69, 15.42, 11.44 in ``stage1.toml`` on Magic's own
+       extraction (S1)
      - extracted
      - CI-16
      - met
@@ -224,10 +226,10 @@ the same netlists at the same corner.
      - met
    * - agreement: model against transistors, rms of the difference of their code errors
      - ≤ 0.5 LSB rms
-     - 0.479, 0.206, 0.483, 0.346
+     - 0.436, 0.232, 0.507, 0.346; 0.585 at ss_cold with the integration tightened
      - model, extracted
-     - CI-16
-     - met
+     - S1
+     - missed at ss_cold (pending)
    * - logic_bench: failures of the self-checking bench around the model
      - 0
      - 0 of 94,370 checks, at stored W1 of 56.25, 63.25, 66.25 and 72.00
@@ -273,6 +275,13 @@ settles to 1 % within 15.4 to 21.0 ns.
      - ``.ci/run`` on a clean clone of commit 2ed3fe3 with an empty HOME, stage 1 and op-amp A
        extracted in ``signoff/adc.toml``: pytest, ``make parts``, and the three configurations each
        SIGNOFF PASS, in 59 minutes
+   * - S1
+     - single runs on commit 3a45061, which adds op-amp A's substrate tie: ``signoff sim
+       signoff/adc.toml main`` at each corner, ``aperture`` at ss_cold (0.3285 Vref) and ``stability``
+       at ff_cold (69.13° and 63.56°), and ``signoff run`` of ``signoff/stage1.toml`` and
+       ``signoff/opamp_a.toml``, each SIGNOFF PASS. The rows that name CI-16 were not rerun on this
+       commit; the main record at ss_cold with the integration tightened is in the design notes
+       (Agreement at ss_cold)
 
 Plots
 -----
@@ -306,7 +315,9 @@ Layout
 ------
 
 Stage 1 with op-amp A is drawn with the kit's PCells in KLayout (``layout/``, ``make layout``):
-252.0 × 103.5 µm, 0.0261 mm², DRC clean and LVS matched. The sampling capacitors form a common-centroid
+252.0 × 103.5 µm, 0.0261 mm², DRC clean and LVS matched. Every n+ diffusion outside NWell lies
+within 16.10 µm of a substrate tie, where the kit's latch-up rule LU.b allows 20 µm (printed by
+``make layout``, drawn, commit 3a45061). The sampling capacitors form a common-centroid
 array with a ring of dummies, and op-amp A's input pair is common-centroid. Each comparator's two
 halves are mirrored about its own axis, with both nets of every pair on one track and avss shields
 between the clocks and the held nets. tp1 enters at the top edge of stage 1 and reaches the farthest

@@ -62,7 +62,7 @@ Forced codes flagged valid after a short clear
    at those corners, and 0.639 LSB and 0.206 at ss_hot and 0.642 LSB and 0.346 at ff_cold. The logic's outputs to
    the analog part keep their timing, but ``code`` now starts two rises later, so its bridges switch
    at other instants and the time grid moves. Whether that alone moved the figures this far was not
-   traced. The agreement row keeps 3 to 4 % of margin at these two corners.
+   traced. On the layout of commit 3a45061 the agreement row misses at ss_cold (Agreement at ss_cold).
 
 Op-amp
 ------
@@ -525,6 +525,61 @@ One-sided coupling on op-amp A's inputs
    at tt, ss_hot, ss_cold and ff_cold against 12.63, 15.67, 15.51 and 11.30 ns (``signoff run
    signoff/stage1.toml``, which ends SIGNOFF PASS with the planted layout fault still caught by lvs).
    Op-amp A grew from 52.00 × 39.91 µm to 52.00 × 42.01 µm, and stage 1 keeps its size.
+
+Substrate ties in op-amp A
+   The kit's latch-up rule LU.b (SG13G2 layout rules, section 7.2) keeps every part of an n+
+   diffusion outside NWell within 20 µm of a substrate tie. Op-amp A's tie under ``avss`` runs along
+   its bottom edge only, and the top edge of the twenty switch and refresh devices in the switch row
+   lies 20.04 µm from it. The kit's KLayout deck reports LU.b only for a diffusion that lies wholly
+   beyond the reach, so signoff's drc does not flag that edge. A second tie, 0.36 × 2 µm with one
+   column of contacts on the row's ``avss`` track, stands in the switch row on the axis of symmetry
+   (``Tie`` in ``layout/opamp_a.py``). ``make layout`` prints the farthest any n+ diffusion outside
+   NWell lies from a substrate tie: 16.10 µm in op-amp A and in stage 1 (drawn, commit 3a45061).
+   Op-amp A and stage 1 keep their size.
+
+   The tie moves the switch row's devices 0.58 µm outwards on each side of the axis. In the merged
+   extractions of op-amp A and stage 1 (``make extracted``, commits 2f66eab and 3a45061) no net's
+   summed coupling capacitance moved by more than 0.84 fF (``bottom_bp`` and ``avss``).
+   ``bottom_bp`` and ``bottom_bn`` now differ by 0.92 fF (15.21 and 16.13 fF) against 0.43 fF; the
+   difference within every other p/n pair of op-amp A moved by 0.11 fF or less, and within
+   ``sum1p``/``sum1n`` by 0.002 fF.
+   ``signoff run signoff/opamp_a.toml`` reads 74.8, 79.4, 80.9 and 68.1 degrees, as in CI-16, and
+   ``signoff run signoff/stage1.toml`` reads settling of 12.73, 15.69, 15.42 and 11.44 ns
+   (extracted, commit 3a45061), against 11.45 to 15.70 ns in CI-16.
+
+Agreement at ss_cold
+   On the layout with op-amp A's substrate tie (commit 3a45061) the main record at ss_cold reads
+   1.002 LSB peak and 0.4325 LSB rms of code error, W1 63.50, and differs from the model by 0.5069
+   LSB rms, against the agreement row's 0.5 (``signoff sim signoff/adc.toml main --corner ss_cold``,
+   extracted). 17 of its 64 codes differ from the model's, each by one code. Both best-fit sines
+   centre within 0.02 LSB of code 128 and their amplitudes agree within 0.1 %, so no offset or gain
+   of the drawn stage 1 sets the figure, as an offset did in Input offset from p1 under the sum1p
+   riser. Quantisation alone gives 0.289 LSB rms, so about 0.32 LSB rms of the circuit's code error
+   at ss_cold, and about 0.21 at tt, is not in the model. A cubic in the input takes only 0.507 to
+   0.492 LSB rms of the difference, and over the 64 samples the difference correlates with neither
+   the stage-1 residue's step from the sample before nor the stage-1 decision (\|r\| 0.12 at most).
+   Which stage carries the error has not been traced: a run that saved the stages' outputs read
+   stage-2 residue errors larger than the whole converter's, so its sampling instants were not
+   taken as right.
+
+   Two attempts, on the netlists of commit 3a45061 at ss_cold, each a copy of the bench's deck run
+   outside signoff and read with the bench's own analysis:
+
+   ==========================================  ==========  =========  ==============  ============
+   options                                     peak, LSB   rms, LSB   agreement, LSB  wall minutes
+   ==========================================  ==========  =========  ==============  ============
+   the bench's ``reltol=1e-3 chgtol=1e-13``    1.002       0.4325     0.5069          34
+   ``reltol=1e-4 chgtol=1e-13``                0.950       0.4278     0.5849          62
+   ``reltol=1e-3``, default ``chgtol``         0.950       0.4278     0.5849          50
+   ==========================================  ==========  =========  ==============  ============
+
+   The two tighter records hold the same 64 codes, and 15 of them differ from the bench's record. The
+   bench's own integration error thus moves a quarter of the codes at ss_cold, and the agreement
+   read 0.412 in CI-14 and 0.483 in CI-16 on records of the same looseness. With the integration
+   tightened the row misses by 17 %. The bench keeps its options, because the tighter records take
+   50 to 62 minutes against the main record's 60-minute time-out and its budget of 40 CPU-minutes a
+   corner. The row stands in ``signoff/pending``; a third attempt needs the stage that carries the
+   error.
 
 Benches
 -------

@@ -412,3 +412,20 @@ Found since the fourth landing
      - Blocks agreement on the extraction
      - ``p1``'s spine runs halfway between the summing risers.
      - ``main`` and ``agreement`` at every corner on the extraction (CI-14)
+   * - P6
+     - The top edge of op-amp A's switch row lies 20.04 µm from the substrate tie under ``avss``, beyond
+       the 20 µm of the kit's latch-up rule LU.b, in op-amp A and in stage 1. The kit's deck, which
+       signoff runs, reports LU.b only for a diffusion wholly beyond the reach.
+     - Breaks a rule of the kit
+     - A substrate tie on the axis of the switch row.
+     - ``make layout`` prints the farthest any n+ diffusion outside NWell lies from a substrate tie:
+       16.10 µm in op-amp A and in stage 1 (drawn, commit 3a45061)
+   * - P7
+     - At ss_cold the transistor record differs from the model by 0.5069 LSB rms as the main bench
+       integrates it, and by 0.5849 with the integration tightened (reltol 1e-4, or the default
+       chgtol), whose two records hold the same codes, 15 of 64 of them unlike the bench's.
+     - Misses agreement at ss_cold
+     - None yet: about 0.3 LSB rms of the circuit's code error at ss_cold is not in the model, and
+       the stage that carries it is not traced. The row is in ``signoff/pending``.
+     - ``main`` at ss_cold (extracted, commit 3a45061) and the two tighter records (design notes,
+       Agreement at ss_cold)

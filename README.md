@@ -31,7 +31,7 @@ from the real-number model (model/adc_model.sv) where a record is too long for t
 
 | bench | rows | figures (extracted stage 1 and op-amp A) | status |
 |---|---|---|---|
-| main | main_typical, main, power, agreement | 0.667 LSB at tt, 0.639 at ss_hot, 1.097 at ss_cold, 0.642 at ff_cold, W1 63.50 at each, 1.932 mW at tt, agreement 0.206 to 0.483 LSB rms | met |
+| main | main_typical, main, power, agreement | 0.576 LSB at tt, 0.584 at ss_hot, 1.002 at ss_cold, 0.642 at ff_cold, W1 63.50 at each, 1.932 mW at tt; agreement 0.436, 0.232, 0.507 and 0.346 LSB rms (commit 3a45061, one run a corner) | main, power met; agreement missed at ss_cold (pending) |
 | aperture | aperture, aperture_mismatch | 0.325, 0.302, 0.329 and 0.340 Vref at the corners, 0.324 to 0.388 over the 20 mismatch samples (sample 4 the worst) | met |
 | noise | noise (stretch 0.3) | 0.324 to 0.345 mV rms at 100 °C | met, stretch missed |
 | stability | opamp_gain, opamp_phase_margin, backend_phase_margin | 67.7 dB, 69.1° and 63.6° at worst; common-mode loops of op-amps B and C 125.5° at worst, op-amp A's stepped on its extraction with at most 0.16 % overshoot | met |
@@ -40,16 +40,23 @@ from the real-number model (model/adc_model.sv) where a record is too long for t
 | model | model_sndr, model_calibration | 48.07 to 48.15 dB (model), 561 cycles | met |
 | logic | logic_bench, logic_reset | 0 failures of 94,370 checks, 0 unknown outputs | met |
 | flow | flow_routing, flow_setup, flow_hold | 0 violations, 1.91 ns setup and 0.126 ns hold slack (extracted routing), 0.54 mW | met |
-| `stage1.toml` | settling on Magic's own extraction of stage 1 | 11.45 to 15.70 ns | met |
+| `stage1.toml` | settling on Magic's own extraction of stage 1 | 11.44 to 15.69 ns (commit 3a45061) | met |
 | `opamp_a.toml` | opamp_phase_margin on the extracted op-amp A alone | 68.1 to 80.9° | met |
 
 The figures come from CI-16, `.ci/run` on a clean clone of commit 2ed3fe3, where
 `signoff/adc.toml`, `signoff/stage1.toml` and `signoff/opamp_a.toml` each ended SIGNOFF PASS and the
-three planted faults of `adc.toml` were caught. On the schematic, CI-11 (commit e5efbc7) read 0.523 to
+three planted faults of `adc.toml` were caught. Commit 3a45061 then added a substrate tie to op-amp
+A; on it the main row's figures come from one `signoff sim signoff/adc.toml main` run a corner, and
+`stage1.toml`'s from `signoff run signoff/stage1.toml`. On that commit `signoff run
+signoff/opamp_a.toml` reads the same 68.1 to 80.9°, the aperture at ss_cold 0.3285 Vref and the
+stability bench at ff_cold 69.13° and 63.56° (`signoff sim`, one corner each). The main record at
+ss_cold differs from the model by 0.5069 LSB rms against the agreement row's 0.5, and by 0.5849 with
+the integration tightened (design notes, Agreement at ss_cold). On the schematic, CI-11 (commit e5efbc7) read 0.523 to
 0.712 LSB and 0.298 to 0.332 Vref (datasheet). Stage 1 with op-amp A is drawn (252.02 × 103.50 µm,
-0.0261 mm²), DRC clean and LVS matched, and each of its drawn parts matches its own subcircuit (`make
-parts`). What is not met or not built is listed in `signoff/pending`, which CI prints: the CI time
-against its budget.
+0.0261 mm²), DRC clean and LVS matched, with every n+ diffusion outside NWell within 16.10 µm
+of a substrate tie (the kit's LU.b allows 20 µm; printed by `make layout`, commit 3a45061), and
+each of its drawn parts matches its own subcircuit (`make parts`). What is not met or not built is listed in `signoff/pending`, which CI prints: the agreement at
+ss_cold, and the CI time against its budget.
 
 ### Time
 
@@ -104,7 +111,7 @@ lacks, and every make target puts it first on the PATH. To call `signoff` by han
 | `make aperture-bracket` | the aperture bench at ss_cold (another corner with `CORNER=tt`), then the landings around each decision change again 5 ps apart; prints the grid's figure and the bracketed one, outside CI |
 | `make aperture-erf` | the aperture bench at ss_cold (or `CORNER=...`) with an error-function edge of 2 ns from 10 to 90 % in place of the ramp, outside CI |
 | `make aperture-plot` | residue against landing at each corner from the aperture runs of `signoff run`, writes `doc/aperture_corners.png` |
-| `make layout picture` | draws stage 1 with op-amp A and writes `doc/stage1_layout.png` |
+| `make layout picture` | draws stage 1 with op-amp A, prints the farthest any n+ diffusion lies from a substrate tie, and writes `doc/stage1_layout.png` |
 | `make extracted` | Magic's extraction of stage 1 and op-amp A, rewritten with each transistor's parallel fingers as one device of `m` copies; the netlists that `signoff/adc.toml` simulates |
 | `make setup test` | the project's test command: pytest, then `make parts`, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make slips` | applies each deliberate one-line bug under `tests/slips` to its own copy of the repository and prints the tests that catch it, outside CI |
