@@ -574,7 +574,10 @@ Agreement at ss_cold
    ==========================================  ==========  =========  ==============  ============
 
    The two tighter records hold the same 64 codes, and 15 of them differ from the bench's record. The
-   bench's own integration error thus moves a quarter of the codes at ss_cold, and the agreement
+   bench's own integration error thus moves a quarter of the codes at ss_cold. With the default
+   ``chgtol`` at the other corners (same commit, same way), 8, 10 and 4 codes differ from the bench's
+   at tt, ss_hot and ff_cold, and the agreement reads 0.377, 0.351 and 0.383 LSB rms (peak 0.688,
+   0.526 and 0.603 LSB), so only ss_cold misses. At ss_cold the agreement
    read 0.412 in CI-14 and 0.483 in CI-16 on records of the same looseness. With the integration
    tightened the row misses by 17 %. The bench keeps its options, because the tighter records take
    50 to 62 minutes against the main record's 60-minute time-out and its budget of 40 CPU-minutes a
