@@ -359,8 +359,8 @@ def draw_array(kit):
     return riser, levels
 
 
-def gate_pair(a, en, enb, b):
-    return (2, 1, a, en, b, "avss"), (4, 2, a, enb, b, "avdd")
+def gate_pair(a, en, enb, b, fingers=1):
+    return (2 * fingers, fingers, a, en, b, "avss"), (4 * fingers, 2 * fingers, a, enb, b, "avdd")
 
 
 def bootstrap(vin, gate, top, bottom, x, guard):
@@ -433,12 +433,18 @@ def draw_band(kit):
     return channel, top
 
 
+# The feedback gates are four times the others (spice/stage1.sp), so the second one starts past the
+# first's eight pmos fingers (4.38 um) and the usual 1.6 um gap, in place of the 2.92 um pitch; a row's
+# first device sits 1 um right of its start, past the body tap's end.
+FEEDBACK_GAP = 3.0 + 1.0 + 8 * 2.92 + 4.38 + 1.6
+
+
 def draw_switches(kit, y):
     columns_a = [("bap", "enap", "enapb", "refp"), ("ban", "enap", "enapb", "refn"),
                  ("bap", "enam", "enamb", "refn"), ("ban", "enam", "enamb", "refp"),
                  ("bap", "enaz", "enazb", "vcm"), ("ban", "enaz", "enazb", "vcm"),
                  ("bap", "short", "shortb", "vcm"), ("ban", "short", "shortb", "vcm"),
-                 ("bfp", "p2", "p2b", "outp"), ("bfn", "p2", "p2b", "outn")]
+                 ("bfp", "p2", "p2b", "outp", 4), FEEDBACK_GAP, ("bfn", "p2", "p2b", "outn", 4)]
     columns_b = [("bbp", "enbp", "enbpb", "refp"), ("bbn", "enbp", "enbpb", "refn"),
                  ("bbp", "enbm", "enbmb", "refn"), ("bbn", "enbm", "enbmb", "refp"),
                  ("bbp", "enbz", "enbzb", "vcm"), ("bbn", "enbz", "enbzb", "vcm"),
@@ -453,7 +459,8 @@ def draw_switches(kit, y):
             (columns_b, ["avss", "enbp", "enbm", "enbz", "short"],
              ["bbp", "bbn", "bfp", "bfn", "refp", "refn", "vcm"],
              ["enbpb", "enbmb", "enbzb", "shortb", "avdd"])):
-        pairs = [gate_pair(*column) for column in columns]
+        # a bare number moves the next pair to that x in both rows
+        pairs = [(column, column) if isinstance(column, float) else gate_pair(*column) for column in columns]
         channel, top = double_row(kit, [n for n, _ in pairs], [p for _, p in pairs],
                                   lower + middle + upper, 3.0, y, right, pitch=2.92)
         for key in channel.y:

@@ -71,8 +71,11 @@ xcf1n sum1n bfn cap_cmim w=9.13u l=9.13u mm_ok=1  $ 125 ff unit
 xcf2n sum1n bfn cap_cmim w=9.13u l=9.13u mm_ok=1  $ 125 ff unit
 
 * feedback
-xfeedp bfp p2 p2b outp avdd avss stage1_gate
-xfeedn bfn p2 p2b outn avdd avss stage1_gate
+* In op-amp A's loop. At 0.6 V, mid-swing, both devices of a gate see only 0.54 V of drive at ss and
+* 1.14 V: the plain gate reads 10 kohm at 0 C (2.3 kohm at tt), which with the 250 fF cf rang the
+* loop and slowed every mid-scale residue. Four times the width reads 2.6 kohm there.
+xfeedp bfp p2 p2b outp avdd avss stage1_feedback_gate
+xfeedn bfn p2 p2b outn avdd avss stage1_feedback_gate
 
 * dac switches, half a
 xdacapp bap enap enapb refp avdd avss stage1_gate
@@ -205,6 +208,11 @@ xpa en enb avdd avdd sg13_lv_pmos w=2u l=0.13u  $ drives one gate pair
 .ends
 
 .subckt stage1_gate a en enb b avdd avss
-xn a en b avss sg13_lv_nmos w=2u l=0.13u  $ 250 ohm class, settles in 1 ns
+xn a en b avss sg13_lv_nmos w=2u l=0.13u  $ at ss and 0 c 1.8 kohm at refn or refp, 10 kohm at vcm: 1.3 ns on 125 ff
 xp a enb b avdd sg13_lv_pmos w=4u l=0.13u  $ covers refp and high outputs
+.ends
+
+.subckt stage1_feedback_gate a en enb b avdd avss
+xn a en b avss sg13_lv_nmos w=8u l=0.13u  $ 2.6 kohm at mid-swing at ss 0 c, a pole of 0.65 ns with cf
+xp a enb b avdd sg13_lv_pmos w=16u l=0.13u  $ twice nmos, as in stage1_gate
 .ends
