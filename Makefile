@@ -110,6 +110,14 @@ bootstrap-stress: extracted
 	  grep -E '^[a-z0-9_]+ = ' build/bootstrap_stress/spec/bootstrap_stress/$$corner/run.log || exit 1; \
 	done
 
+# stage 1's residue over a slow ramp as stage 2 holds it, at tt and ss_cold, outside CI
+ramp-residue: extracted
+	signoff sim sweeps/ramp_residue.toml ramp_residue --corner tt,ss_cold -j 2 --samples 0 --out build/ramp_residue
+	@for corner in tt ss_cold; do \
+	  echo "== $$corner"; \
+	  grep -E '^[a-z0-9_]+ = ' build/ramp_residue/spec/ramp_residue/$$corner/post.log || exit 1; \
+	done
+
 # on the extracted stage 1, as signoff/adc.toml names it; add --schematic for the schematic
 COMPARATOR_CONFIG ?= sweeps/comparator_timing.toml
 comparator-timing: extracted
