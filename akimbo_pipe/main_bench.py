@@ -30,8 +30,10 @@ AMPLITUDE_DBFS = -1.0
 AMPLITUDE = VREF * 10 ** (AMPLITUDE_DBFS / 20)
 EN_RISE_NS = 110.0
 EN_DROP_NS = ()
-# chgtol=1e-13 saves a third of the iterations with the same codes over the first microsecond at tt
-OPTIONS = "reltol=1e-3 chgtol=1e-13"
+# The codes are judged on a converged record: at ss_cold chgtol=1e-13 moved 15 of the 64 codes, and
+# with the default chgtol, reltol=1e-4 gives the same codes as reltol=1e-3 (design notes, Agreement at
+# ss_cold).
+OPTIONS = "reltol=1e-3"
 # the transistor record has no input noise, capacitor mismatch or random comparator offset, so the
 # model that it is compared with runs without them too
 QUIET = ("noise_rms_v", "cap_sigma_pct_um", "stage1_offset_sigma_v", "latch_offset_sigma_v")
