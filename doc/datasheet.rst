@@ -146,22 +146,22 @@ the same netlists at the same corner.
      - status
    * - main_typical: peak code error of the 64-sample sine at -1 dBFS after calibration, tt
      - ≤ 1.5 LSB
-     - 0.576 (rms 0.360, W1 = 63.50)
+     - 0.733 (rms 0.323, W1 = 63.50)
      - extracted
-     - S1
+     - S2
      - met
    * - main: the same at every corner
      - ≤ 1.5 LSB
-     - 0.576, 0.584, 1.002, 0.642 (W1 = 63.50 at each); 0.950 at ss_cold with the integration
-       tightened; 0.712, 0.523, 0.607, 0.621 on the schematic (CI-11)
+     - 0.733, 0.510, 1.092, 0.672 (W1 = 63.50, 63.75, 65.00, 63.50); 0.712, 0.523, 0.607, 0.621 on
+       the schematic (CI-11)
      - extracted
-     - S1
+     - S2
      - met
    * - power: converting, tt, every supply and reference
      - ≤ 6.5 mW
-     - 1.932 (1.866 at ss_hot, 1.625 at ss_cold, 2.111 at ff_cold)
+     - 1.932 (1.866 at ss_hot, 1.626 at ss_cold, 2.110 at ff_cold)
      - extracted
-     - S1, as in CI-16
+     - S2
      - met
    * - aperture: stage-1 residue for a 2 ns edge landing within 1 ns
      - ≤ 0.4 Vref
@@ -201,8 +201,8 @@ the same netlists at the same corner.
      - met
    * - settling: -Vref then +Vref on successive samples, to 0.25 LSB, timed from the rise of φ2
      - ≤ 17 ns
-     - 12.76, 15.70, 15.43, 11.46 (CI-16); 12.73, 15.69, 15.42, 11.44 in ``stage1.toml`` on Magic's own
-       extraction (S1)
+     - 12.76, 15.70, 15.43, 11.46 (CI-16); 12.59, 14.29, 14.97, 11.55 in ``stage1.toml`` on Magic's own
+       extraction (S2)
      - extracted
      - CI-16
      - met
@@ -226,10 +226,10 @@ the same netlists at the same corner.
      - met
    * - agreement: model against transistors, rms of the difference of their code errors
      - ≤ 0.5 LSB rms
-     - 0.436, 0.232, 0.507, 0.346; 0.585 at ss_cold with the integration tightened
+     - 0.393, 0.263, 0.364, 0.373
      - model, extracted
-     - S1
-     - missed at ss_cold (pending)
+     - S2
+     - met
    * - logic_bench: failures of the self-checking bench around the model
      - 0
      - 0 of 94,370 checks, at stored W1 of 56.25, 63.25, 66.25 and 72.00
@@ -275,13 +275,12 @@ settles to 1 % within 15.4 to 21.0 ns.
      - ``.ci/run`` on a clean clone of commit 2ed3fe3 with an empty HOME, stage 1 and op-amp A
        extracted in ``signoff/adc.toml``: pytest, ``make parts``, and the three configurations each
        SIGNOFF PASS, in 59 minutes
-   * - S1
-     - single runs on commit 3a45061, which adds op-amp A's substrate tie: ``signoff sim
-       signoff/adc.toml main`` at each corner, ``aperture`` at ss_cold (0.3285 Vref) and ``stability``
-       at ff_cold (69.13° and 63.56°), and ``signoff run`` of ``signoff/stage1.toml`` and
-       ``signoff/opamp_a.toml``, each SIGNOFF PASS. The rows that name CI-16 were not rerun on this
-       commit; the main record at ss_cold with the integration tightened is in the design notes
-       (Agreement at ss_cold)
+   * - S2
+     - single runs on the circuit of commit 5d98a5c, which widens stage 1's feedback switch four times,
+       with the main bench integrating with the default ``chgtol``: ``signoff sim signoff/adc.toml
+       main`` at each corner and ``signoff run signoff/stage1.toml`` (SIGNOFF PASS). The rows that
+       name CI-16 were not rerun on this circuit; the record before it, and how the integration moved
+       the codes, are in the design notes (Agreement at ss_cold)
 
 Plots
 -----

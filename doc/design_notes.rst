@@ -62,7 +62,8 @@ Forced codes flagged valid after a short clear
    at those corners, and 0.639 LSB and 0.206 at ss_hot and 0.642 LSB and 0.346 at ff_cold. The logic's outputs to
    the analog part keep their timing, but ``code`` now starts two rises later, so its bridges switch
    at other instants and the time grid moves. Whether that alone moved the figures this far was not
-   traced. On the layout of commit 3a45061 the agreement row misses at ss_cold (Agreement at ss_cold).
+   traced. On the layout of commit 3a45061 the agreement row missed at ss_cold, until stage 1's
+   feedback switch was widened (Agreement at ss_cold).
 
 Op-amp
 ------
@@ -548,41 +549,54 @@ Substrate ties in op-amp A
    (extracted, commit 3a45061), against 11.45 to 15.70 ns in CI-16.
 
 Agreement at ss_cold
-   On the layout with op-amp A's substrate tie (commit 3a45061) the main record at ss_cold reads
-   1.002 LSB peak and 0.4325 LSB rms of code error, W1 63.50, and differs from the model by 0.5069
-   LSB rms, against the agreement row's 0.5 (``signoff sim signoff/adc.toml main --corner ss_cold``,
-   extracted). 17 of its 64 codes differ from the model's, each by one code. Both best-fit sines
-   centre within 0.02 LSB of code 128 and their amplitudes agree within 0.1 %, so no offset or gain
-   of the drawn stage 1 sets the figure, as an offset did in Input offset from p1 under the sum1p
-   riser. Quantisation alone gives 0.289 LSB rms, so about 0.32 LSB rms of the circuit's code error
-   at ss_cold, and about 0.21 at tt, is not in the model. A cubic in the input takes only 0.507 to
-   0.492 LSB rms of the difference, and over the 64 samples the difference correlates with neither
-   the stage-1 residue's step from the sample before nor the stage-1 decision (\|r\| 0.12 at most).
-   Which stage carries the error has not been traced: a run that saved the stages' outputs read
-   stage-2 residue errors larger than the whole converter's, so its sampling instants were not
-   taken as right.
+   On the layout with op-amp A's substrate tie (commit 3a45061) the main record at ss_cold read
+   1.002 LSB peak and differed from the model by 0.5069 LSB rms, against the agreement row's 0.5
+   (``signoff sim signoff/adc.toml main --corner ss_cold``, extracted), with the bench's
+   ``reltol=1e-3 chgtol=1e-13``. Both best-fit sines centred within 0.02 LSB of code 128 and their
+   amplitudes agreed within 0.1 %, so no offset or gain set the figure.
 
-   Two attempts, on the netlists of commit 3a45061 at ss_cold, each a copy of the bench's deck run
-   outside signoff and read with the bench's own analysis:
+   Integration. Copies of that deck at ss_cold, run outside signoff and read with the bench's own
+   analysis, gave one record with ``reltol=1e-4 chgtol=1e-13`` (62 minutes of wall time) and with
+   ``reltol=1e-3`` and the default ``chgtol`` (50 minutes): 0.950 LSB peak and 0.5849 LSB rms of
+   agreement, with 15 of the 64 codes unlike the bench's. So the bench's ``chgtol=1e-13`` moved a
+   quarter of the codes at ss_cold, and the row had been met there in CI-14 (0.412) and CI-16 (0.483)
+   only on records of that looseness. With the default ``chgtol`` tt, ss_hot and ff_cold read 0.377,
+   0.351 and 0.383. These runs changed only the integration, so they are measurements, not attempts.
+   The main bench now runs with ``reltol=1e-3`` and the default ``chgtol``, which the reltol 1e-4 record
+   showed converged in its codes at ss_cold.
 
-   ==========================================  ==========  =========  ==============  ============
-   options                                     peak, LSB   rms, LSB   agreement, LSB  wall minutes
-   ==========================================  ==========  =========  ==============  ============
-   the bench's ``reltol=1e-3 chgtol=1e-13``    1.002       0.4325     0.5069          34
-   ``reltol=1e-4 chgtol=1e-13``                0.950       0.4278     0.5849          62
-   ``reltol=1e-3``, default ``chgtol``         0.950       0.4278     0.5849          50
-   ==========================================  ==========  =========  ==============  ============
+   Cause. ``make ramp-residue`` runs stage 1 and stage 2 (the settling bench's front end) on a slow
+   ramp over the whole input range and compares what stage 2 holds at the fall of ``p2e`` with the
+   ideal residue, after one best-fit gain and offset, which calibration takes. On the extraction of
+   commit 603cde7 it read 0.21 LSB rms at tt and 0.40 at ss_cold (0.98 peak), and at ss_cold the
+   op-amp's output settled to 0.25 LSB a median 16.9 ns after the rise of φ2 (17.8 at worst) and
+   undershot a mid-scale residue by 19 % of its step, against 4 % on the schematic (a copy of the
+   deck; the figures of commit 603cde7 come from that copy, with the same nodes and analysis). The
+   settling row times only the -Vref to +Vref step, whose outputs lie near 0.4 and 0.8 V a side. A
+   mid-scale residue leaves op-amp A's outputs near 0.6 V, where both devices of the feedback switch
+   (``stage1_gate``, 2/4 µm) see 0.54 V of gate drive at ss and 1.14 V: 10.2 kohm at 0 C against
+   1.3 to 1.8 kohm at the full-scale levels, and 2.35 kohm at tt (an operating point of the gate at
+   each level). With the 250 fF Cf that pole, 2.5 ns, sits in op-amp A's loop, so mid-scale residues
+   rang and settled late, by an amount that depends on the level, which calibration can't take and
+   the model's one pole doesn't hold. The gate's comment had called it a 250 ohm switch.
 
-   The two tighter records hold the same 64 codes, and 15 of them differ from the bench's record. The
-   bench's own integration error thus moves a quarter of the codes at ss_cold. With the default
-   ``chgtol`` at the other corners (same commit, same way), 8, 10 and 4 codes differ from the bench's
-   at tt, ss_hot and ff_cold, and the agreement reads 0.377, 0.351 and 0.383 LSB rms (peak 0.688,
-   0.526 and 0.603 LSB), so only ss_cold misses. At ss_cold the agreement
-   read 0.412 in CI-14 and 0.483 in CI-16 on records of the same looseness. With the integration
-   tightened the row misses by 17 %. The bench keeps its options, because the tighter records take
-   50 to 62 minutes against the main record's 60-minute time-out and its budget of 40 CPU-minutes a
-   corner. The row stands in ``signoff/pending``; a third attempt needs the stage that carries the
-   error.
+   Copies of the extracted netlist of commit 603cde7 at ss_cold, run with the ramp deck, told the two
+   networks apart: the stage-1 feedback switch four times as wide gave 0.28 LSB rms, stage 2's
+   sampling and feedback switches three times as wide alone gave 0.98, and both gave 0.27. On the
+   schematic at ss_cold, without wiring, the deck read 0.17.
+
+   Attempt 1 (commit 5d98a5c): the feedback switch is its own ``stage1_feedback_gate``, 8/16 µm, 2.6
+   kohm at mid-swing at ss_cold (a 0.65 ns pole with Cf), drawn as four and eight fingers in the
+   sampler's switch row; stage 2 is unchanged. signoff's drc and lvs of ``signoff/stage1.toml`` pass,
+   and so does ``make parts``. On the new extraction ``make ramp-residue`` reads 0.20 LSB rms at tt and 0.28 at ss_cold (0.60
+   peak), and the output settles a median 12.8 ns after the rise of φ2 at ss_cold (15.8 at worst) and
+   7.9 ns at tt (12.0 at worst).
+   ``signoff run signoff/stage1.toml`` reads settling of 12.59, 14.29, 14.97 and 11.55 ns at tt,
+   ss_hot, ss_cold and ff_cold (12.73, 15.69, 15.42 and 11.44 before). The main record with the
+   bench's new integration (``signoff sim signoff/adc.toml main``, one run a corner on the circuit
+   of commit 5d98a5c, extracted) reads 0.733, 0.510, 1.092 and 0.672 LSB peak, W1 63.50, 63.75, 65.00 and
+   63.50, and agreement 0.393, 0.263, 0.364 and 0.373 LSB rms at tt, ss_hot, ss_cold and ff_cold,
+   so the row is met at every corner. Each record took 80 to 83 CPU-minutes (CI time).
 
 Benches
 -------
@@ -829,6 +843,15 @@ CI time
    stability bench and the model bench reading the loop at the CMFB's own level) passed in 59
    minutes: 53 of rows (3158 s) and 7 of faults (413 s), the main records in 27.1 to 27.9
    CPU-minutes and the aperture runs in 9.6 to 11.4.
+
+   CI-18 (clean clone of commit 603cde7, with op-amp A's substrate tie) took 71 minutes.
+
+   Converged main record. With the default ``chgtol`` in place of ``chgtol=1e-13`` (Agreement at
+   ss_cold) the main record took 80 to 83 CPU-minutes a corner (``signoff sim ... main``, four corners
+   side by side with up to eight processes on the eight cores), against 27 to 28 in CI-16, so the main
+   bench's time-out was raised from 90 to 120 minutes of wall time. A main record is now the longest
+   single run, so CI takes at least that long: about 90 minutes of rows and the faults after them,
+   against the ceiling of 100.
 
 Subcircuits shared between blocks
    The bootstrap sat inside ``preamp.sp`` and was used by ``stage1.sp`` too, and signoff refused stage

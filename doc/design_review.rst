@@ -421,11 +421,8 @@ Found since the fourth landing
      - ``make layout`` prints the farthest any n+ diffusion outside NWell lies from a substrate tie:
        16.10 µm in op-amp A and in stage 1 (drawn, commit 3a45061)
    * - P7
-     - At ss_cold the transistor record differs from the model by 0.5069 LSB rms as the main bench
-       integrates it, and by 0.5849 with the integration tightened (reltol 1e-4, or the default
-       chgtol), whose two records hold the same codes, 15 of 64 of them unlike the bench's.
+     - At ss_cold stage 1's feedback switch read 10 kohm at mid-swing; mid-scale residues rang, and the
+       transistors left the model by 0.585 LSB rms.
      - Misses agreement at ss_cold
-     - None yet: about 0.3 LSB rms of the circuit's code error at ss_cold is not in the model, and
-       the stage that carries it is not traced. The row is in ``signoff/pending``.
-     - ``main`` at ss_cold (extracted, commit 3a45061) and the two tighter records (design notes,
-       Agreement at ss_cold)
+     - Switch four times as wide; converged main record.
+     - ``main`` every corner, ``make ramp-residue``

@@ -31,7 +31,7 @@ from the real-number model (model/adc_model.sv) where a record is too long for t
 
 | bench | rows | figures (extracted stage 1 and op-amp A) | status |
 |---|---|---|---|
-| main | main_typical, main, power, agreement | 0.576 LSB at tt, 0.584 at ss_hot, 1.002 at ss_cold, 0.642 at ff_cold, W1 63.50 at each, 1.932 mW at tt; agreement 0.436, 0.232, 0.507 and 0.346 LSB rms (commit 3a45061, one run a corner) | main, power met; agreement missed at ss_cold (pending) |
+| main | main_typical, main, power, agreement | 0.733 LSB at tt, 0.510 at ss_hot, 1.092 at ss_cold, 0.672 at ff_cold, W1 63.50, 63.75, 65.00 and 63.50, 1.932 mW at tt; agreement 0.393, 0.263, 0.364 and 0.373 LSB rms (converged integration, one run a corner, circuit of commit 5d98a5c) | met |
 | aperture | aperture, aperture_mismatch | 0.325, 0.302, 0.329 and 0.340 Vref at the corners, 0.324 to 0.388 over the 20 mismatch samples (sample 4 the worst) | met |
 | noise | noise (stretch 0.3) | 0.324 to 0.345 mV rms at 100 °C | met, stretch missed |
 | stability | opamp_gain, opamp_phase_margin, backend_phase_margin | 67.7 dB, 69.1° and 63.6° at worst; common-mode loops of op-amps B and C 125.5° at worst, op-amp A's stepped on its extraction with at most 0.16 % overshoot | met |
@@ -40,23 +40,24 @@ from the real-number model (model/adc_model.sv) where a record is too long for t
 | model | model_sndr, model_calibration | 48.07 to 48.15 dB (model), 561 cycles | met |
 | logic | logic_bench, logic_reset | 0 failures of 94,370 checks, 0 unknown outputs | met |
 | flow | flow_routing, flow_setup, flow_hold | 0 violations, 1.91 ns setup and 0.126 ns hold slack (extracted routing), 0.54 mW | met |
-| `stage1.toml` | settling on Magic's own extraction of stage 1 | 11.44 to 15.69 ns (commit 3a45061) | met |
+| `stage1.toml` | settling on Magic's own extraction of stage 1 | 11.55 to 14.97 ns (commit 5d98a5c) | met |
 | `opamp_a.toml` | opamp_phase_margin on the extracted op-amp A alone | 68.1 to 80.9° | met |
 
 The figures come from CI-16, `.ci/run` on a clean clone of commit 2ed3fe3, where
 `signoff/adc.toml`, `signoff/stage1.toml` and `signoff/opamp_a.toml` each ended SIGNOFF PASS and the
 three planted faults of `adc.toml` were caught. Commit 3a45061 then added a substrate tie to op-amp
-A; on it the main row's figures come from one `signoff sim signoff/adc.toml main` run a corner, and
-`stage1.toml`'s from `signoff run signoff/stage1.toml`. On that commit `signoff run
-signoff/opamp_a.toml` reads the same 68.1 to 80.9°, the aperture at ss_cold 0.3285 Vref and the
-stability bench at ff_cold 69.13° and 63.56° (`signoff sim`, one corner each). The main record at
-ss_cold differs from the model by 0.5069 LSB rms against the agreement row's 0.5, and by 0.5849 with
-the integration tightened (design notes, Agreement at ss_cold). On the schematic, CI-11 (commit e5efbc7) read 0.523 to
+A (CI-18 on commit 603cde7, 71 minutes: every row met but the agreement at ss_cold), and commit
+5d98a5c widened stage 1's feedback switch four times, because at ss_cold its 10 kohm at mid-swing
+rang op-amp A's loop and put the transistors 0.585 LSB rms from the model (design notes, Agreement
+at ss_cold). On that circuit the main row's figures come from one `signoff sim signoff/adc.toml
+main` run a corner, with the main bench integrating to convergence (the default `chgtol`), and
+`stage1.toml`'s from `signoff run signoff/stage1.toml` (SIGNOFF PASS); the other rows were not rerun
+on it, and CI-16's figures stand for them. On the schematic, CI-11 (commit e5efbc7) read 0.523 to
 0.712 LSB and 0.298 to 0.332 Vref (datasheet). Stage 1 with op-amp A is drawn (252.02 × 103.50 µm,
 0.0261 mm²), DRC clean and LVS matched, with every n+ diffusion outside NWell within 16.10 µm
 of a substrate tie (the kit's LU.b allows 20 µm; printed by `make layout`, commit 3a45061), and
-each of its drawn parts matches its own subcircuit (`make parts`). What is not met or not built is listed in `signoff/pending`, which CI prints: the agreement at
-ss_cold, and the CI time against its budget.
+each of its drawn parts matches its own subcircuit (`make parts`). What is not met or not built is listed in `signoff/pending`, which CI prints: the CI time against
+its budget.
 
 ### Time
 
@@ -66,7 +67,7 @@ ngspice a single-threaded process, printed by the command benches as `cpu_s`. Th
 
 | bench | CPU minutes a run | runs in CI |
 |---|---|---|
-| main | 27.6 (tt), 27.1 (ss_hot), 27.9 (ss_cold), 27.3 (ff_cold), against a budget of 40 | 4 corners |
+| main | 80.9 (tt), 80.1 (ss_hot), 82.6 (ss_cold), 79.8 (ff_cold) with the default `chgtol` (single runs on commit 5d98a5c's circuit), against a budget of 40; 27.1 to 27.9 in CI-16 with `chgtol=1e-13` | 4 corners |
 | aperture (four transients, started as cores come idle) | 10.4 to 10.7 at the corners, 9.6 to 11.4 over the samples | 4 corners, 20 samples, 4 for the preamp fault |
 | settling (`adc.toml`) | 3.4 to 3.8 (wall) | 4 corners |
 | settling (`stage1.toml`, Magic's extraction) | 3.8 to 4.3 (wall) | 4 corners |
@@ -82,7 +83,10 @@ the rows of `signoff/adc.toml` took 53 minutes (3158 s) and its three planted fa
 minutes. Until CI-10 the aperture bench started its four transients at once among eight runs, and
 the oversubscribed cores took about twice the CPU for the same work (main 42 to 44 CPU-minutes and
 an aperture run 14 to 16 in CI-8, 102 minutes); the transients now start as cores come idle. What was
-tried is in doc/design_notes.rst (CI time), and the time is listed in `signoff/pending`.
+tried is in doc/design_notes.rst (CI time), and the time is listed in `signoff/pending`. CI-18 took
+71 minutes. The main record, now integrated with the default `chgtol` so that its codes no longer
+move when the integration is tightened, takes 80 to 83 CPU-minutes a corner, so CI's rows now take
+at least that long (the main bench's time-out is 120 minutes).
 
 ### Crossed corners
 
