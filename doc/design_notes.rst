@@ -563,15 +563,17 @@ Agreement at ss_cold
    only on records of that looseness. With the default ``chgtol`` tt, ss_hot and ff_cold read 0.377,
    0.351 and 0.383. These runs changed only the integration, so they are measurements, not attempts.
    The main bench now runs with ``reltol=1e-3`` and the default ``chgtol``, which the reltol 1e-4 record
-   showed converged in its codes at ss_cold.
+   showed converged in its codes at ss_cold on the circuit of commit 3a45061; on the circuit with the
+   wider feedback switch no tighter record was run.
 
    Cause. ``make ramp-residue`` runs stage 1 and stage 2 (the settling bench's front end) on a slow
    ramp over the whole input range and compares what stage 2 holds at the fall of ``p2e`` with the
    ideal residue, after one best-fit gain and offset, which calibration takes. On the extraction of
    commit 603cde7 it read 0.21 LSB rms at tt and 0.40 at ss_cold (0.98 peak), and at ss_cold the
-   op-amp's output settled to 0.25 LSB a median 16.9 ns after the rise of φ2 (17.8 at worst) and
-   undershot a mid-scale residue by 19 % of its step, against 4 % on the schematic (a copy of the
-   deck; the figures of commit 603cde7 come from that copy, with the same nodes and analysis). The
+   op-amp's output settled to 0.25 LSB a median 16.9 ns after the rise of φ2 (17.8 at worst), and in
+   the one mid-scale residue looked at it undershot by 19 % of its step, against 4 % on the
+   schematic (a copy of the deck; the figures of commit 603cde7 come from that copy, with the same
+   nodes and analysis). The
    settling row times only the -Vref to +Vref step, whose outputs lie near 0.4 and 0.8 V a side. A
    mid-scale residue leaves op-amp A's outputs near 0.6 V, where both devices of the feedback switch
    (``stage1_gate``, 2/4 µm) see 0.54 V of gate drive at ss and 1.14 V: 10.2 kohm at 0 C against
@@ -588,14 +590,13 @@ Agreement at ss_cold
    Attempt 1 (commit 5d98a5c): the feedback switch is its own ``stage1_feedback_gate``, 8/16 µm, 2.6
    kohm at mid-swing at ss_cold (a 0.65 ns pole with Cf), drawn as four and eight fingers in the
    sampler's switch row; stage 2 is unchanged. signoff's drc and lvs of ``signoff/stage1.toml`` pass,
-   and so does ``make parts``. On the new extraction ``make ramp-residue`` reads 0.20 LSB rms at tt and 0.28 at ss_cold (0.60
-   peak), and the output settles a median 12.8 ns after the rise of φ2 at ss_cold (15.8 at worst) and
-   7.9 ns at tt (12.0 at worst).
-   ``signoff run signoff/stage1.toml`` reads settling of 12.59, 14.29, 14.97 and 11.55 ns at tt,
+   and so does ``make parts``. On the new extraction ``make ramp-residue`` reads 0.20 LSB rms at tt
+   and 0.28 at ss_cold (0.60 peak), and the output settles a median 12.8 ns after the rise of φ2 at
+   ss_cold (15.8 at worst) and 7.9 ns at tt (12.0 at worst). ``signoff run signoff/stage1.toml`` reads settling of 12.59, 14.29, 14.97 and 11.55 ns at tt,
    ss_hot, ss_cold and ff_cold (12.73, 15.69, 15.42 and 11.44 before). The main record with the
    bench's new integration (``signoff sim signoff/adc.toml main``, one run a corner on the circuit
-   of commit 5d98a5c, extracted) reads 0.733, 0.510, 1.092 and 0.672 LSB peak, W1 63.50, 63.75, 65.00 and
-   63.50, and agreement 0.393, 0.263, 0.364 and 0.373 LSB rms at tt, ss_hot, ss_cold and ff_cold,
+   of commit 5d98a5c, extracted) reads 0.733, 0.510, 1.092 and 0.672 LSB peak, W1 63.50, 63.75,
+   65.00 and 63.50, and agreement 0.393, 0.263, 0.364 and 0.373 LSB rms at tt, ss_hot, ss_cold and ff_cold,
    so the row is met at every corner. Each record took 80 to 83 CPU-minutes (CI time).
 
 Benches
