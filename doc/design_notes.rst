@@ -851,8 +851,10 @@ CI time
    ss_cold) the main record took 80 to 83 CPU-minutes a corner (``signoff sim ... main``, four corners
    side by side with up to eight processes on the eight cores), against 27 to 28 in CI-16, so the main
    bench's time-out was raised from 90 to 120 minutes of wall time. A main record is now the longest
-   single run, so CI takes at least that long: about 90 minutes of rows and the faults after them,
-   against the ceiling of 100.
+   single run, so CI takes at least that long. CI-19 (clean clone of commit a93e527) was stopped after
+   24 minutes: with sixteen processes on the eight cores its main records had reached 0.64 to 0.88 µs
+   of their 4.67, about 105 minutes a record and 115 for the whole CI, near the landing's 120. With
+   ``chgtol=1e-13`` on the circuit of commit 5d98a5c chgtol=1e-13 moved 9, 8, 9 and 6 of the 64 codes at tt, ss_hot, ss_cold and ff_cold (agreement 0.482, 0.318 and 0.340 at tt, ss_hot and ff_cold, 44 CPU-minutes a record; single runs), so the bench keeps the default.
 
 Subcircuits shared between blocks
    The bootstrap sat inside ``preamp.sp`` and was used by ``stage1.sp`` too, and signoff refused stage

@@ -86,7 +86,8 @@ an aperture run 14 to 16 in CI-8, 102 minutes); the transients now start as core
 tried is in doc/design_notes.rst (CI time), and the time is listed in `signoff/pending`. CI-18 took
 71 minutes. The main record, now integrated with the default `chgtol` so that its codes no longer
 move when the integration is tightened, takes 80 to 83 CPU-minutes a corner, so CI's rows now take
-at least that long (the main bench's time-out is 120 minutes).
+at least that long (the main bench's time-out is 120 minutes). No whole CI has run with it: CI-19 (commit a93e527)
+was stopped after 24 minutes at a projected 115 (design notes, CI time).
 
 ### Crossed corners
 
