@@ -50,7 +50,7 @@ A (CI-18 on commit 603cde7, 71 minutes: every row met but the agreement at ss_co
 5d98a5c widened stage 1's feedback switch four times, because at ss_cold its 10 kohm at mid-swing
 rang op-amp A's loop and put the transistors 0.585 LSB rms from the model (design notes, Agreement
 at ss_cold). On that circuit the main row's figures come from one `signoff sim signoff/adc.toml
-main` run a corner, with the main bench integrating to convergence (the default `chgtol`), and
+main` run a corner, with the main bench integrating with the default `chgtol`, and
 `stage1.toml`'s from `signoff run signoff/stage1.toml` (SIGNOFF PASS); the other rows were not rerun
 on it, and CI-16's figures stand for them. On the schematic, CI-11 (commit e5efbc7) read 0.523 to
 0.712 LSB and 0.298 to 0.332 Vref (datasheet). Stage 1 with op-amp A is drawn (252.02 × 103.50 µm,
@@ -84,8 +84,8 @@ minutes. Until CI-10 the aperture bench started its four transients at once amon
 the oversubscribed cores took about twice the CPU for the same work (main 42 to 44 CPU-minutes and
 an aperture run 14 to 16 in CI-8, 102 minutes); the transients now start as cores come idle. What was
 tried is in doc/design_notes.rst (CI time), and the time is listed in `signoff/pending`. CI-18 took
-71 minutes. The main record, now integrated with the default `chgtol` so that its codes no longer
-move when the integration is tightened, takes 80 to 83 CPU-minutes a corner, so CI's rows now take
+71 minutes. The main record, now integrated with the default `chgtol` (on the circuit before the
+wider feedback switch a reltol 1e-4 record gave the same codes; `chgtol=1e-13` moves 6 to 9), takes 80 to 83 CPU-minutes a corner, so CI's rows now take
 at least that long (the main bench's time-out is 120 minutes). No whole CI has run with it: CI-19 (commit a93e527)
 was stopped after 24 minutes at a projected 115 (design notes, CI time).
 
