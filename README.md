@@ -31,7 +31,7 @@ from the real-number model (model/adc_model.sv) where a record is too long for t
 
 | bench | rows | figures (extracted stage 1 and op-amp A) | status |
 |---|---|---|---|
-| main | main_typical, main, power, agreement | 0.733 LSB at tt, 0.510 at ss_hot, 1.092 at ss_cold, 0.672 at ff_cold, W1 63.50, 63.75, 65.00 and 63.50, 1.932 mW at tt; agreement 0.393, 0.263, 0.364 and 0.373 LSB rms (converged integration, one run a corner, circuit of commit 5d98a5c) | met |
+| main | main_typical, main, power, agreement | 0.733 LSB at tt, 0.510 at ss_hot, 1.092 at ss_cold, 0.672 at ff_cold, W1 63.50, 63.75, 65.00 and 63.50, 1.932 mW at tt; agreement 0.393, 0.263, 0.364 and 0.373 LSB rms (default `chgtol`, one run a corner, circuit of commit 5d98a5c) | met |
 | aperture | aperture, aperture_mismatch | 0.325, 0.302, 0.329 and 0.340 Vref at the corners, 0.324 to 0.388 over the 20 mismatch samples (sample 4 the worst) | met |
 | noise | noise (stretch 0.3) | 0.324 to 0.345 mV rms at 100 °C | met, stretch missed |
 | stability | opamp_gain, opamp_phase_margin, backend_phase_margin | 67.7 dB, 69.1° and 63.6° at worst; common-mode loops of op-amps B and C 125.5° at worst, op-amp A's stepped on its extraction with at most 0.16 % overshoot | met |
