@@ -30,9 +30,9 @@ AMPLITUDE_DBFS = -1.0
 AMPLITUDE = VREF * 10 ** (AMPLITUDE_DBFS / 20)
 EN_RISE_NS = 110.0
 EN_DROP_NS = ()
-# The codes are judged on a converged record: at ss_cold chgtol=1e-13 moved 15 of the 64 codes, and
-# with the default chgtol, reltol=1e-4 gives the same codes as reltol=1e-3 (design notes, Agreement at
-# ss_cold).
+# The codes are judged on a converged record. With chgtol=1e-13, 15 of the 64 codes at ss_cold moved
+# on the circuit of commit 3a45061, where reltol=1e-4 gave the default chgtol's codes, and 6 to 9 a
+# corner moved on the wider feedback switch (design notes, Agreement at ss_cold; CI time).
 OPTIONS = "reltol=1e-3"
 # the transistor record has no input noise, capacitor mismatch or random comparator offset, so the
 # model that it is compared with runs without them too

@@ -7,15 +7,15 @@ from pathlib import Path
 import numpy as np
 
 from .residue import crossings
-from .settling_post import band_entry
+from .settling_post import LIMIT_V, VREF, band_entry
 from .waveform import read_wrdata, value_at
 
 NAMES = ["p2", "p2e", "tpl", "inp", "inn", "out1p", "out1n", "bsp", "bsn", "dh1", "dl1", "refp", "refn"]
 # the ramp starts at 260 ns; samples taken before it are start-up
 FIRST_SAMPLE_NS = 250.0
 # one LSB of the converter at stage 1's output, and the settling row's band
-LSB_V = 2 * 2 * 0.4 / 256
-BAND_V = 0.25 * LSB_V
+LSB_V = 2 * (2 * VREF / 256)
+BAND_V = LIMIT_V
 MIN_SAMPLES = 20
 
 
