@@ -52,7 +52,7 @@ OPTIONS = "method=gear reltol=1e-3"
 # runs its transients one after another.
 POLARITIES = {"rise": +1, "fall": -1}
 PARTS = 2
-NICENESS = 5
+NICENESS = 10
 
 DECK = """\
 * akimbo-pipe aperture bench

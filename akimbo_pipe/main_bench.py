@@ -32,7 +32,10 @@ EN_RISE_NS = 110.0
 EN_DROP_NS = ()
 # The codes are judged on a converged record. With chgtol=1e-13, 15 of the 64 codes at ss_cold moved
 # on the circuit of commit 3a45061, where reltol=1e-4 gave the default chgtol's codes, and 6 to 9 a
-# corner moved on the wider feedback switch (design notes, Agreement at ss_cold; CI time).
+# corner moved on the wider feedback switch (design notes, Agreement at ss_cold; CI time). On that
+# circuit chgtol=3e-14 moved 0, 1, 2 and 1 codes at tt, ss_hot, ss_cold and ff_cold for 3 % to 7 %
+# less CPU, and trtol=2 (set xtrtol; ngspice sets trtol=1 with the XSPICE bridges) 0, 0, 2 and 3 for
+# 1 % to 15 % less, so neither is set.
 OPTIONS = "reltol=1e-3"
 # the transistor record has no input noise, capacitor mismatch or random comparator offset, so the
 # model that it is compared with runs without them too

@@ -750,10 +750,10 @@ Simulation speed
    The rising and falling steps run as two transients side by side, each with its own start-up, which
    adds about 12 % of CPU (12.1 to 13.4 CPU-minutes a run in CI-6) but halves the time of a run when
    cores are free, as in the fault runs, where signoff gives each fault two of the eight cores. The two
-   transients run at nice 5, so that a main record sharing a CPU with one of them keeps most of it.
-   With eight main records at normal priority on the eight cores, an ss_cold run at nice 5 did not
-   finish within the bench's 45 minutes, so the priority suits a machine shared with a few long
-   records, as in CI.
+   transients run at nice 10 (nice 5 until the main record was integrated to convergence, CI time),
+   so that a main record sharing a CPU with one of them keeps most of it. With eight main records at
+   normal priority on the eight cores, an ss_cold run at nice 5 did not finish within the bench's 45
+   minutes, so the priority suits a machine shared with a few long records, as in CI.
 
    The settling deck runs gear at ``reltol=1e-4`` over 10 cycles and read 10.58 ns at tt, against
    10.71 ns with ``reltol=1e-5`` over 12 cycles. The start-up deck runs the whole converter for 18
@@ -854,7 +854,46 @@ CI time
    single run, so CI takes at least that long. CI-19 (clean clone of commit a93e527) was stopped after
    24 minutes: with sixteen processes on the eight cores its main records had reached 0.64 to 0.88 µs
    of their 4.67, about 105 minutes a record and 115 for the whole CI, near the landing's 120. With
-   ``chgtol=1e-13`` on the circuit of commit 5d98a5c chgtol=1e-13 moved 9, 8, 9 and 6 of the 64 codes at tt, ss_hot, ss_cold and ff_cold (agreement 0.482, 0.318 and 0.340 at tt, ss_hot and ff_cold, 44 CPU-minutes a record; single runs), so the bench keeps the default.
+   ``chgtol=1e-13`` on the circuit of commit 5d98a5c, 9, 8, 9 and 6 of the 64 codes moved at tt,
+   ss_hot, ss_cold and ff_cold (agreement 0.482, 0.318 and 0.340 at tt, ss_hot and ff_cold, 44
+   CPU-minutes a record; single runs), so the bench keeps the default.
+
+   The landing of commit b639ee1 did not finish within its 7200 s. Its log holds nothing of the rows,
+   because ``make signoff`` prints each configuration's log once all have ended, so how far they had
+   come is not known.
+
+   Cheaper integrations, measured on that circuit (``signoff sim signoff/adc.toml main``, one run a
+   corner from a copy of the bench with only the option changed, eight runs side by side on the eight
+   cores, against the default's single runs):
+
+   * ``chgtol=3e-14``: 0, 1, 2 and 1 of the 64 codes moved at tt, ss_hot, ss_cold and ff_cold, for 3
+     to 7 % less CPU (74.9, 75.9, 80.0 and 74.5 CPU-minutes). Agreement read 0.393, 0.234, 0.355
+     and 0.359 LSB rms.
+   * ``trtol=2``: ngspice lowers ``trtol`` from 7 to 1 for the whole circuit when XSPICE devices are
+     present ('Reducing trtol to 1 for xspice 'A' devices' in the log), and ``set xtrtol=2`` sets it
+     to 2. 0, 0, 2 and 3 codes moved, for 1 to 15 % less CPU (69.1, 79.4, 81.9 and 79.2
+     CPU-minutes). Agreement read 0.393, 0.263, 0.355 and 0.383.
+
+   Neither keeps the codes, and neither saves much, so the bench keeps the default. At ss_cold both
+   moved the same two codes the same way, samples 10 and 27 by one code each (1.090 LSB peak,
+   agreement 0.355). No record tighter than the
+   default was run on this circuit.
+
+   Where the time goes. ``perf record`` over the first 300 ns of the main deck at tt put 46 % of the
+   samples in PSP's evaluation and about 20 % more in the maths library's ``pow``, ``log`` and ``exp``
+   and PSP's loads, and most of the rest in ngspice itself. Over the first microsecond at tt the default
+   took 48,868 iterations at 13,659 time points in 867 CPU-seconds (17.7 ms an iteration), KLU 49,027 in
+   812, ``chgtol=1e-13`` 30,200 in 628 and ``chgtol=3e-14`` 38,331 in 761 (copies of the deck run
+   outside signoff, four side by side).
+
+   Priority. A main record, about 80 CPU-minutes, is CI's longest single run, so it bounds CI's time
+   from below. In CI-19 the records ran at about half to two thirds of a core among sixteen processes
+   (0.64 to 0.88 µs 24 minutes after CI started, the build included; a record alone runs its first
+   microsecond in 14.5 CPU-minutes).
+   The aperture bench's transients now run at niceness 10 (5 before), and ``make signoff`` starts
+   ``signoff/stage1.toml`` and ``signoff/opamp_a.toml`` at niceness 5, so that a main record sharing
+   a core keeps about 90 % of it. The adc.toml benches that signoff runs itself stay at normal
+   priority, and the results of no bench depend on its priority.
 
 Subcircuits shared between blocks
    The bootstrap sat inside ``preamp.sp`` and was used by ``stage1.sp`` too, and signoff refused stage

@@ -86,8 +86,12 @@ an aperture run 14 to 16 in CI-8, 102 minutes); the transients now start as core
 tried is in doc/design_notes.rst (CI time), and the time is listed in `signoff/pending`. CI-18 took
 71 minutes. The main record, now integrated with the default `chgtol` (on the circuit before the
 wider feedback switch a reltol 1e-4 record gave the same codes; `chgtol=1e-13` moves 6 to 9), takes 80 to 83 CPU-minutes a corner, so CI's rows now take
-at least that long (the main bench's time-out is 120 minutes). No whole CI has run with it: CI-19 (commit a93e527)
-was stopped after 24 minutes at a projected 115 (design notes, CI time).
+at least that long (the main bench's time-out is 120 minutes). CI-19 (commit a93e527) was stopped
+after 24 minutes at a projected 115, and the landing of commit b639ee1 did not finish within its 120
+minutes. `chgtol=3e-14` and `trtol=2` saved 1 to 15 % of a record but moved up to 3 codes a corner (none
+at tt), so neither is set. The aperture bench's transients run at niceness 10 and `make signoff` starts the
+drawn cells' configurations at niceness 5, so that the main records keep their cores (design notes,
+CI time).
 
 ### Crossed corners
 
