@@ -90,7 +90,9 @@ at least that long (the main bench's time-out is 120 minutes). CI-19 (commit a93
 after 24 minutes at a projected 115, and the landing of commit b639ee1 did not finish within its 120
 minutes. `chgtol=3e-14` and `trtol=2` saved 1 to 15 % of a record but moved up to 3 codes a corner (none
 at tt), so neither is set. The aperture bench's transients run at niceness 10 and `make signoff` starts the
-drawn cells' configurations at niceness 5, so that the main records keep their cores (design notes,
+drawn cells' configurations at niceness 5, so that the main records keep their cores. CI-20 (commit
+e5c7235) then passed, every configuration SIGNOFF PASS, but took 132 minutes: the main records took
+81.5 to 87.5 CPU-minutes and each aperture run 17.7 to 24.1, against about 10 before (design notes,
 CI time).
 
 ### Crossed corners
