@@ -900,8 +900,8 @@ CI time
    planted faults took 747 s. The four main records ran at 97 to 99 % of a core and took 81.5 to
    87.5 CPU-minutes, with codes equal to the single runs at every corner. The aperture runs took 17.7
    to 24.1 CPU-minutes each, against 9.6 to 11.4 in CI-16, and held four of signoff's eight runs
-   while the main records ran, so the last of the 24 ended nearly two hours after the start, and the short
-   rows after them. With ``chgtol=1e-13`` a main record took 44 CPU-minutes in the single runs on the
+   while the main records ran, so the last of the 24 ended nearly two hours after the start, and
+   the short rows after them. With ``chgtol=1e-13`` a main record took 44 CPU-minutes in the single runs on the
    wider feedback switch, against 27 to 28 in CI-16 and CI-18 on the narrower one, so the wider switch
    may also have made stage 1 costlier to integrate; that was not measured on one machine at one
    load. Its figures: aperture 0.305 to 0.340 Vref at the corners and 0.324 to 0.381 over the 20
