@@ -55,8 +55,8 @@ slips:
 
 # the configurations run side by side, so that the drawn cells fill the cores that the
 # converter's fault runs leave idle; each log is printed whole once all have ended. The drawn cells'
-# configurations run at niceness 5, and the aperture bench's transients at 10, so that the
-# converter's four main records, CI's longest single runs, keep their cores.
+# configurations run at niceness 5, and the aperture bench's transients at its NICENESS, so that
+# the converter's four main records, CI's longest single runs, keep their cores.
 signoff: layout extracted
 	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \

@@ -876,8 +876,7 @@ CI time
 
    Neither keeps the codes, and neither saves much, so the bench keeps the default. At ss_cold both
    moved the same two codes the same way, samples 10 and 27 by one code each (1.090 LSB peak,
-   agreement 0.355). No record tighter than the
-   default was run on this circuit.
+   agreement 0.355). No record tighter than the default was run on this circuit.
 
    Where the time goes. ``perf record`` over the first 300 ns of the main deck at tt put 46 % of the
    samples in PSP's evaluation and about 20 % more in the maths library's ``pow``, ``log`` and ``exp``
@@ -888,11 +887,11 @@ CI time
 
    Priority. A main record, about 80 CPU-minutes, is CI's longest single run, so it bounds CI's time
    from below. In CI-19 the records ran at about half to two thirds of a core among sixteen processes
-   (0.64 to 0.88 µs 24 minutes after CI started, the build included; a record alone runs its first
-   microsecond in 14.5 CPU-minutes).
+   (0.64 to 0.88 µs 24 minutes after CI started, the build included; four copies of the deck side
+   by side ran their first microsecond in 14.5 CPU-minutes each).
    The aperture bench's transients now run at niceness 10 (5 before), and ``make signoff`` starts
    ``signoff/stage1.toml`` and ``signoff/opamp_a.toml`` at niceness 5, so that a main record sharing
-   a core keeps about 90 % of it. The adc.toml benches that signoff runs itself stay at normal
+   a core keeps about 90 % of it by the scheduler's weights (1024 against 110). The adc.toml benches that signoff runs itself stay at normal
    priority, and the results of no bench depend on its priority.
 
    CI-20 (``.ci/run`` on a clean clone of commit e5c7235, empty HOME) passed but took 132 minutes,
@@ -901,8 +900,8 @@ CI time
    87.5 CPU-minutes, with codes equal to the single runs at every corner. The aperture runs took 17.7
    to 24.1 CPU-minutes each, against 9.6 to 11.4 in CI-16, and held four of signoff's eight runs
    while the main records ran, so the last of the 24 ended nearly two hours after the start, and
-   the short rows after them. With ``chgtol=1e-13`` a main record took 44 CPU-minutes in the single runs on the
-   wider feedback switch, against 27 to 28 in CI-16 and CI-18 on the narrower one, so the wider switch
+   the short rows after them. With ``chgtol=1e-13`` a main record took 44 CPU-minutes in the single
+   runs on the wider feedback switch, against 27 to 28 in CI-16 and CI-18 on the narrower one, so the wider switch
    may also have made stage 1 costlier to integrate; that was not measured on one machine at one
    load. Its figures: aperture 0.305 to 0.340 Vref at the corners and 0.324 to 0.381 over the 20
    mismatch samples (sample 4), noise 0.305 to 0.315 mV rms, settling 11.56 to 14.95 ns, start-up 6
