@@ -897,15 +897,44 @@ CI time
    CI-20 (``.ci/run`` on a clean clone of commit e5c7235, empty HOME) passed but took 132 minutes,
    over the landing's 120: adc.toml, stage1.toml and opamp_a.toml each ended SIGNOFF PASS, and the
    planted faults took 747 s. The four main records ran at 97 to 99 % of a core and took 81.5 to
-   87.5 CPU-minutes, with codes equal to the single runs at every corner. The aperture runs took 17.7
-   to 24.1 CPU-minutes each, against 9.6 to 11.4 in CI-16, and held four of signoff's eight runs
-   while the main records ran, so the last of the 24 ended nearly two hours after the start, and
-   the short rows after them. With ``chgtol=1e-13`` a main record took 44 CPU-minutes in the single
-   runs on the wider feedback switch, against 27 to 28 in CI-16 and CI-18 on the narrower one, so the wider switch
-   may also have made stage 1 costlier to integrate; that was not measured on one machine at one
-   load. Its figures: aperture 0.305 to 0.340 Vref at the corners and 0.324 to 0.381 over the 20
-   mismatch samples (sample 4), noise 0.305 to 0.315 mV rms, settling 11.56 to 14.95 ns, start-up 6
-   cycles, op-amp A's margin at least 69.13 degrees.
+   87.5 CPU-minutes, with codes equal to the single runs at every corner. The aperture runs took
+   17.7 to 24.1 CPU-minutes each, against 9.6 to 11.4 in CI-16, and held four of signoff's eight
+   runs while the main records ran, so the last of the 24 ended nearly two hours after the start,
+   and the short rows after them. With ``chgtol=1e-13`` a main record took 44 CPU-minutes in the
+   single runs on the wider feedback switch, against 27 to 28 in CI-16 and CI-18 on the narrower
+   one, but measured on one machine the wider switch costs nothing (machine speed, below). Its
+   figures: aperture 0.305 to 0.340 Vref at the corners and 0.324 to 0.381 over the 20 mismatch
+   samples (sample 4), noise 0.305 to 0.315 mV rms, settling 11.56 to 14.95 ns, start-up 6 cycles,
+   op-amp A's margin at least 69.13 degrees.
+
+   Machine speed, not the wider switch. Measured side by side on one machine (copies of the main deck
+   run outside signoff over its first 600 ns at tt, four at once), the circuits before and after the
+   wider feedback switch took 18,004 and 18,099 iterations with ``chgtol=1e-13`` and 29,473 and 29,520
+   with the default, in the same CPU to within 7 %. An aperture run at tt (``signoff sim
+   signoff/adc.toml aperture --corner tt --samples 0``, one worktree of commit 603cde7 and one of
+   commit affcf47, side by side) took 20.4 and 18.4 CPU-minutes. So the switch costs nothing
+   measurable, and the rise against CI-16 comes from the machines: 600 ns with ``chgtol=1e-13`` took
+   349 CPU-seconds here, which puts a whole record near 45 CPU-minutes against 27 to 28 in CI-16.
+   Eight copies side by side took 142 to 180 CPU-seconds over the first 150 ns, against 133 alone.
+   CI's rows are bound by the total CPU: about 930 CPU-minutes in CI-20, over 119 minutes of rows on
+   the eight cores.
+
+   KLU in the aperture bench. With gear and KLU, an aperture run took 744, 759, 800 and 884
+   CPU-seconds at tt, ss_hot, ss_cold and ff_cold, against 987, 901, 992 and 953 with Sparse, and read
+   0.3259, 0.3050, 0.3232 and 0.3400 Vref, against 0.3259, 0.3050, 0.3231 and 0.3400. No landing
+   moved by more than 0.1 ps, no residue by more than 0.003 Vref (at ss_cold) and no decision
+   changed. Those runs had one transient a polarity, the four corners side by side. The edge run that
+   stopped with KLU at ss_cold (Extracted stage 1 in the aperture bench) was on an earlier extraction;
+   here every corner ran to its end, with two transients a polarity too (0.3259, 0.3050, 0.3231 and
+   0.3400 Vref), and so did the 20 mismatch samples at tt, at 0.3243 to 0.3812 Vref
+   (sample 4), against 0.324 to 0.381 in CI-20 (``signoff sim signoff/adc.toml aperture --corner
+   tt``). The bench now solves with KLU.
+
+   One transient a polarity. Running each polarity's landings as one transient saved 10.7 % of a run at
+   tt (987 against 1,105 CPU-seconds, Sparse). Its landings lay within 0.2 ps, and its residues within
+   0.001 Vref, of the two-part run. But signoff runs a planted fault's four corner runs two at a time,
+   so after the rows the preamp fault's runs would take about twice as long, which cancels the saving.
+   The bench keeps two transients a polarity.
 
 Subcircuits shared between blocks
    The bootstrap sat inside ``preamp.sp`` and was used by ``stage1.sp`` too, and signoff refused stage

@@ -93,7 +93,11 @@ at tt), so neither is set. The aperture bench's transients run at niceness 10 an
 drawn cells' configurations at niceness 5, so that the main records keep their cores. CI-20 (commit
 e5c7235) then passed, every configuration SIGNOFF PASS, but took 132 minutes: the main records took
 81.5 to 87.5 CPU-minutes and each aperture run 17.7 to 24.1, against about 10 before (design notes,
-CI time).
+CI time). Measured side by side on one machine, the wider feedback switch costs nothing: the machines
+of CI-20 and later are slower per CPU than those of CI-16 and CI-18 (a main record with
+`chgtol=1e-13` near 45 CPU-minutes against 27 to 28), and CI's rows are bound by their total CPU. The
+aperture bench now solves with KLU, which read the same figures at the four corners for 7 to 25 %
+less CPU (single runs at each corner).
 
 ### Crossed corners
 
