@@ -44,9 +44,9 @@ BRACKET_GAP_NS = 1.5 * BRACKET_NS
 # Gear, because trapezoidal integration moved the sampling edge 29 ps against gear at reltol 1e-4 and
 # read 0.3544 Vref at ss/1.26 V/0 C where the reference reads 0.4046, while gear at 1e-3 reads 0.4033
 # With the 0.5 ns step cap, chgtol=1e-13 moved landings by up to 16 ps at tt and rshunt=1e12 changed
-# nothing, so neither is set. KLU, with gear, moved no landing by more than 0.1 ps and no residue by
-# more than 0.003 Vref at the four corners, for 7 to 25 % less CPU (design notes, CI time).
-OPTIONS = "method=gear reltol=1e-3 klu"
+# nothing, so neither is set. KLU read the same figures for 7 to 25 % less CPU, but stopped with a time
+# step too small under the preamp fault at ss_hot (design notes, CI time), so the bench keeps Sparse.
+OPTIONS = "method=gear reltol=1e-3"
 # Each polarity's landings run as two transients at a lower priority, so that a longer record sharing
 # a CPU with one of them keeps most of it. They start as cores come idle (ngspice.side_by_side): a run
 # with idle cores around it, as a planted fault's run has, takes up to four, and one among busy cores

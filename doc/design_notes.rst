@@ -928,7 +928,19 @@ CI time
    here every corner ran to its end, with two transients a polarity too (0.3259, 0.3050, 0.3231 and
    0.3400 Vref), and so did the 20 mismatch samples at tt, at 0.3243 to 0.3812 Vref
    (sample 4), against 0.324 to 0.381 in CI-20 (``signoff sim signoff/adc.toml aperture --corner
-   tt``). The bench now solves with KLU.
+   tt``).
+
+   CI-21 (``.ci/run`` on a clean clone of commit 6a15fc1, KLU in the aperture bench, empty HOME) took
+   113 minutes, 19 fewer than CI-20: the rows took 6202 s against 7152, every row was met with the
+   figures of CI-20 (aperture 0.305 to 0.340 Vref, 0.3243 to 0.3812 over the mismatch samples, main
+   and agreement unchanged), and the aperture runs took 16.4 to 18.2 CPU-minutes at the corners. But
+   adc.toml ended SIGNOFF FAIL: under the planted preamp fault, the aperture transient at ss_hot
+   stopped at 203.5 ns with a time step too small on ``refp`` (6.25e-22 s), so that run gave no value
+   and the fault was not caught, while tt, ss_cold and ff_cold read 0.634, 0.614 and 0.700 Vref. This
+   is the KLU stop met before on an earlier extraction (Extracted stage 1 in the aperture bench), now
+   on the faulted circuit, and a bench that stops at any corner fails. The bench is back on Sparse
+   (commit after 6a15fc1), whose commands equal those of CI-20; no whole CI was run on it this
+   session.
 
    One transient a polarity. Running each polarity's landings as one transient saved 10.7 % of a run at
    tt (987 against 1,105 CPU-seconds, Sparse). Its landings lay within 0.2 ps, and its residues within
@@ -962,13 +974,14 @@ Extracted stage 1 in the aperture bench
    floating metal pieces of the extraction to avss left it failing. At tt, ss_hot and ff_cold the
    edge run passed with KLU.
 
-   The bench now solves with Sparse (``method=gear reltol=1e-3``). On the schematic at ss_cold it
-   read 0.3472 Vref against 0.3473 with KLU, every extended residue within 0.0011 Vref, in 10.2
-   CPU-minutes. The extracted stage 1 then ran to its end at ss_cold in 18.0 CPU-minutes and read
-   0.4651 Vref, with the sampling edge 22 ps later than on the schematic and the comparator decisions
-   near -0.5 and +0.44 ns changed, so the row is missed on the extracted stage 1. With the tp1 and
-   st1 wires matched and trapezoidal integration, the extracted stage 1 reads 0.4571 Vref at ss_cold
-   (``signoff sim sweeps/extracted.toml aperture --corner ss_cold``), still missed.
+   The bench then solved with Sparse (``method=gear reltol=1e-3``; KLU tried again in CI time). On the
+   schematic at ss_cold it read 0.3472 Vref against 0.3473 with KLU, every extended residue within
+   0.0011 Vref, in 10.2 CPU-minutes. The extracted stage 1 then ran to its end at ss_cold in 18.0
+   CPU-minutes and read 0.4651 Vref, with the sampling edge 22 ps later than on the schematic and
+   the comparator decisions near -0.5 and +0.44 ns changed, so the row is missed on the extracted
+   stage 1. With the tp1 and st1 wires matched and trapezoidal integration, the extracted stage 1
+   reads 0.4571 Vref at ss_cold (``signoff sim sweeps/extracted.toml aperture --corner ss_cold``),
+   still missed.
 
 Aperture between grid points
    On the 50 ps grid each side's residue line is carried across a decision change to the

@@ -95,9 +95,10 @@ e5c7235) then passed, every configuration SIGNOFF PASS, but took 132 minutes: th
 81.5 to 87.5 CPU-minutes and each aperture run 17.7 to 24.1, against about 10 before (design notes,
 CI time). Measured side by side on one machine, the wider feedback switch costs nothing: the machines
 of CI-20 and later are slower per CPU than those of CI-16 and CI-18 (a main record with
-`chgtol=1e-13` near 45 CPU-minutes against 27 to 28), and CI's rows are bound by their total CPU. The
-aperture bench now solves with KLU, which read the same figures at the four corners for 7 to 25 %
-less CPU (single runs at each corner).
+`chgtol=1e-13` near 45 CPU-minutes against 27 to 28), and CI's rows are bound by their total CPU.
+With KLU in the aperture bench, CI-21 (commit 6a15fc1) took 113 minutes with every row met at CI-20's
+figures, but the preamp fault's aperture run at ss_hot stopped with a time step too small, so the
+fault was not caught and adc.toml failed; the bench is back on Sparse, as in CI-20.
 
 ### Crossed corners
 
