@@ -940,7 +940,10 @@ CI time
    is the KLU stop met before on an earlier extraction (Extracted stage 1 in the aperture bench), now
    on the faulted circuit, and a bench that stops at any corner fails. The bench is back on Sparse
    (commit after 6a15fc1), whose commands equal those of CI-20; no whole CI was run on it this
-   session.
+   session. A copy of that faulted deck, run outside signoff to 206 ns with ``set ngdebug``, stops
+   the same way with KLU (non-convergence, ``refp`` NaN, which names the last finite node and not
+   the culprit) and runs through with Sparse in 7,001 iterations; the node that turns NaN first was
+   not traced.
 
    One transient a polarity. Running each polarity's landings as one transient saved 10.7 % of a run at
    tt (987 against 1,105 CPU-seconds, Sparse). Its landings lay within 0.2 ps, and its residues within
