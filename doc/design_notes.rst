@@ -930,17 +930,18 @@ CI time
    (sample 4), against 0.324 to 0.381 in CI-20 (``signoff sim signoff/adc.toml aperture --corner
    tt``).
 
-   CI-21 (``.ci/run`` on a clean clone of commit 6a15fc1, KLU in the aperture bench, empty HOME) took
-   113 minutes, 19 fewer than CI-20: the rows took 6202 s against 7152, every row was met with the
-   figures of CI-20 (aperture 0.305 to 0.340 Vref, 0.3243 to 0.3812 over the mismatch samples, main
-   and agreement unchanged), and the aperture runs took 16.4 to 18.2 CPU-minutes at the corners. But
-   adc.toml ended SIGNOFF FAIL: under the planted preamp fault, the aperture transient at ss_hot
-   stopped at 203.5 ns with a time step too small on ``refp`` (6.25e-22 s), so that run gave no value
-   and the fault was not caught, while tt, ss_cold and ff_cold read 0.634, 0.614 and 0.700 Vref. KLU
-   stopped in the same way before, in an edge run on an earlier extraction (Extracted stage 1 in the
-   aperture bench), and a bench that stops at any corner fails. The bench is back on Sparse
-   (commit cf605f5), whose commands equal those of CI-20; a whole CI on it (clean clone of commit
-   0b6dc66) was started 40 minutes before the session's end, too late for its end to be read. A copy of that faulted deck, run outside signoff to 206 ns with ``set ngdebug``, stops
+   CI-21 (``.ci/run`` on a clean clone of commit 6a15fc1, KLU in the aperture bench, empty HOME)
+   took 113 minutes, 19 fewer than CI-20: the rows took 6202 s against 7152, every row was met with
+   the figures of CI-20 (aperture 0.305 to 0.340 Vref, 0.3243 to 0.3812 over the mismatch samples,
+   main and agreement unchanged), and the aperture runs took 16.4 to 18.2 CPU-minutes at the
+   corners. But adc.toml ended SIGNOFF FAIL: under the planted preamp fault, the aperture transient
+   at ss_hot stopped at 203.5 ns with a time step too small on ``refp`` (6.25e-22 s), so that run
+   gave no value and the fault was not caught, while tt, ss_cold and ff_cold read 0.634, 0.614 and
+   0.700 Vref. KLU stopped in the same way before, in an edge run on an earlier extraction
+   (Extracted stage 1 in the aperture bench), and a bench that stops at any corner fails. The bench
+   is back on Sparse (commit cf605f5), whose commands equal those of CI-20; a whole CI on it (clean
+   clone of commit 0b6dc66) was started 40 minutes before the session's end, too late for its end to
+   be read. A copy of that faulted deck, run outside signoff to 206 ns with ``set ngdebug``, stops
    the same way with KLU (non-convergence, ``refp`` NaN, which names the last finite node and not
    the culprit) and runs through with Sparse in 7,001 iterations; the node that turns NaN first was
    not traced.
